@@ -1,0 +1,30 @@
+# ULURX build and checks
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/ulurx.toml
+
+.PHONY: all tables stimulus receive test signoff clean
+
+all: tables
+
+# Sizing tables from ngspice sweeps
+tables:
+	$(PYTHON) -m ulurx.tables --out build/tables
+
+# PRBS7 data includes of the receive benches (committed)
+stimulus:
+	$(PYTHON) -m ulurx.stimulus --out benches
+
+# Receive bench at typical
+receive:
+	$(SIGNOFF) sim $(CONFIG) prbs --corner tt
+
+test:
+	$(PYTHON) -m pytest -q
+
+signoff:
+	$(SIGNOFF) run $(CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,64 @@
+* Receive PRBS7 at 1.2 Gbit/s
+.include cells/ulurx.spice
+.include benches/prbs7_1200.inc
+
+* Operating point
+.param period=1.6666667n
+.param swing=0.4
+.param dcode=4
+.param vcode=16
+.param clock_lead=0
+
+* Supplies, macro and loads apart
+Vdd vdd 0 {vdd}
+Vddl vddl 0 {vdd}
+Ibias vdd ibias 20u
+
+* Edge-aligned data and clock through 50 ohm
+Xdata din_src prbs7_1200
+Rdin din_src din 50
+Vckp ckp_src 0 pulse(0 {swing} {clock_lead > 0 ? period - clock_lead : 0} 100p 100p {period/2 - 100p} {period})
+Vckn ckn_src 0 pulse({swing} 0 {clock_lead > 0 ? period - clock_lead : 0} 100p 100p {period/2 - 100p} {period})
+Rckp ckp_src ckp 50
+Rckn ckn_src ckn 50
+
+* Static codes through 50 ohm
+Vdc0 dc0 0 {vdd * (floor(dcode / 1) - 2 * floor(dcode / 2))}
+Vdc1 dc1 0 {vdd * (floor(dcode / 2) - 2 * floor(dcode / 4))}
+Vdc2 dc2 0 {vdd * (floor(dcode / 4) - 2 * floor(dcode / 8))}
+Vdc3 dc3 0 {vdd * (floor(dcode / 8) - 2 * floor(dcode / 16))}
+Rdc0 dc0 dcode0 50
+Rdc1 dc1 dcode1 50
+Rdc2 dc2 dcode2 50
+Rdc3 dc3 dcode3 50
+Vvc0 vc0 0 {vdd * (floor(vcode / 1) - 2 * floor(vcode / 2))}
+Vvc1 vc1 0 {vdd * (floor(vcode / 2) - 2 * floor(vcode / 4))}
+Vvc2 vc2 0 {vdd * (floor(vcode / 4) - 2 * floor(vcode / 8))}
+Vvc3 vc3 0 {vdd * (floor(vcode / 8) - 2 * floor(vcode / 16))}
+Vvc4 vc4 0 {vdd * (floor(vcode / 16) - 2 * floor(vcode / 32))}
+Rvc0 vc0 vcode0 50
+Rvc1 vc1 vcode1 50
+Rvc2 vc2 vcode2 50
+Rvc3 vc3 vcode3 50
+Rvc4 vc4 vcode4 50
+
+XDUT din ckp ckn ibias dcode0 dcode1 dcode2 dcode3 vcode0 vcode1 vcode2 vcode3 vcode4 q1 q2 ckout vdd 0 ulurx
+
+* Downstream capture, q1 on ckout falling and q2 on ckout rising
+XCKB ckoutb ckout vddl 0 sg13g2_inv_1
+XLQ1 lq1 lq1b ckoutb q1 vddl vddl 0 sg13g2_dfrbp_1
+XLQ2 lq2 lq2b ckout q2 vddl vddl 0 sg13g2_dfrbp_1
+
+* Start the clock path at its time-zero level to help the operating point
+.nodeset v(xdut.ck_rx)=0
+
+.save v(ckout) v(lq1) v(lq2) v(vdd) i(vdd)
+
+.control
+set num_threads=1
+tran 50p 148n
+set wr_singlescale
+set wr_vecnames
+wrdata receive.txt v(ckout) v(lq1) v(lq2) v(vdd) i(vdd)
+.endc
+.end

@@ -1,0 +1,39 @@
+* DDR sampler
+.include saff.spice
+
+.subckt sampler din vref ck_dl q1 q2 ckout vdd vss
+
+* odd chain, q1 samples as ck_dl rises
+XMA1P a1 ck_dl vdd vdd sg13_lv_pmos w=1.5u l=0.13u ; twice the NMOS, 4.5 fF on ck_dl with the even chain
+XMA1N a1 ck_dl vss vss sg13_lv_nmos w=0.75u l=0.13u ; 264 uA at full gate
+XMA2P a2 a1 vdd vdd sg13_lv_pmos w=3u l=0.13u ; fan-out 2
+XMA2N a2 a1 vss vss sg13_lv_nmos w=1.5u l=0.13u ; fan-out 2
+XMA3P clk1 a2 vdd vdd sg13_lv_pmos w=4u l=0.13u ; 0.7 mA resets the flip-flop
+XMA3N clk1 a2 vss vss sg13_lv_nmos w=4u l=0.13u ; 1.4 mA turns the tail on, about 20 fF on clk1
+
+* even chain, q2 samples as ck_dl falls
+* B1 is smaller than A1 so that one stage here takes as long as two there, which
+* holds the sampling instants within 5 ps of half a period at every corner.
+XMB1P b1 ck_dl vdd vdd sg13_lv_pmos w=1u l=0.13u ; 173 uA into the 8 um of B2
+XMB1N b1 ck_dl vss vss sg13_lv_nmos w=0.5u l=0.13u ; half the PMOS
+XMB2P clk2 b1 vdd vdd sg13_lv_pmos w=4u l=0.13u ; as XMA3P
+XMB2N clk2 b1 vss vss sg13_lv_nmos w=4u l=0.13u ; as XMA3N
+
+* flip-flops
+XF1 din vref clk1 q1 q1b vdd vss saff
+XF2 din vref clk2 q2 q2b vdd vss saff
+
+* clock out, with a matching dummy on clk2
+XMOP ckout clk1 vdd vdd sg13_lv_pmos w=2u l=0.13u ; 350 uA into a dfrbp clock pin and wire
+XMON ckout clk1 vss vss sg13_lv_nmos w=1u l=0.13u ; 350 uA, equal edges
+XMDP ckdummy clk2 vdd vdd sg13_lv_pmos w=2u l=0.13u ; as XMOP
+XMDN ckdummy clk2 vss vss sg13_lv_nmos w=1u l=0.13u ; as XMON
+
+* wire loads
+XCK1 clk1 vss cparasitic c=3f
+XCK2 clk2 vss cparasitic c=3f
+XCO ckout vss cparasitic c=3f
+XCQ1 q1 vss cparasitic c=3f
+XCQ2 q2 vss cparasitic c=3f
+
+.ends sampler

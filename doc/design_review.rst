@@ -1,0 +1,77 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who worked concrete cases through it. Each finding below held for the plan, and the plan was changed as given. No limit of the specification was eased. The last column names the bench, row or test that covers the finding now, or the part still to be built that will.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The model bench compared the model with the very points that filled its table, so its error was zero by construction. Between grid points near the setup edge a 75 ps miss would have passed.
+     - serious
+     - Compare at skews off the grid, some 80 ps or more above the optimum.
+     - Model bench (``model.c2q_error_ps``), not built yet and listed in ``signoff/pending``.
+   * - R2
+     - A ramp on the interleaved stream reported ramp thresholds, not the offsets of the two flip-flops. A sample with q1 at +12 mV and q2 at -12 mV read -10 and +10 mV.
+     - serious
+     - Bisect each flip-flop's threshold from a low and from a high previous bit, and take the mean less the run's vref.
+     - ``offset`` bench, rows ``offset_rise`` and ``offset_fall`` over 30 samples.
+   * - R3
+     - Code 16 is vdd/6, so fixed data levels of 180 and 220 mV give no overdrive at three corners.
+     - minor
+     - Every overdrive is taken from the vref node of the same run.
+     - ``c2q`` bench, row ``clock_to_q``.
+   * - R4
+     - With the mirrors in the top cell, block benches could bias the delay line only from ideal voltages.
+     - minor
+     - A leaf cell ``bias`` that every bench feeds with 20 uA.
+     - ``delay``, ``dstep``, ``clkrx`` and ``prbs`` benches.
+   * - R5
+     - A checker that locks on the first seven bits locks on all zeros, so a receiver stuck low passed.
+     - serious
+     - The receive measurement compares with the sequence that was sent. The logic checker locks only on a non-zero seed.
+     - ``tests/test_receive.py`` (stuck low, stuck high, inverted, swapped). The logic checker is not built yet.
+   * - R6
+     - The first and last passing codes do not bound the eye once the line spans more than one unit interval, so a scan reported 1.5 ns for a 1250 ps unit interval.
+     - serious
+     - Bound the run of failing codes with passing codes on both sides. The width is one unit interval less that closed region.
+     - Logic bench case with two passing runs, not built yet.
+   * - R7
+     - A delay-code change glitched ckout, which clocks the logic that changed it (a 1.0 ns cycle from 15 to 0, a runt pulse from 7 to 8 in binary).
+     - serious
+     - A select register retimes dcode in the middle of ck_dl's low phase in Gray code, the tree is wired in Gray order, and the code moves one step a cycle.
+     - ``dstep`` bench, row ``dstep_min_pulse``. The logic bench's code walk is not built yet.
+   * - R8
+     - On the hold side q never moved, a failed measure kept its old value, and the aperture read a few tens of ps.
+     - serious
+     - A one-bit pulse against a complementary background, leading edge for setup and trailing edge for hold, results cleared before each measure, a missing edge counted as beyond the limit.
+     - ``aperture`` bench, row ``aperture``.
+   * - R9
+     - Code 0 bypassed the starved cells while the other codes passed loaded cells, so the first step was about 240 ps.
+     - serious
+     - Tap k is the output of cell k+1, and every tap has the same buffer.
+     - ``delay`` bench, row ``delay_step``.
+   * - R10
+     - A 1.5 ns span holds a whole 1100 ps window for only a third of trace skews, so the scanned width fell below 850 ps on most parts.
+     - serious
+     - Measure the closed region and derive the width. Scan the height with a smaller pattern, since the top of a 400 mV eye lies above code 31.
+     - Model bench (``model.window_ps``, ``model.height_mv``), not built yet.
+   * - R11
+     - The offset run as a slow ramp took about 195 CPU minutes, more than CI has.
+     - serious
+     - Bisection for the offset, a CPU tally for every bench, and a measured figure for each.
+     - CPU table in the README, CI time.
+   * - R12
+     - A 2 % duty-cycle error at 400 MHz alone is 50 ps, over the 60 ps first budgeted for the falling-edge flip-flop.
+     - minor
+     - 70 ps in the timing budget, and the duty cycle held at every corner.
+     - ``delay`` bench, row ``delay_duty``, and the ``clkrx`` bench, row ``clkrx_duty``.
