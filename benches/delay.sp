@@ -4,42 +4,42 @@
 .include cells/dline.spice
 .include cells/sampler.spice
 
-* Supplies
+* supply the macro and the test logic
 Vdd vdd 0 {vdd}
 Vddl vddl 0 {vdd}
 
-* Bias
+* feed the bias cell
 Ibias vdd ibias 20u
 Xbias ibias vbn vbp vdd 0 bias
 
-* Forwarded clock, 400 MHz through 50 ohm, high at the start
+* drive the clock at 400 MHz through 50 ohm, high at the start
 Vckp ckp_src 0 pulse(0.4 0 0.2n 100p 100p 1150p 2500p)
 Vckn ckn_src 0 pulse(0 0.4 0.2n 100p 100p 1150p 2500p)
 Rckp ckp_src ckp 50
 Rckn ckn_src ckn 50
 
-* Data and reference at rest
+* hold data and reference
 Vdin din_src 0 0
 Rdin din_src din 50
 Vvref vref_src 0 {vdd/6}
 Rvref vref_src vref 50
 
-* Receiver path
+* connect the receiver path
 Xrx ckp ckn vbp ck_rx vdd 0 clkrx
 Xdl ck_rx dcode0 dcode1 dcode2 dcode3 vbn vbp ck_dl vdd 0 dline
 Xsmp din vref ck_dl q1 q2 ckout vdd 0 sampler
 
-* Wire loads between blocks
+* load the wires between blocks
 Xwire_ck_rx ck_rx 0 cparasitic c=8f
 Xwire_ck_dl ck_dl 0 cparasitic c=12f
 Xwire_vbn vbn 0 cparasitic c=10f
 Xwire_vbp vbp 0 cparasitic c=10f
 
-* Load flip-flops
-Xload1 load1 load1_b ckout q1 vddl vddl 0 sg13g2_dfrbp_1
-Xload2 load2 load2_b ckout q2 vddl vddl 0 sg13g2_dfrbp_1
+* load the sampler outputs
+Xload1 load1 load1_b ckout q1 rst_b vddl 0 sg13g2_dfrbp_1
+Xload2 load2 load2_b ckout q2 rst_b vddl 0 sg13g2_dfrbp_1
 
-* Code counter on ckout, one step a cycle
+* count the code up by one each cycle on ckout
 Vrst rst_b 0 pwl(0 0 0.5n 0 0.55n {vdd})
 Xcount0 count0 count0_b ckout count0_b rst_b vddl 0 sg13g2_dfrbp_1
 Xcount1 count1 count1_b ckout next1 rst_b vddl 0 sg13g2_dfrbp_1
@@ -55,25 +55,26 @@ Rcode1 count1 dcode1 50
 Rcode2 count2 dcode2 50
 Rcode3 count3 dcode3 50
 
-* Start with code 0 in the select register
+* start both registers at code 0
 * The clock starts high, so the master latches follow their D inputs at the operating
 * point, and only the slave latches need an initial state.
+.ic v(xdl.xcap0.net5)=0 v(xdl.xcap1.net5)=0 v(xdl.xcap2.net5)=0 v(xdl.xcap3.net5)=0
 .ic v(xdl.xreg0.net5)=0 v(xdl.xreg1.net5)=0 v(xdl.xreg2.net5)=0 v(xdl.xreg3.net5)=0
 
 .csparam half={vdd/2}
 .control
 set num_threads=1
 save v(ckp) v(ck_dl) v(xdl.reg0) v(xdl.reg1) v(xdl.reg2) v(xdl.reg3)
-tran 10p 44.5n
+tran 10p 47n
 
-* Measure each code in the high phase after the register takes it
+* measure each code in the high phase after the register takes it
 compose grays values 0 1 3 2 6 7 5 4 12 13 15 14 10 11 9 8
 let delay = vector(16)
 let duty = vector(16)
 let bad = 0
 let k = 0
 while k < 16
-  let n = 1 + k
+  let n = 2 + k
   let m = n + 1
   let rise_delay = -1
   let fall_delay = -1
@@ -112,7 +113,7 @@ while k < 16
   let k = k + 1
 end
 
-* Steps and span
+* reduce to steps and span
 let step = vector(15)
 let k = 0
 while k < 15

@@ -5,7 +5,7 @@
 * Operating point
 .param period=1.6666667n
 .param swing=0.4
-.param dcode=4
+.param dcode=7
 .param vcode=16
 .param clock_lead=0
 

@@ -9,11 +9,11 @@ XMA1N a1 ck_dl vss vss sg13_lv_nmos w=0.75u l=0.13u ; 264 uA at full gate
 XMA2P a2 a1 vdd vdd sg13_lv_pmos w=3u l=0.13u ; fan-out 2
 XMA2N a2 a1 vss vss sg13_lv_nmos w=1.5u l=0.13u ; fan-out 2
 XMA3P clk1 a2 vdd vdd sg13_lv_pmos w=4u l=0.13u ; 0.7 mA resets the flip-flop
-XMA3N clk1 a2 vss vss sg13_lv_nmos w=4u l=0.13u ; 1.4 mA turns the tail on, about 20 fF on clk1
+XMA3N clk1 a2 vss vss sg13_lv_nmos w=4u l=0.13u ; 1.4 mA turns the tail on, about 40 fF on clk1
 
 * even chain, q2 samples as ck_dl falls
 * B1 is smaller than A1 so that one stage here takes as long as two there, which
-* holds the sampling instants within 5 ps of half a period at every corner.
+* holds the sampling instants within 10 ps of half a period at every corner.
 XMB1P b1 ck_dl vdd vdd sg13_lv_pmos w=1u l=0.13u ; 173 uA into the 8 um of B2
 XMB1N b1 ck_dl vss vss sg13_lv_nmos w=0.5u l=0.13u ; half the PMOS
 XMB2P clk2 b1 vdd vdd sg13_lv_pmos w=4u l=0.13u ; as XMA3P

@@ -30,11 +30,35 @@ Skew of the two sampling instants
 Cross-coupled PMOS in the offset
    The first mismatch runs showed offsets up to 20 mV. The cross-coupled PMOS sit in series with the input pair, so their threshold mismatch appears at the input almost one to one. They were widened to 8 x 0.13 um at no cost in clock-to-Q. A 4 x 0.26 um version cost 130 ps.
 
+Offset of the first cut
+   The first flip-flop missed the offset row: q1's offset read +12.6, -17.4 and -24.4 mV over three samples, a 3-sigma figure of -68.7 mV (``offset`` bench, ``--samples 3``). Exchanging the frozen device draws between the two flip-flops showed that the offset follows the devices, not the position, so the larger spread of q1 was the luck of three seeds. The tail was a full switch, so the input pair integrated at gm/ID 3.6 for about 50 ps and then went into triode, and the outputs stalled near 0.6 V behind a weak 1 um NMOS pair. The cross-coupled devices then made the decision on their own mismatch. The tail now limits the current (8 x 0.26 um), the input pair is 16 x 0.26 um (gm/ID about 5.2) and the cross-coupled NMOS are 4 x 0.26 um. Over 30 samples the sigma is 4.9 mV (q1) and 4.4 mV (q2).
+
+Clock-to-Q against offset
+   Every harder tail limit or longer cross-coupled PMOS tried after that took clock-to-Q at the cold corner over 900 ps (920 to 1162 ps), because the tail current also feeds the latch. The tail and the cross-coupled PMOS length were left as above, which gives 848 ps at the cold corner. The sampler draws 0.243 mW at typical, over its 0.15 mW budget, because of the larger input pair and NMOS.
+
 Offset bench pattern
    The high background first began in q2's test slot, so the q2 search from a high previous bit ran into the end of its range. The range check caught it, and the pattern now gives each test bit a previous bit and a previous sample of the same level on its own flip-flop.
 
 ngspice control language
    Several traps cost runs: ``>`` inside ``if`` is a file redirection (use ``gt``), vectors made before a ``tran`` are not visible after it (search state is kept in ``set`` variables), and ``compose values`` reads two negative numbers as a subtraction.
+
+Delay line
+----------
+
+Step spread over corners
+   With 40 uA of starving current and 0.5/1 um switches, the step was 225 ps at the cold corner and 119 ps at the fast corner (``delay`` bench), so no single bias met both the span at fast and the step at slow. The inner switches conducted the starving current only late in a slow input ramp. Switches of 0.7/1.4 um at 60 uA centre the step between the two limits: 88 to 92 ps at fast, 162 to 167 ps at slow and 169 to 177 ps at cold.
+
+Duty cycle of the line
+   The tap buffer loaded only the output of each cell, so the two edges of a cell differed by 4 ps, and the duty-cycle error of ck_dl reached 68 to 80 ps after 16 cells. A three-quarter copy of the buffer's input now loads the inner node of every cell, and the error is 3.6 to 12 ps.
+
+Select change outside the low phase
+   From a leaf of the tree to ck_dl takes about 0.6 ns at the slow corner. A select register clocked in the middle of ck_dl's low phase therefore switched after the new tap had risen on a step down, which showed as a 5 ps step and a 228 ps duty-cycle error. The tree now has repeaters, and the select register is clocked from the root of the tree as the selected tap falls there.
+
+dcode captured during its change
+   With the select register clocked from the tree root, dcode launched on ckout landed on the capture edge at the slow and cold corners, and a step from 7 to 8 was taken as 0000 (``dstep`` bench). A capture register clocked 0.3 ns (fast) to 0.7 ns (slow) into ck_dl's low phase now takes dcode first and feeds the select register. A new code therefore takes effect two cycles after the ckout edge that launched it. dcode must be settled within 1.2 ns of ckout's rising edge, and the launch chain of the bench leaves 349 ps of margin at the cold corner.
+
+Start-up runts
+   At the operating point the registers came up at a random code, so the first select change jumped many codes. The delay benches start the clock high, set the slave latches of the registers with ``.ic``, and reset the load flip-flops at the operating point.
 
 Reference
 ---------

@@ -48,7 +48,7 @@ Findings of the first review
    * - R7
      - A delay-code change glitched ckout, which clocks the logic that changed it (a 1.0 ns cycle from 15 to 0, a runt pulse from 7 to 8 in binary).
      - serious
-     - A select register retimes dcode in the middle of ck_dl's low phase in Gray code, the tree is wired in Gray order, and the code moves one step a cycle.
+     - A select register in Gray code, a tree wired in Gray order, and a code that moves one step a cycle. The select register is clocked from the root of the tree as the selected tap falls there, so the select change reaches the taps within their low phase at every corner (see C1 for the capture of dcode).
      - ``dstep`` bench, row ``dstep_min_pulse``. The logic bench's code walk is not built yet.
    * - R8
      - On the hold side q never moved, a failed measure kept its old value, and the aperture read a few tens of ps.
@@ -75,3 +75,43 @@ Findings of the first review
      - minor
      - 70 ps in the timing budget, and the duty cycle held at every corner.
      - ``delay`` bench, row ``delay_duty``, and the ``clkrx`` bench, row ``clkrx_duty``.
+
+Cases of the second review
+--------------------------
+
+A second reading of the plan worked five more cases through it. Each held for the plan as written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - dcode had no timing contract. A controller on ckout stepping from 7 to 8 at the slow corner could land its four bit changes on the capture edge, so the register took 0000 or 1111 and ck_dl carried a runt pulse.
+     - serious
+     - dcode must settle within 1.2 ns of ckout's rising edge and may change from that edge on. A capture register takes it in ck_dl's low phase and feeds the select register, so a code takes effect two cycles after its launch edge.
+     - ``dstep`` bench at every corner, with dcode launched from ckout through a chain of standard cells, rows ``dcode_setup`` and ``dstep_min_pulse``. The output constraint on dcode in the flow comes with the flow.
+   * - C2
+     - The receive bench used one clock skew, centred near a low code, where the line drifts little. A link that needs code 12 sees the step drift of twelve cells over corners.
+     - serious
+     - Run the receive bench also with the clock 585 ps ahead of the data, so that typical needs code 12, at every corner.
+     - Row ``receive_skewed``. Its result is in ``signoff/pending``.
+   * - C3
+     - The controller on ckout sees a cycle one step shorter at each downward code step (about 2320 ps at the cold corner), while the flow times it at 2.5 ns.
+     - serious
+     - Time the test logic at the shortest cycle, less jitter, with a 1000 ps low phase for half-cycle paths.
+     - The flow, not built yet. The rule is in ``signoff/pending``.
+   * - C4
+     - The width scan needs a failing run with passing codes on both sides. When the closed region straddles the ends of the code range, it flags both edges as not found although the whole passing window was seen.
+     - serious
+     - Also accept a passing run with failing codes on both sides, and take the width from the delay between its edges.
+     - Logic bench and model scan, not built yet. The rule is in ``signoff/pending``.
+   * - C5
+     - The height scan starts at 0 mV. A part whose two flip-flops both have a positive offset passes at code 0, so the lower edge is never found.
+     - serious
+     - Scan the height with a pattern whose low level lies above the largest offset (50 to 300 mV).
+     - Model scan, not built yet. The rule is in ``signoff/pending``.

@@ -23,8 +23,10 @@ def test_zero_seed_is_refused():
 
 
 def test_edges_start_on_unit_interval_boundaries():
-    points = stimulus.pwl_points([0, 1, 1, 0], 800)
+    points = stimulus.pwl_points([0, 1, 1, 0], 800, skew_ps=0.0)
     assert points == [(0.0, 0.0), (1250.0, 0.0), (1350.0, 0.4), (3750.0, 0.4), (3850.0, 0.0)]
+    points = stimulus.pwl_points([1, 0], 1200)
+    assert points[1][0] == pytest.approx(834.333, abs=1e-3)
 
 
 @pytest.mark.parametrize("rate", sorted(stimulus.STREAMS))

@@ -8,6 +8,10 @@ SEED = 0x7F
 SWING_V = 0.4
 EDGE_PS = 100
 
+# Data edges lag the clock edges by 1 ps. Coincident breakpoints that differ only by
+# rounding (1.2 Gbit/s has no exact unit interval) stop ngspice with a tiny time step.
+SKEW_PS = 1.0
+
 # Rate in Mbit/s and bits sent
 STREAMS = {800: 176, 1200: 176}
 
@@ -29,14 +33,14 @@ def unit_interval_ps(rate_mbps):
     return 1e6 / rate_mbps
 
 
-def pwl_points(bits, rate_mbps, low=0.0, high=SWING_V, edge_ps=EDGE_PS):
-    """Corner points of an NRZ waveform whose bit k starts ramping at k UI."""
+def pwl_points(bits, rate_mbps, low=0.0, high=SWING_V, edge_ps=EDGE_PS, skew_ps=SKEW_PS):
+    """Corner points of an NRZ waveform whose bit k starts ramping at k UI plus the skew."""
     ui = unit_interval_ps(rate_mbps)
     level = [low, high]
     points = [(0.0, level[bits[0]])]
     for index in range(1, len(bits)):
         if bits[index] != bits[index - 1]:
-            start = index * ui
+            start = index * ui + skew_ps
             points.append((start, level[bits[index - 1]]))
             points.append((start + edge_ps, level[bits[index]]))
     return points
