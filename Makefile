@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/ulurx.toml
 
-.PHONY: all tables stimulus receive test signoff clean
+.PHONY: all tables stimulus receive test signoff plots clean
 
 all: tables
 
@@ -28,3 +28,7 @@ signoff:
 
 clean:
 	rm -rf build
+
+# Delay per code from the last full sign-off run
+plots:
+	$(PYTHON) -m ulurx.plots --run build/signoff/ulurx/spec --out doc/delay_per_code.png
