@@ -77,3 +77,9 @@ Maximum time step
 
 Measures read as figures
    ngspice's ``meas`` prints lines of the form ``name = value``, which the sign-off reads as figures. Figures that a row judges are printed once, under their own names, and every measure that feeds one is checked before it is used.
+
+Planted fault at the fast corner
+   With two select bits swapped, the ``delay`` bench failed the monotonic row at tt, slow and cold (smallest step -117, -179 and -197 ps) but gave no figure at the fast corner. The faulted line puts runt pulses on ck_dl, which clock the code counter on ckout, so the select register leaves the expected sequence and the bench stops without figures. An error is not a catch, so the fault check fails and is listed in ``signoff/pending``. The fix is a delay bench whose codes do not depend on ck_dl.
+
+Insertion delay drift
+   At a fixed code, the delay from the clock pins to ck_dl moves from -450 ps (fast) to +919 ps (cold) about typical at code 7, against a budget of +/-200 ps (``delay`` bench). The clock receiver alone moves from 220 to 387 ps, and the starved cells, whose switches follow the input ramp, move the rest. The receive rows hold at every corner because each run finds its own bit latency. The drift stays open until the replica-biased delay line of the later work.

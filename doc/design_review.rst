@@ -99,7 +99,7 @@ A second reading of the plan worked five more cases through it. Each held for th
      - The receive bench used one clock skew, centred near a low code, where the line drifts little. A link that needs code 12 sees the step drift of twelve cells over corners.
      - serious
      - Run the receive bench also with the clock 585 ps ahead of the data, so that typical needs code 12, at every corner.
-     - Row ``receive_skewed``. Its result is in ``signoff/pending``.
+     - Row ``receive_skewed``, met with no error at every corner. The drift of the insertion delay at code 12 (-582 to +1202 ps about typical) is far over its budget and stays open in ``signoff/pending``.
    * - C3
      - The controller on ckout sees a cycle one step shorter at each downward code step (about 2320 ps at the cold corner), while the flow times it at 2.5 ns.
      - serious
