@@ -47,6 +47,8 @@ Every figure below comes from the schematic, with estimated wire loads, in the r
 
 The first eleven rows are the specification's, the others are the project's own, taken from the budgets and the design review of the plan. The model, the test logic and its flow are not built yet, so their rows are open. `signoff/pending` lists them with every other open item, among them the drift of the clock insertion delay over corners, which is far larger than its budget (see the datasheet).
 
+The plot below was made by `make plots` (`ulurx/plots.py`) from the same run.
+
 ![Delay per code at the four corners](doc/delay_per_code.png)
 
 ## Getting started
