@@ -72,6 +72,12 @@ Kickback measured before vref had settled
 Benches
 -------
 
+Operating point of the whole receiver
+   The ``prbs`` bench stopped with 'Transient op failed, timestep too small', although a plain ``op`` of the same deck converged. The bench now sets ``.nodeset v(xdut.ck_rx)=0``, as the clock receiver's own bench does, and the transient's operating point converges by gmin stepping.
+
+Coincident breakpoints at 1.2 Gbit/s
+   The ``prbs_fast`` bench stopped at 5 ns with a time step of 6e-23 s. At 1.2 Gbit/s the unit interval has no exact decimal value, so a data edge and a clock edge that should coincide differed by a fraction of a femtosecond. The stimulus generator now places every data edge 1 ps after its clock edge.
+
 Maximum time step
    ``tran 20p 600n`` limits ngspice's internal step to 20 ps, and the ``vref`` bench took 3.5 CPU minutes. The benches now give the print step and the largest internal step separately, and leave the edges to breakpoints and the truncation-error control. The same run takes 45 s.
 
