@@ -168,6 +168,14 @@ repeat 8
     let flop[k] = $value
     let k = k + 1
   end
+
+  * a transient that stopped short leaves its last tests unmeasured
+  let last = $tests - 1
+  if time[length(time) - 1] lt edge[last] + 1.25e-9
+    echo aperture: transient stopped short at step $step
+    quit 1
+  end
+
   let delays = vector(12) * 0 + 1
   let k = 0
   while k lt $tests
