@@ -64,7 +64,6 @@ set high1 = 0.064
 set high2 = 0.064
 set high3 = 0.064
 set high4 = 0.064
-set vrefsum = 0
 set step = 0
 repeat 7
   let level1 = $vrefop + ($low1 + $high1) / 2
@@ -76,6 +75,12 @@ repeat 7
   alter Vlev3 dc = level3
   alter Vlev4 dc = level4
   tran 20p 16.3n
+
+  * a transient that stopped short leaves the last decisions unread
+  if time[length(time) - 1] lt 16.2e-9
+    echo offset: transient stopped short at step $step
+    quit 1
+  end
 
   * check the full-swing bits around the tests
   meas tran known1 find v(q1) at=2.45n
@@ -96,8 +101,6 @@ repeat 7
   meas tran vref2 find v(vref) at=7.61n
   meas tran vref3 find v(vref) at=11.36n
   meas tran vref4 find v(vref) at=15.11n
-  let vrefsum = $vrefsum + vref1 + vref2 + vref3 + vref4
-  set vrefsum = "$&vrefsum"
 
   * a high q puts the threshold below the level
   let middle = ($low1 + $high1) / 2
@@ -146,13 +149,15 @@ if outside
   quit 1
 end
 
-let vrefrun = $vrefsum / 28
-let threshold1 = $vrefop + ($low1 + $high1) / 2
-let threshold2 = $vrefop + ($low2 + $high2) / 2
-let threshold3 = $vrefop + ($low3 + $high3) / 2
-let threshold4 = $vrefop + ($low4 + $high4) / 2
-let rise_mv = 1000 * ((threshold1 + threshold3) / 2 - vrefrun)
-let fall_mv = 1000 * ((threshold2 + threshold4) / 2 - vrefrun)
+* Each threshold is taken against the vref of its own decision in the last
+* run, because vref drifts through a run and that drift is neither offset nor
+* hysteresis.
+let threshold1 = $vrefop + ($low1 + $high1) / 2 - vref1
+let threshold2 = $vrefop + ($low2 + $high2) / 2 - vref2
+let threshold3 = $vrefop + ($low3 + $high3) / 2 - vref3
+let threshold4 = $vrefop + ($low4 + $high4) / 2 - vref4
+let rise_mv = 1000 * (threshold1 + threshold3) / 2
+let fall_mv = 1000 * (threshold2 + threshold4) / 2
 let hysteresis1 = abs(threshold1 - threshold3)
 let hysteresis2 = abs(threshold2 - threshold4)
 let hysteresis_mv = 1000 * hysteresis1
