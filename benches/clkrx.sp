@@ -39,11 +39,13 @@ Xnext ck_rx vss vss vss vss vbn vbp ck_dl vddl vss dline
 set num_threads=1
 
 * Defaults that fail the checks if a step below does not run.
+let samples = -1
 let rises_in = -1
 let falls_in = -1
 let rises_out = -1
 let falls_out = -1
 let delay = -1
+let early = 1
 let duty = -1
 let power = -1
 let ripple = -1
@@ -61,6 +63,7 @@ let clock_in = (v(ckp)[first,last] - v(ckn)[first,last]) gt 0
 let clock_out = v(ck_rx)[first,last] gt $&half
 let supply_current = vdd#branch[first,last]
 let output = v(ck_rx)[first,last]
+let samples = length(clock_in)
 
 * count edges in the window
 let change_in = clock_in[1,count-1] - clock_in[0,count-2]
@@ -72,14 +75,20 @@ let falls_out = mean(change_out lt -0.5) * (count - 1)
 
 * Disagreement of input and output sign over whole cycles is the sum of rise and fall delay,
 * so half of its mean per cycle is the mean delay. This holds while the delay stays below
-* a quarter period, which is checked.
+* a quarter period and ck_rx still holds its old level at each input edge, which are checked.
+* The disagreement alone cannot tell a late ck_rx from an early or inverted one.
 let delay = 1e12 * mean(abs(clock_in - clock_out)) * $&period / 2
+let early = mean((change_in gt 0.5) * clock_out[1,count-1] + (change_in lt -0.5) * (1 - clock_out[1,count-1])) * (count - 1)
 let duty = 100 * abs(mean(clock_out) - 0.5)
 let power = -1e3 * mean(supply_current) * $&supply
 let ripple = 1e3 * (vecmax(v(vbp)[first,last]) - vecmin(v(vbp)[first,last]))
 
 * check every measure
 let failed = 0
+if samples <> count
+  echo "error: the run ends inside the measured cycles"
+  let failed = 1
+end
 if abs(rises_in - 3) > 0.1 | abs(falls_in - 3) > 0.1
   echo "error: clock input has $&rises_in rises and $&falls_in falls in three cycles"
   let failed = 1
@@ -92,7 +101,7 @@ if vecmax(output) < 0.9 * $&supply | vecmin(output) > 0.1 * $&supply
   echo "error: ck_rx does not reach CMOS levels"
   let failed = 1
 end
-if delay < 0 | delay > 1e12 * $&period / 4
+if early > 0.5 | delay < 0 | delay > 1e12 * $&period / 4
   echo "error: ck_rx is not in phase with ckp"
   let failed = 1
 end
