@@ -116,6 +116,14 @@ while index < 3
   reset
   tran 10p $&stop
 
+  * check that the run reached its stop
+  let end_time = time[length(time) - 1]
+  if end_time < stop - 1p
+    echo "error: the run at base $base ends at $&end_time s"
+    let count = $failures + 1
+    set failures = "$&count"
+  end
+
   * find the stepping window
   let window = -1
   meas tran window when v(run)=$&half rise=1 > /dev/null
@@ -236,6 +244,16 @@ while index < 3
     set failures = "$&count"
   end
 
+  * find the code that base steps to
+  let alt = 0
+  let bit = 0
+  while bit < 4
+    if floor(b/2^bit) - 2*floor(b/2^(bit+1)) <> floor(m/2^bit) - 2*floor(m/2^(bit+1))
+      let alt = alt + 2^bit
+    end
+    let bit = bit + 1
+  end
+
   * check setup, hold and the stored code of each capture
   let setup = 1
   let hold = 1
@@ -292,6 +310,11 @@ while index < 3
           let gray = gray + 2^bit
         end
         let bit = bit + 1
+      end
+      if code <> b & code <> alt
+        echo "error: dcode is $&code at base $base, neither base nor base xor mask"
+        let count = $failures + 1
+        set failures = "$&count"
       end
       if selected <> gray
         echo "error: capture register holds $&selected after code $&code at base $base"
