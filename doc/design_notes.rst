@@ -66,6 +66,9 @@ Reference
 Settling of the full-scale step
    With 2 um NMOS switches the step from code 0 to code 31 took 247 ns at typical to settle to seven time constants (``vref`` bench), so the slow corner would have missed the 250 ns budget. The five switches in series added 4.4 kohm to the ladder's 10.5 kohm at tap 31. The NMOS switches are now 4 um and the decoupling is 2 x 1.01 pF, which gives 190 ns at typical and 244 ns at the slow corner.
 
+Settling read from an unsettled level
+   The ``vref`` bench took the settled level at 265 ns, before vref had settled at the slow corners, and the first crossing of the seven-time-constant band, so it read the settling time low (244 ns at the slow corner, 229 ns at the cold corner). A known-answer test on a synthetic vref showed the error. The bench now takes the level at 385 ns, checks that vref no longer moves between 345 and 385 ns, and takes the last crossing of the band. The corrected bench gave 255 ns at the cold corner, over the 250 ns row. Wider NMOS switches (8 um) alone gave 239 ns, so the ladder units were also shortened from 1.65 to 1.2 um, which keeps all 96 units equal and raises the ladder current from 25 to 33 uA at typical. Settling is now 152 ns at typical, 187 ns at the slow corner and 189 ns at the cold corner, and the error at code 31 is 3.9 mV at the fast corner.
+
 Kickback measured before vref had settled
    A first version of the ``vref`` bench stepped the code back to 16 only 70 ns before measuring the kickback, and read 8.9 mV, most of it the tail of the step. The kickback is now measured at code 31, the tap with the highest source resistance, after the step has settled, and reads 2.2 mV.
 
@@ -83,6 +86,18 @@ Maximum time step
 
 Measures read as figures
    ngspice's ``meas`` prints lines of the form ``name = value``, which the sign-off reads as figures. Figures that a row judges are printed once, under their own names, and every measure that feeds one is checked before it is used.
+
+Measures that outlived a short run
+   Known-answer tests run each bench's measures on a synthetic circuit (``tests/deckrun.py`` and the cases in ``tests/cases/``). They showed that a transient that stops early, as ngspice does on 'timestep too small', left the later measures with the values of the previous run. On a stand-in sampler whose aperture is 80 ps, the ``aperture`` bench printed 133.5 ps and exited 0, and the ``offset``, ``vref`` and ``dstep`` benches also gave figures from runs that had not finished. Every bench now checks that its run reached its stop time and that each measure ran, and exits 1 otherwise.
+
+Offset against a drifting vref
+   The ``offset`` bench referred all four thresholds to one mean of vref over every run. At typical vref sits 2.6 mV above its operating point at the first test and falls by 1.3 mV to the last, so the drift appeared as offset and hysteresis. A stand-in latch with 6.2 and -4.1 mV of offset and 3 mV of hysteresis read 7.2, -5.3 and 7 mV. Each threshold is now taken against the vref read at its own decision. At typical without mismatch the figures moved from 1.07, 2.07 and 1.0 mV to 0.85, 2.29 and 0.22 mV.
+
+Phase of the clock receiver output
+   The ``clkrx`` bench takes the delay from the time that ck_rx and the clock inputs disagree, which cannot tell a late output from an inverted one. An inverted ck_rx 0.85 ns late passed as a 400 ps delay. The bench now also requires ck_rx to hold its old level at every input edge, and fails when the run ends inside the measured cycles.
+
+Code pair of the step bench
+   The ``dstep`` bench counted the code changes but not the codes. With bits 2 and 3 stuck, base 7 stepped to 4 instead of 8 and still gave figures. The code at each capture must now be the base or the base with its mask bits flipped.
 
 Planted fault at the fast corner
    With two select bits swapped, the ``delay`` bench failed the monotonic row at tt, slow and cold (smallest step -117, -179 and -197 ps) but gave no figure at the fast corner. The faulted line puts runt pulses on ck_dl, which clock the code counter on ckout, so the select register leaves the expected sequence and the bench stops without figures. An error is not a catch, so the fault check fails and is listed in ``signoff/pending``. The fix is a delay bench whose codes do not depend on ck_dl.

@@ -24,7 +24,7 @@ Findings of the first review
      - A ramp on the interleaved stream reported ramp thresholds, not the offsets of the two flip-flops. A sample with q1 at +12 mV and q2 at -12 mV read -10 and +10 mV.
      - serious
      - Bisect each flip-flop's threshold from a low and from a high previous bit, and take the mean less the run's vref.
-     - ``offset`` bench, rows ``offset_rise`` and ``offset_fall`` over 30 samples.
+     - ``offset`` bench, rows ``offset_rise`` and ``offset_fall`` over 30 samples. ``tests/test_offset.py`` runs the bench's measures on a stand-in latch with known offsets of both signs.
    * - R3
      - Code 16 is vdd/6, so fixed data levels of 180 and 220 mV give no overdrive at three corners.
      - minor
@@ -53,8 +53,8 @@ Findings of the first review
    * - R8
      - On the hold side q never moved, a failed measure kept its old value, and the aperture read a few tens of ps.
      - serious
-     - A one-bit pulse against a complementary background, leading edge for setup and trailing edge for hold, results cleared before each measure, a missing edge counted as beyond the limit.
-     - ``aperture`` bench, row ``aperture``.
+     - A one-bit pulse against a complementary background, leading edge for setup and trailing edge for hold, each clock-to-Q cleared before its measure, a run that stops before its last test failed, a missing edge counted as beyond the limit.
+     - ``aperture`` bench, row ``aperture``. ``tests/test_aperture.py`` runs the bench's measures on a stand-in flip-flop with a known window, a flip-flop that never toggles and a run cut short.
    * - R9
      - Code 0 bypassed the starved cells while the other codes passed loaded cells, so the first step was about 240 ps.
      - serious
