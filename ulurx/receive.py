@@ -7,77 +7,12 @@ from pathlib import Path
 import sys
 
 from ulurx.stimulus import STREAMS, prbs7, unit_interval_ps
+from ulurx.waveform import WaveformError, crossings, read_waveform, value_at
 
 WAVEFORM = "receive.txt"
 COLUMNS = ("v(ckout)", "v(lq1)", "v(lq2)", "v(vdd)", "i(vdd)")
 LATENCIES = range(0, 8)
 SAMPLE_LEAD_PS = 100.0
-
-
-class WaveformError(Exception):
-    pass
-
-
-def read_waveform(path):
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
-    path = Path(path)
-    if not path.is_file():
-        raise WaveformError(f"no waveform file {path}")
-    lines = path.read_text().splitlines()
-    if not lines:
-        raise WaveformError(f"{path} is empty")
-    names = lines[0].split()
-    if not names or names[0] != "time":
-        raise WaveformError(f"{path} has no header line of vector names")
-    missing = [name for name in COLUMNS if name not in names]
-    if missing:
-        raise WaveformError(f"{path} lacks {', '.join(missing)}")
-    columns = {name: [] for name in names}
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(names):
-            raise WaveformError(f"{path}:{number}: expected {len(names)} values, found {len(fields)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError as error:
-            raise WaveformError(f"{path}:{number}: {error}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise WaveformError(f"{path}:{number}: value is not finite")
-        for name, value in zip(names, values):
-            columns[name].append(value)
-    time = columns["time"]
-    if len(time) < 2 or any(later <= earlier for earlier, later in zip(time, time[1:])):
-        raise WaveformError(f"{path}: time does not increase")
-    return columns
-
-
-def crossings(time, values, threshold, rising):
-    """Interpolated times where values cross threshold in one direction."""
-    found = []
-    for index in range(1, len(values)):
-        before, after = values[index - 1], values[index]
-        crossed = before < threshold <= after if rising else before > threshold >= after
-        if crossed:
-            share = (threshold - before) / (after - before)
-            found.append(time[index - 1] + share * (time[index] - time[index - 1]))
-    return found
-
-
-def value_at(time, values, when):
-    """Linear interpolation; time is sorted."""
-    low, high = 0, len(time) - 1
-    if when <= time[0]:
-        return values[0]
-    if when >= time[high]:
-        return values[high]
-    while high - low > 1:
-        middle = (low + high) // 2
-        if time[middle] <= when:
-            low = middle
-        else:
-            high = middle
-    share = (when - time[low]) / (time[high] - time[low])
-    return values[low] + share * (values[high] - values[low])
 
 
 def received_bits(columns, skip_ps):
@@ -145,7 +80,7 @@ def average_power_mw(columns, start_s, stop_s):
 
 
 def evaluate(path, rate_mbps, skip_ps):
-    columns = read_waveform(path)
+    columns = read_waveform(path, COLUMNS)
     sent = prbs7(STREAMS[rate_mbps])
     pairs = received_bits(columns, skip_ps)
     latency, errors, bits = count_errors(pairs, rate_mbps, sent)
