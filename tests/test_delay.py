@@ -1,0 +1,265 @@
+"""Delay per code on synthetic clock and register waveforms."""
+
+import pytest
+
+import deckrun
+from ulurx import delay
+from ulurx.waveform import value_at
+
+VDD = 1.2
+SWING = 0.4
+PERIOD = 2500.0
+CLOCK_FALL = 250.0
+CLOCK_RISE = 1500.0
+CLOCK_RAMP = 100.0
+OUTPUT_RAMP = 40.0
+REGISTER_RAMP = 50.0
+REGISTER_DELAY = 100.0
+SAMPLE = 10.0
+HEADER = "time v(ckp) v(ck_dl) v(vdd) v(xdl.reg0) v(xdl.reg1) v(xdl.reg2) v(xdl.reg3)"
+
+
+def linear(start, step):
+    return [start + step * code for code in delay.CODES]
+
+
+def code_order(skip=(), brief=(), ends=3):
+    """Code of each ck_dl high phase, two at each code and ends at codes 0 and 15."""
+    order = []
+    for code in delay.CODES:
+        if code in skip or code in brief:
+            continue
+        order += [code] * (ends if code in (0, 15) else 2)
+    return order
+
+
+def line_edges(delays, duty=None, runt=None, swallow=None, skip=(), brief=(), stray=None,
+               ends=3):
+    """ck_dl edges (ps, level) and select register changes (ps, value).
+
+    High phase n rises after ckp rise n and falls after ckp fall n + 1, each by the delay of
+    its code less or plus half its duty error. The register takes the code of a phase
+    100 ps after the fall before it, like a register loaded as the tree root falls. A stray
+    (code, other) pair gives the first phase of code to the other code, 300 ps late.
+    """
+    duty = duty or {}
+    order = code_order(skip, brief, ends)
+    late = [0.0] * len(order)
+    if stray:
+        index = order.index(stray[0])
+        order[index] = stray[1]
+        late[index] = 300.0
+    edges, changes = [], []
+    last_fall = CLOCK_FALL + delays[0] + 0.5 * duty.get(0, 0.0)
+    edges.append((last_fall, 0))
+    swallowed = False
+    for index, code in enumerate(order):
+        offset = 0.5 * duty.get(code, 0.0)
+        rise = CLOCK_RISE + index * PERIOD + delays[code] + late[index] - offset
+        fall = CLOCK_FALL + (index + 1) * PERIOD + delays[code] + late[index] + offset
+        if index and code != order[index - 1]:
+            load = last_fall + REGISTER_DELAY
+            if code - 1 in brief:
+                changes.append((load, delay.gray(code - 1)))
+                changes.append((load + 300.0, delay.gray(code)))
+            else:
+                changes.append((load, delay.gray(code)))
+            if code == runt:
+                edges += [(load + 200.0, 1), (load + 350.0, 0)]
+            if code == swallow and not swallowed:
+                swallowed = True
+                continue
+        edges += [(rise, 1), (fall, 0)]
+        last_fall = fall
+    if 15 in brief:
+        changes.append((last_fall + REGISTER_DELAY, delay.gray(15)))
+    stop = last_fall + 1000.0
+    return edges, changes, stop
+
+
+def clock_edges(stop):
+    edges = []
+    for cycle in range(int(stop / PERIOD) + 1):
+        edges += [(CLOCK_FALL + cycle * PERIOD, 0), (CLOCK_RISE + cycle * PERIOD, 1)]
+    return [(when, level) for when, level in edges if when + CLOCK_RAMP < stop]
+
+
+def breakpoints(edges, start, high, ramp, stop):
+    """Piecewise-linear corners of a signal with linear edges centred on their times."""
+    times, values = [0.0], [start]
+    level = start
+    for when, new in sorted(edges):
+        times += [when - 0.5 * ramp, when + 0.5 * ramp]
+        values += [level, new * high]
+        level = new * high
+    times.append(stop)
+    values.append(level)
+    return times, values
+
+
+def synthesize(path, delays, drop=None, garble=None, stuck=False, **options):
+    """Write a wrdata-style file of ckp, ck_dl, vdd and the select register."""
+    edges, changes, stop = line_edges(delays, **options)
+    signals = {
+        "v(ckp)": breakpoints(clock_edges(stop), SWING, SWING, CLOCK_RAMP, stop),
+        "v(ck_dl)": breakpoints([] if stuck else edges, VDD, VDD, OUTPUT_RAMP, stop),
+    }
+    for bit in range(4):
+        bit_changes = [(when, (value >> bit) & 1) for when, value in changes]
+        signals[f"v(xdl.reg{bit})"] = breakpoints(bit_changes, 0.0, VDD, REGISTER_RAMP, stop)
+
+    names = HEADER.split()
+    if drop:
+        names.remove(drop)
+    lines = [" ".join(names)]
+    time = 0.0
+    while time <= stop:
+        row = []
+        for name in names[1:]:
+            if name == "v(vdd)":
+                row.append(VDD)
+            else:
+                row.append(value_at(*signals[name], time))
+        lines.append(" ".join(f"{value:.9e}" for value in [time * 1e-12] + row))
+        time += SAMPLE
+    if garble:
+        lines[garble] = lines[garble].rsplit(" ", 1)[0] + " 0.6x"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def figures(path, capsys):
+    assert delay.main(["--waveform", str(path)]) == 0
+    return deckrun.figures(capsys.readouterr().out)
+
+
+def assert_delays(found, delays):
+    for code in delay.CODES:
+        assert found[f"delay_code_{code}_ps"] == pytest.approx(delays[code], abs=1.0)
+
+
+def test_known_delays_are_read_back(tmp_path, capsys):
+    delays = linear(600.0, 100.0)
+    found = figures(synthesize(tmp_path / "delay.txt", delays), capsys)
+    assert_delays(found, delays)
+    assert found["min_step_ps"] == pytest.approx(100.0, abs=1.0)
+    assert found["max_step_ps"] == pytest.approx(100.0, abs=1.0)
+    assert found["span_ps"] == pytest.approx(1500.0, abs=1.0)
+    assert found["duty_error_ps"] == pytest.approx(0.0, abs=1.0)
+
+
+@pytest.mark.parametrize("large", [2, 12])
+def test_span_and_largest_step(tmp_path, capsys, large):
+    delays = linear(600.0, 100.0)
+    for code in range(large + 1, 16):
+        delays[code] += 75.0
+    found = figures(synthesize(tmp_path / "delay.txt", delays), capsys)
+    assert_delays(found, delays)
+    assert found["max_step_ps"] == pytest.approx(175.0, abs=1.0)
+    assert found["min_step_ps"] == pytest.approx(100.0, abs=1.0)
+    assert found["span_ps"] == pytest.approx(1575.0, abs=1.0)
+
+
+def test_swapped_codes_give_a_negative_step(tmp_path, capsys):
+    delays = linear(600.0, 100.0)
+    delays[6], delays[7] = delays[7], delays[6]
+    found = figures(synthesize(tmp_path / "delay.txt", delays), capsys)
+    assert_delays(found, delays)
+    assert found["min_step_ps"] == pytest.approx(-100.0, abs=1.0)
+    assert found["max_step_ps"] == pytest.approx(200.0, abs=1.0)
+
+
+@pytest.mark.parametrize("duty, worst", [
+    ({3: 30.0, 11: -45.0}, 45.0),
+    ({3: -45.0, 11: 30.0}, 45.0),
+    ({3: 45.0, 11: -30.0}, 45.0),
+    ({3: -30.0, 11: 45.0}, 45.0),
+])
+def test_duty_error_is_the_worst_code(tmp_path, capsys, duty, worst):
+    delays = linear(600.0, 100.0)
+    found = figures(synthesize(tmp_path / "delay.txt", delays, duty=duty), capsys)
+    assert_delays(found, delays)
+    assert found["duty_error_ps"] == pytest.approx(worst, abs=1.0)
+
+
+@pytest.mark.parametrize("case", [
+    {"runt": 5},
+    {"swallow": 9},
+    {"runt": 3, "swallow": 12},
+])
+def test_runt_and_swallowed_pulse_keep_the_pairing(tmp_path, capsys, case):
+    delays = linear(600.0, 100.0)
+    found = figures(synthesize(tmp_path / "delay.txt", delays, **case), capsys)
+    assert_delays(found, delays)
+    assert found["min_step_ps"] == pytest.approx(100.0, abs=1.0)
+    assert found["duty_error_ps"] == pytest.approx(0.0, abs=1.0)
+
+
+@pytest.mark.parametrize("stray", [(4, 10), (11, 2)])
+def test_stray_code_in_a_change_is_not_measured(tmp_path, capsys, stray):
+    delays = linear(600.0, 100.0)
+    found = figures(synthesize(tmp_path / "delay.txt", delays, stray=stray), capsys)
+    assert_delays(found, delays)
+    assert found["max_step_ps"] == pytest.approx(100.0, abs=1.0)
+
+
+@pytest.mark.parametrize("start, step", [(1400.0, 180.0), (1500.0, 200.0)])
+def test_delays_beyond_one_period(tmp_path, capsys, start, step):
+    delays = linear(start, step)
+    assert delays[15] > 1.5 * PERIOD
+    found = figures(synthesize(tmp_path / "delay.txt", delays), capsys)
+    assert_delays(found, delays)
+    assert found["span_ps"] == pytest.approx(15 * step, abs=1.0)
+
+
+def test_missing_file_fails(tmp_path, capsys):
+    assert delay.main(["--waveform", str(tmp_path / "absent.txt")]) != 0
+    assert "=" not in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("drop", ["v(ck_dl)", "v(ckp)", "v(vdd)", "v(xdl.reg2)"])
+def test_missing_vector_fails(tmp_path, capsys, drop):
+    path = synthesize(tmp_path / "delay.txt", linear(600.0, 100.0), drop=drop)
+    assert delay.main(["--waveform", str(path)]) != 0
+    assert "=" not in capsys.readouterr().out
+
+
+def test_garbled_line_fails(tmp_path, capsys):
+    path = synthesize(tmp_path / "delay.txt", linear(600.0, 100.0), garble=500)
+    assert delay.main(["--waveform", str(path)]) != 0
+    assert "=" not in capsys.readouterr().out
+
+
+def test_short_line_fails(tmp_path, capsys):
+    path = synthesize(tmp_path / "delay.txt", linear(600.0, 100.0))
+    lines = path.read_text().splitlines()
+    lines[800] = " ".join(lines[800].split()[:-1])
+    path.write_text("\n".join(lines) + "\n")
+    assert delay.main(["--waveform", str(path)]) != 0
+    assert "=" not in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("case", [{"skip": (7,)}, {"brief": (7,)}, {"brief": (15,)}])
+def test_code_never_held_fails(tmp_path, capsys, case):
+    path = synthesize(tmp_path / "delay.txt", linear(600.0, 100.0), **case)
+    assert delay.main(["--waveform", str(path)]) != 0
+    assert "=" not in capsys.readouterr().out
+
+
+def test_stuck_output_fails(tmp_path, capsys):
+    path = synthesize(tmp_path / "delay.txt", linear(600.0, 100.0), stuck=True)
+    assert delay.main(["--waveform", str(path)]) != 0
+    assert "=" not in capsys.readouterr().out
+
+
+def test_no_signoff_folder_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert delay.main([]) != 0
+
+
+def test_deck_writes_what_the_script_reads(tmp_path, capsys):
+    result = deckrun.run("benches/delay.sp", "delay_codes.cir", tmp_path)
+    assert result.returncode == 0, result.output
+    found = figures(tmp_path / delay.WAVEFORM, capsys)
+    assert_delays(found, linear(800.0, 150.0))
+    assert found["span_ps"] == pytest.approx(2250.0, abs=1.0)

@@ -1,0 +1,164 @@
+"""Delay per code of the delay line."""
+
+import argparse
+import os
+from pathlib import Path
+import sys
+
+from ulurx.waveform import WaveformError, crossings, read_waveform, value_at
+
+WAVEFORM = "delay.txt"
+CLOCK = "v(ckp)"
+OUTPUT = "v(ck_dl)"
+SUPPLY = "v(vdd)"
+REGISTER = tuple(f"v(xdl.reg{bit})" for bit in range(4))
+COLUMNS = (CLOCK, OUTPUT, SUPPLY) + REGISTER
+CODES = range(16)
+CLOCK_MIDDLE = 0.2
+
+
+def gray(code):
+    return code ^ (code >> 1)
+
+
+def log(message):
+    print(f"delay: {message}", file=sys.stderr, flush=True)
+
+
+def high_phases(rises, falls):
+    """(rise, fall) of every high phase whose both edges were seen."""
+    edges = sorted([(when, True) for when in rises] + [(when, False) for when in falls])
+    return [(first[0], second[0]) for first, second in zip(edges, edges[1:])
+            if first[1] and not second[1]]
+
+
+def held_values(time, bits, threshold):
+    """(start, stop, value) of each stretch over which the register bits do not change."""
+    changes = sorted(when for values in bits for rising in (True, False)
+                     for when in crossings(time, values, threshold, rising))
+    bounds = [time[0]] + changes + [time[-1]]
+    stretches = []
+    for start, stop in zip(bounds, bounds[1:]):
+        if stop <= start:
+            continue
+        middle = 0.5 * (start + stop)
+        value = sum(1 << bit for bit, values in enumerate(bits)
+                    if value_at(time, values, middle) > threshold)
+        stretches.append((start, stop, value))
+    return stretches
+
+
+def measured_phases(phases, stretches):
+    """Last whole high phase at each code, searched in code order.
+
+    A code is looked for only after the stretch of the code before it, so that a value
+    caught during a code change cannot stand in for an earlier code.
+    """
+    chosen = []
+    after = float("-inf")
+    for code in CODES:
+        found = None
+        for start, stop, value in stretches:
+            if start < after or value != gray(code):
+                continue
+            inside = [phase for phase in phases if start <= phase[0] and phase[1] <= stop]
+            if inside:
+                found = inside[-1]
+                after = stop
+                break
+        if found is None:
+            raise WaveformError(
+                f"the select register never holds code {code} (Gray {gray(code):04b}) "
+                "over a whole high phase of ck_dl")
+        chosen.append(found)
+    return chosen
+
+
+def paired_delay(edge, clock_edges, previous, period):
+    """Delay of a ck_dl edge from the ckp edge that keeps it nearest the previous delay."""
+    expected = edge - previous
+    source = min(clock_edges, key=lambda when: abs(when - expected))
+    if abs(source - expected) >= 0.5 * period:
+        raise WaveformError(f"no ckp edge within half a period of {expected * 1e9:.3f} ns")
+    delay = edge - source
+    if delay <= 0:
+        raise WaveformError(f"ck_dl edge at {edge * 1e9:.3f} ns comes before its ckp edge")
+    return delay
+
+
+def evaluate(path):
+    columns = read_waveform(path, COLUMNS)
+    time = columns["time"]
+    log(f"read {len(time)} points from {path}")
+    supply = columns[SUPPLY]
+    half = 0.5 * sum(supply) / len(supply)
+
+    # Find the edges
+    clock_rises = crossings(time, columns[CLOCK], CLOCK_MIDDLE, rising=True)
+    clock_falls = crossings(time, columns[CLOCK], CLOCK_MIDDLE, rising=False)
+    rises = crossings(time, columns[OUTPUT], half, rising=True)
+    falls = crossings(time, columns[OUTPUT], half, rising=False)
+    if len(clock_rises) < 2 or len(clock_falls) < 2:
+        raise WaveformError("ckp has fewer than two rising and two falling edges")
+    if not rises or not falls:
+        raise WaveformError("ck_dl has no rising or no falling edge")
+    period = (clock_rises[-1] - clock_rises[0]) / (len(clock_rises) - 1)
+
+    # Pair the start-up edges by index
+    # Code 0 is held from time zero, so the first ck_dl edges answer the first ckp edges.
+    rise_delay = rises[0] - clock_rises[0]
+    fall_delay = falls[0] - clock_falls[0]
+    if not 0 < rise_delay < period or not 0 < fall_delay < period:
+        raise WaveformError("the first ck_dl edges do not follow the first ckp edges within a period")
+
+    # Pick the phase of each code
+    phases = high_phases(rises, falls)
+    stretches = held_values(time, [columns[name] for name in REGISTER], half)
+    chosen = measured_phases(phases, stretches)
+
+    # Follow the delay from code to code
+    delays, duty_errors = [], []
+    for code, (rise, fall) in zip(CODES, chosen):
+        rise_delay = paired_delay(rise, clock_rises, rise_delay, period)
+        fall_delay = paired_delay(fall, clock_falls, fall_delay, period)
+        delays.append(0.5e12 * (rise_delay + fall_delay))
+        duty_errors.append(1e12 * abs(fall - rise - 0.5 * period))
+        log(f"code {code}: phase {rise * 1e9:.3f} to {fall * 1e9:.3f} ns, "
+            f"rise {rise_delay * 1e12:.1f} ps, fall {fall_delay * 1e12:.1f} ps")
+
+    steps = [later - earlier for earlier, later in zip(delays, delays[1:])]
+    return {
+        "delays": delays,
+        "min_step_ps": min(steps),
+        "max_step_ps": max(steps),
+        "span_ps": delays[-1] - delays[0],
+        "duty_error_ps": max(duty_errors),
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Delay per code from a delay bench run.")
+    parser.add_argument("--waveform", help=f"wrdata file (default: $SIGNOFF_DIR/{WAVEFORM})")
+    args = parser.parse_args(argv)
+
+    path = args.waveform
+    if path is None:
+        folder = os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            print("delay: SIGNOFF_DIR is not set and no --waveform given", file=sys.stderr)
+            return 2
+        path = Path(folder) / WAVEFORM
+    try:
+        result = evaluate(path)
+    except WaveformError as error:
+        print(f"delay: {error}", file=sys.stderr)
+        return 1
+    for code, delay in zip(CODES, result["delays"]):
+        print(f"delay_code_{code}_ps = {delay:.2f}")
+    for name in ("min_step_ps", "max_step_ps", "span_ps", "duty_error_ps"):
+        print(f"{name} = {result[name]:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
