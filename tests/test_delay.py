@@ -24,7 +24,7 @@ def linear(start, step):
 
 
 def code_order(skip=(), brief=(), ends=3):
-    """Code of each ck_dl high phase, two at each code and ends at codes 0 and 15."""
+    """Code of each ck_dl high phase, two phases a code and ends phases at codes 0 and 15."""
     order = []
     for code in delay.CODES:
         if code in skip or code in brief:
@@ -167,6 +167,19 @@ def test_swapped_codes_give_a_negative_step(tmp_path, capsys):
     assert_delays(found, delays)
     assert found["min_step_ps"] == pytest.approx(-100.0, abs=1.0)
     assert found["max_step_ps"] == pytest.approx(200.0, abs=1.0)
+
+
+@pytest.mark.parametrize("early, late", [(-40.0, -90.0), (-90.0, -40.0)])
+def test_smallest_step_is_the_worst_fall(tmp_path, capsys, early, late):
+    delays = linear(600.0, 100.0)
+    for code in range(4, 16):
+        delays[code] += early - 100.0
+    for code in range(12, 16):
+        delays[code] += late - 100.0
+    found = figures(synthesize(tmp_path / "delay.txt", delays), capsys)
+    assert_delays(found, delays)
+    assert found["min_step_ps"] == pytest.approx(min(early, late), abs=1.0)
+    assert found["max_step_ps"] == pytest.approx(100.0, abs=1.0)
 
 
 @pytest.mark.parametrize("duty, worst", [
