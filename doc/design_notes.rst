@@ -58,7 +58,7 @@ dcode captured during its change
    With the select register clocked from the tree root, dcode launched on ckout landed on the capture edge at the slow and cold corners, and a step from 7 to 8 was taken as 0000 (``dstep`` bench). A capture register clocked 0.3 ns (fast) to 0.7 ns (slow) into ck_dl's low phase now takes dcode first and feeds the select register. A new code therefore takes effect two cycles after the ckout edge that launched it. dcode must be settled within 1.2 ns of ckout's rising edge, and the launch chain of the bench leaves 349 ps of margin at the cold corner.
 
 Start-up runts
-   At the operating point the registers came up at a random code, so the first select change jumped many codes. The delay benches start the clock high, set the slave latches of the registers with ``.ic``, and reset the load flip-flops at the operating point.
+   At the operating point the registers came up at a random code, so the first select change jumped many codes. The delay benches start the clock high and set the slave latches of the registers with ``.ic``, and the ``dstep`` bench also resets its own flip-flops at the operating point.
 
 Reference
 ---------
@@ -100,7 +100,7 @@ Code pair of the step bench
    The ``dstep`` bench counted the code changes but not the codes. With bits 2 and 3 stuck, base 7 stepped to 4 instead of 8 and still gave figures. The code at each capture must now be the base or the base with its mask bits flipped.
 
 Planted fault at the fast corner
-   With two select bits swapped, the ``delay`` bench failed the monotonic row at tt, slow and cold (smallest step -117, -179 and -197 ps) but gave no figure at the fast corner. The faulted line puts runt pulses on ck_dl, which clock the code counter on ckout, so the select register leaves the expected sequence and the bench stops without figures. An error is not a catch, so the fault check fails and is listed in ``signoff/pending``. The fix is a delay bench whose codes do not depend on ck_dl.
+   With two select bits swapped, the ``delay`` bench failed the monotonic row at tt, slow and cold (smallest step -117, -179 and -197 ps) but gave no figure at the fast corner. The faulted line puts runt pulses on ck_dl, which clocked the bench's code counter on ckout, so the select register left the expected sequence and the bench stopped without figures. An error is not a catch. The bench now steps dcode from ideal sources through 50 ohm, two clock periods a code, so the code sequence no longer depends on ck_dl. A code that lands on a capture edge and is taken a period late still drives one whole high phase. ``ulurx/delay.py`` pairs each ck_dl edge with the ckp edge nearest to the previous code's delay rather than counting edges, and measures the last high phase that the select register holds at each code, so runts and swallowed pulses at a code change do not shift the result. Under the fault the smallest step is now -92 ps at fast, -118 ps at tt, -185 ps at slow and -209 ps at cold. The longer run costs about 1.3 times the CPU time of the old bench.
 
 Insertion delay drift
    At a fixed code, the delay from the clock pins to ck_dl moves from -450 ps (fast) to +919 ps (cold) about typical at code 7, against a budget of +/-200 ps (``delay`` bench). The clock receiver alone moves from 220 to 387 ps, and the starved cells, whose switches follow the input ramp, move the rest. The receive rows hold at every corner because each run finds its own bit latency. The drift stays open until the replica-biased delay line of the later work.
