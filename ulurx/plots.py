@@ -30,7 +30,7 @@ def plot_delay(run_folder, output, label):
 
     figure, axes = pyplot.subplots(figsize=(5.0, 3.4), dpi=100)
     for corner in CORNERS:
-        delays = delay_per_code(Path(run_folder) / "delay" / corner / "run.log")
+        delays = delay_per_code(Path(run_folder) / "delay" / corner / "post.log")
         axes.plot(list(CODES), delays, marker="o", markersize=3, label=corner)
     axes.set_xlabel("dcode")
     axes.set_ylabel("ckp to ck_dl (ps)")
