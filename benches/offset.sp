@@ -74,7 +74,7 @@ repeat 7
   alter Vlev2 dc = level2
   alter Vlev3 dc = level3
   alter Vlev4 dc = level4
-  tran 20p 16.3n
+  tran 20p 16.3n 0 40p
 
   * a transient that stopped short leaves the last decisions unread
   if time[length(time) - 1] lt 16.2e-9
