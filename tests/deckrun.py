@@ -17,6 +17,10 @@ class Result:
     output: str
     figures: dict
 
+    @property
+    def errors(self):
+        return [line for line in self.output.splitlines() if line.startswith("error:")]
+
 
 def control_block(deck_text):
     """The deck's .csparam lines and its .control ... .endc block, as written."""
@@ -66,4 +70,6 @@ def run(deck, case, folder, replace=()):
         timeout=SECONDS,
     )
     output = completed.stdout + completed.stderr
-    return Result(completed.returncode, output, figures(completed.stdout))
+    result = Result(completed.returncode, output, figures(completed.stdout))
+    print(f"deckrun: exits {result.returncode} with {result.figures}", flush=True)
+    return result

@@ -8,14 +8,6 @@ DECK = "benches/clkrx.sp"
 STOP = "tran $&step 15n 0 10p"
 
 
-def run(case, tmp_path, replace=()):
-    result = deckrun.run(DECK, case, tmp_path, replace)
-    print(f"clkrx: {case} exits {result.returncode} with {result.figures}")
-    return result
-
-
-def errors(result):
-    return [line for line in result.output.splitlines() if line.startswith("error:")]
 
 
 @pytest.mark.parametrize("case, delay_ps, duty_pct, power_mw", [
@@ -23,7 +15,7 @@ def errors(result):
     ("clkrx_late_rise.cir", 210.0, 7.2, 0.60),
 ])
 def test_known_edges_and_supply(case, delay_ps, duty_pct, power_mw, tmp_path):
-    result = run(case, tmp_path)
+    result = deckrun.run(DECK, case, tmp_path)
     assert result.returncode == 0, result.output
     assert result.figures["delay_ps"] == pytest.approx(delay_ps, abs=2.0)
     assert result.figures["duty_error_pct"] == pytest.approx(duty_pct, abs=0.1)
@@ -39,15 +31,15 @@ def test_known_edges_and_supply(case, delay_ps, duty_pct, power_mw, tmp_path):
     ("clkrx_no_current.cir", "no supply current"),
 ])
 def test_bad_ck_rx_fails(case, message, tmp_path):
-    result = run(case, tmp_path)
+    result = deckrun.run(DECK, case, tmp_path)
     assert result.returncode != 0
     assert not result.figures
-    assert any(message in line for line in errors(result)), result.output
+    assert any(message in line for line in result.errors), result.output
 
 
 @pytest.mark.parametrize("stop", ["4n", "10n", "12n"])
 def test_short_run_fails(stop, tmp_path):
-    result = run("clkrx_late_fall.cir", tmp_path, [(STOP, f"tran $&step {stop} 0 10p")])
+    result = deckrun.run(DECK, "clkrx_late_fall.cir", tmp_path, [(STOP, f"tran $&step {stop} 0 10p")])
     assert result.returncode != 0
     assert not result.figures
-    assert "error: the run ends inside the measured cycles" in errors(result)
+    assert "error: the run ends inside the measured cycles" in result.errors

@@ -7,14 +7,6 @@ import deckrun
 DECK = "benches/dstep.sp"
 
 
-def run(case, tmp_path, replace=()):
-    result = deckrun.run(DECK, case, tmp_path, replace)
-    print(f"dstep: {case} exits {result.returncode} with {result.figures}")
-    return result
-
-
-def errors(result):
-    return [line for line in result.output.splitlines() if line.startswith("error:")]
 
 
 # The worst step is at base 7 in the first case, at base 0 in the second (a runt) and at
@@ -25,7 +17,7 @@ def errors(result):
     ("dstep_last.cir", 1050.0, 290.0, 1850.0),
 ])
 def test_known_steps(case, pulse_ps, setup_ps, hold_ps, tmp_path):
-    result = run(case, tmp_path)
+    result = deckrun.run(DECK, case, tmp_path)
     assert result.returncode == 0, result.output
     assert result.figures["min_pulse_ps"] == pytest.approx(pulse_ps, abs=2.0)
     assert result.figures["dcode_setup_ps"] == pytest.approx(setup_ps, abs=2.0)
@@ -38,15 +30,15 @@ def test_known_steps(case, pulse_ps, setup_ps, hold_ps, tmp_path):
     ("dstep_wrong_pair.cir", "error: dcode is 4 at base 7, neither base nor base xor mask"),
 ])
 def test_bad_steps_fail(case, message, tmp_path):
-    result = run(case, tmp_path)
+    result = deckrun.run(DECK, case, tmp_path)
     assert result.returncode != 0
     assert not result.figures
-    assert message in errors(result), result.output
+    assert message in result.errors, result.output
 
 
 def test_short_run_fails(tmp_path):
-    result = run("dstep_steps.cir", tmp_path, [("tran 10p $&stop", "tran 10p 13n")])
+    result = deckrun.run(DECK, "dstep_steps.cir", tmp_path, [("tran 10p $&stop", "tran 10p 13n")])
     assert result.returncode != 0
     assert not result.figures
-    assert any(line.startswith("error: the run at base 0 ends at") for line in errors(result)), \
+    assert any(line.startswith("error: the run at base 0 ends at") for line in result.errors), \
         result.output

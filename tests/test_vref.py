@@ -8,14 +8,6 @@ DECK = "benches/vref.sp"
 STOP = "tran 0.5n 480n"
 
 
-def run(case, tmp_path, replace=()):
-    result = deckrun.run(DECK, case, tmp_path, replace)
-    print(f"vref: {case} exits {result.returncode} with {result.figures}")
-    return result
-
-
-def errors(result):
-    return [line for line in result.output.splitlines() if line.startswith("error:")]
 
 
 @pytest.mark.parametrize("case, settle_ns, error_mv, ripple_mv, ladder_ua", [
@@ -23,7 +15,7 @@ def errors(result):
     ("vref_kick_below.cir", 210.0, 3.5, 4.5, 30.0),
 ])
 def test_known_settling_and_kicks(case, settle_ns, error_mv, ripple_mv, ladder_ua, tmp_path):
-    result = run(case, tmp_path)
+    result = deckrun.run(DECK, case, tmp_path)
     assert result.returncode == 0, result.output
     assert result.figures["settle_ns"] == pytest.approx(settle_ns, abs=0.5)
     assert result.figures["error_mv"] == pytest.approx(error_mv, abs=0.02)
@@ -32,13 +24,13 @@ def test_known_settling_and_kicks(case, settle_ns, error_mv, ripple_mv, ladder_u
 
 
 def test_slow_settling_reads_its_time_constants(tmp_path):
-    result = run("vref_slow.cir", tmp_path)
+    result = deckrun.run(DECK, "vref_slow.cir", tmp_path)
     assert result.returncode == 0, result.output
     assert result.figures["settle_ns"] == pytest.approx(280.0, rel=0.02)
 
 
 def test_spike_at_the_code_change_is_not_settled(tmp_path):
-    result = run("vref_spike.cir", tmp_path)
+    result = deckrun.run(DECK, "vref_spike.cir", tmp_path)
     assert result.returncode == 0, result.output
     assert result.figures["settle_ns"] == pytest.approx(140.0, abs=0.5)
 
@@ -49,15 +41,15 @@ def test_spike_at_the_code_change_is_not_settled(tmp_path):
     ("vref_no_ladder.cir", "error: no ladder current"),
 ])
 def test_bad_vref_fails(case, message, tmp_path):
-    result = run(case, tmp_path)
+    result = deckrun.run(DECK, case, tmp_path)
     assert result.returncode != 0
     assert "settle_ns" not in result.figures
-    assert message in errors(result), result.output
+    assert message in result.errors, result.output
 
 
 @pytest.mark.parametrize("stop", ["300n", "450n"])
 def test_short_run_fails(stop, tmp_path):
-    result = run("vref_kick_above.cir", tmp_path, [(STOP, f"tran 0.5n {stop}")])
+    result = deckrun.run(DECK, "vref_kick_above.cir", tmp_path, [(STOP, f"tran 0.5n {stop}")])
     assert result.returncode != 0
     assert "settle_ns" not in result.figures
-    assert any(line.startswith("error: the run ends at") for line in errors(result)), result.output
+    assert any(line.startswith("error: the run ends at") for line in result.errors), result.output

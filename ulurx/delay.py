@@ -1,11 +1,9 @@
 """Delay per code of the delay line."""
 
 import argparse
-import os
-from pathlib import Path
 import sys
 
-from ulurx.waveform import WaveformError, crossings, read_waveform, value_at
+from ulurx.waveform import WaveformError, crossings, read_waveform, run_file, value_at
 
 WAVEFORM = "delay.txt"
 CLOCK = "v(ckp)"
@@ -141,15 +139,8 @@ def main(argv=None):
     parser.add_argument("--waveform", help=f"wrdata file (default: $SIGNOFF_DIR/{WAVEFORM})")
     args = parser.parse_args(argv)
 
-    path = args.waveform
-    if path is None:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            print("delay: SIGNOFF_DIR is not set and no --waveform given", file=sys.stderr)
-            return 2
-        path = Path(folder) / WAVEFORM
     try:
-        result = evaluate(path)
+        result = evaluate(run_file(args.waveform, WAVEFORM))
     except WaveformError as error:
         print(f"delay: {error}", file=sys.stderr)
         return 1

@@ -2,12 +2,10 @@
 
 import argparse
 import math
-import os
-from pathlib import Path
 import sys
 
 from ulurx.stimulus import STREAMS, prbs7, unit_interval_ps
-from ulurx.waveform import WaveformError, crossings, read_waveform, value_at
+from ulurx.waveform import WaveformError, crossings, read_waveform, run_file, value_at
 
 WAVEFORM = "receive.txt"
 COLUMNS = ("v(ckout)", "v(lq1)", "v(lq2)", "v(vdd)", "i(vdd)")
@@ -100,15 +98,8 @@ def main(argv=None):
     parser.add_argument("--waveform", help="wrdata file (default: $SIGNOFF_DIR/receive.txt)")
     args = parser.parse_args(argv)
 
-    path = args.waveform
-    if path is None:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            print("receive: SIGNOFF_DIR is not set and no --waveform given", file=sys.stderr)
-            return 2
-        path = Path(folder) / WAVEFORM
     try:
-        result = evaluate(path, args.rate, args.skip_ns * 1e3)
+        result = evaluate(run_file(args.waveform, WAVEFORM), args.rate, args.skip_ns * 1e3)
     except WaveformError as error:
         print(f"receive: {error}", file=sys.stderr)
         return 1

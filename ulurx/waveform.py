@@ -1,6 +1,7 @@
 """Waveforms written by ngspice's wrdata."""
 
 import math
+import os
 from pathlib import Path
 
 
@@ -68,3 +69,13 @@ def value_at(time, values, when):
             high = middle
     share = (when - time[low]) / (time[high] - time[low])
     return values[low] + share * (values[high] - values[low])
+
+
+def run_file(given, name):
+    """The file given, or name in the sign-off run folder $SIGNOFF_DIR."""
+    if given is not None:
+        return Path(given)
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise WaveformError("SIGNOFF_DIR is not set and no --waveform given")
+    return Path(folder) / name
