@@ -60,7 +60,9 @@ Rdc3 dc3 dcode3 50
 .control
 set num_threads=1
 save v(ckp) v(ck_dl) v(vdd) v(xdl.reg0) v(xdl.reg1) v(xdl.reg2) v(xdl.reg3)
-tran 50p 85n 0 1n
+* Cap the internal step at 20 ps. With the kit's default tolerance the step control alone
+* let the crossings of the starved ramps wander by up to 20 ps from code to code.
+tran 50p 85n 0 20p
 
 * write the edges and the select register for ulurx.delay
 set wr_singlescale
