@@ -89,12 +89,12 @@ The registers of the delay line have no reset. After the clock starts, the first
 Vref
 ----
 
-vref comes from a ladder of 96 rppd units between vss and vdd, so it follows vdd (180 mV at 1.08 V and 220 mV at 1.32 V for code 16). The ladder draws about 25 uA at typical. After a code change, wait at least 250 ns before you rely on vref, which covers seven time constants of the full-scale step at every corner.
+vref comes from a ladder of 96 rppd units between vss and vdd, so it follows vdd (180 mV at 1.08 V and 220 mV at 1.32 V for code 16). The ladder draws about 33 uA at typical. After a code change, wait at least 250 ns before you rely on vref. Seven time constants of the full-scale step take at most 189 ns (cold corner, ``vref`` bench, schematic).
 
 Choosing the delay code
 -----------------------
 
-The delay from the clock pins to ck_dl rises by about 117 ps a code at typical (88 to 92 ps at fast, 162 to 177 ps at the slow corners), on top of 908 ps at code 0, which includes the clock receiver (278 ps). The receive benches send the clock edge-aligned with the data and use code 7, which places q1's sampling instant near the middle of its bit at typical. Codes and delays of the run named in the README are plotted in ``doc/delay_per_code.png``.
+The delay from the clock pins to ck_dl rises by about 118 ps a code at typical (87 to 95 ps at fast, 162 to 179 ps at the slow corners), on top of 916 ps at code 0, which includes the clock receiver (278 ps). The receive benches send the clock edge-aligned with the data and use code 7, which places q1's sampling instant near the middle of its bit at typical. Codes and delays of the runs named in the README are plotted in ``doc/delay_per_code.png``.
 
 At a fixed code the insertion delay drifts far more over corners than the plan's budget of +/-200 ps. Measured in the ``delay`` bench (schematic):
 
@@ -107,14 +107,14 @@ At a fixed code the insertion delay drifts far more over corners than the plan's
      - slow
      - cold
    * - 7
-     - 1277 ps
-     - 1726 ps
-     - 2517 ps
-     - 2645 ps
+     - 1299 ps
+     - 1743 ps
+     - 2532 ps
+     - 2657 ps
    * - 12
-     - 1733 ps
-     - 2314 ps
-     - 3340 ps
-     - 3516 ps
+     - 1758 ps
+     - 2336 ps
+     - 3360 ps
+     - 3534 ps
 
 The receive rows still hold at every corner, because each run starts at its own corner and finds its own bit latency, and the sampling instant moves by close to a whole unit interval. A link that is trained at one temperature and then drifts to another will pass through the edge of the eye. The replica-biased delay line of the later work is meant to hold the step over supply and temperature, and this item stays open in ``signoff/pending`` until then.

@@ -22,32 +22,35 @@ ULURX is a one-lane, source-synchronous, double-data-rate receiver macro for IHP
 
 ## Results
 
-Every figure below comes from the schematic, with estimated wire loads, in the run `signoff run signoff/ulurx.toml` that CI made on a clean clone of commit 45006bb. No block is drawn yet, so the rows that the specification judges after extraction (clock-to-Q and aperture) are met on the schematic only.
+Every figure below comes from the schematic, with estimated wire loads. All but the four delay-line rows come from the run `signoff run signoff/ulurx.toml` that `.ci/run` made on a clean clone of commit 2b149c4. The delay bench then got a 20 ps cap on its internal time step (see the design notes), and its four rows come from `signoff sim signoff/ulurx.toml delay` at each corner on commit cabe2b7. No block is drawn yet, so the rows that the specification judges after extraction (clock-to-Q and aperture) are met on the schematic only. The margin is the distance to the limit at the worst corner, as a share of the limit.
 
-| Row | Limit | Figure | Worst corner | Bench |
-|---|---|---|---|---|
-| Bit errors, PRBS7 at 800 Mbit/s, code 7, typical | 0 | 0 of 158 bits | tt | prbs |
-| Bit errors, PRBS7 at 800 Mbit/s, code 7, every corner | 0 | 0 (158 to 160 bits) | all four | prbs |
-| Bit errors with the clock 585 ps ahead, code 12, every corner | 0 | 0 | all four | prbs |
-| Bit errors at 1.2 Gbit/s (stretch) | 0 | 0 of 152 bits | tt | prbs_fast |
-| Total power at 800 Mbit/s | 2 mW | 1.085 mW | tt | prbs |
-| Clock-to-Q at 20 mV overdrive | 900 ps | 847.9 ps | cold | c2q |
-| Setup-plus-hold aperture | 300 ps | 44.2 ps | cold | aperture |
-| Offset of the rising-edge flip-flop, 3 sigma of 30 samples | +/-30 mV | -12.8 to +16.4 mV | tt | offset |
-| Offset of the falling-edge flip-flop, 3 sigma of 30 samples | +/-30 mV | -10.5 to +15.6 mV | tt | offset |
-| Smallest delay step (monotonic) | at least 1 ps | 88.8 ps | fast | delay |
-| Delay span | at least 1250 ps | 1363 ps | fast | delay |
-| Largest delay step | 200 ps | 176.7 ps | cold | delay |
-| ck_dl duty-cycle error | 50 ps | 12.2 ps | fast | delay |
-| ck_rx duty-cycle error | 2 % | 1.23 % | cold | clkrx |
-| Shortest ck_dl pulse while the code steps | at least 1000 ps | 1086 ps | cold | dstep |
-| dcode margin before its capture edge | at least 300 ps | 349 ps | cold | dstep |
-| Vref settling, code 0 to 31, seven time constants | 250 ns | 229 ns | cold | vref |
-| Vref error at code 31 with the sampler clocking | 5 mV | 4.1 mV | fast | vref |
+| Row | Limit | Figure | Worst corner | Margin | Bench |
+|---|---|---|---|---|---|
+| Bit errors, PRBS7 at 800 Mbit/s, code 7, typical | 0 | 0 of 132 bits | tt | | prbs |
+| Bit errors, PRBS7 at 800 Mbit/s, code 7, every corner | 0 | 0 | all four | | prbs |
+| PRBS7 bits checked | at least 128 | 132 to 134 | tt, fast | 3 % | prbs |
+| Bit errors with the clock 585 ps ahead, code 12, every corner | 0 | 0 (132 to 134 bits) | all four | | prbs |
+| Bit errors at 1.2 Gbit/s (stretch) | 0 | 0 of 134 bits | tt | | prbs_fast |
+| Total power at 800 Mbit/s | 2 mW | 1.101 mW | tt | 45 % | prbs |
+| Clock-to-Q at 20 mV overdrive | 900 ps | 849.6 ps | cold | 5.6 % | c2q |
+| Setup-plus-hold aperture | 300 ps | 44.2 ps | cold | 85 % | aperture |
+| Offset of the rising-edge flip-flop, 3 sigma of 30 samples | +/-30 mV | -13.8 to +16.7 mV | tt | 44 % | offset |
+| Offset of the falling-edge flip-flop, 3 sigma of 30 samples | +/-30 mV | -11.4 to +16.3 mV | tt | 46 % | offset |
+| Smallest delay step (monotonic) | at least 1 ps | 87.1 ps | fast | | delay |
+| Delay span | at least 1250 ps | 1385 ps | fast | 11 % | delay |
+| Largest delay step | 200 ps | 178.7 ps | cold | 11 % | delay |
+| ck_dl duty-cycle error | 50 ps | 15.4 ps | fast | 69 % | delay |
+| ck_rx duty-cycle error | 2 % | 1.23 % | cold | 39 % | clkrx |
+| Shortest ck_dl pulse while the code steps | at least 1000 ps | 1086 ps | cold | 8.6 % | dstep |
+| dcode margin before its capture edge | at least 300 ps | 348 ps | cold | 16 % | dstep |
+| Vref settling, code 0 to 31, seven time constants | 250 ns | 188.6 ns | cold | 25 % | vref |
+| Vref error at code 31 with the sampler clocking | 5 mV | 3.95 mV | fast | 21 % | vref |
 
-The first eleven rows are the specification's, the others are the project's own, taken from the budgets and the design review of the plan. The model, the test logic and its flow are not built yet, so their rows are open. `signoff/pending` lists them with every other open item, among them the drift of the clock insertion delay over corners, which is far larger than its budget (see the datasheet).
+The first eleven rows are the specification's, the others are the project's own, taken from the budgets and the design review of the plan. The planted delay-line fault (two select bits swapped) fails the monotonic row at every corner in the same run. The model, the test logic and its flow are not built yet, so their rows are open. `signoff/pending` lists them with every other open item, among them the drift of the clock insertion delay over corners, which is far larger than its budget (see the datasheet).
 
-The plot below was made by `make plots` (`ulurx/plots.py`) from the same run.
+Clock-to-Q at the cold corner leaves 5.6 % to its limit on the schematic, which extraction of the flip-flops' inner nodes will use up. The sampler must gain margin before it is drawn.
+
+The plot below was made by `ulurx/plots.py`, which `make plots` runs on a full sign-off run, from the four delay runs named above.
 
 ![Delay per code at the four corners](doc/delay_per_code.png)
 
@@ -80,27 +83,29 @@ make test
 | `sampler` | odd and even local clock chains and two StrongARM flip-flops (`saff`), each closed by a NAND latch | 300 ps clock-to-Q, 0.15 mW |
 | `ulurx` | top cell, connects the blocks with estimated wire loads | 2 mW in all |
 
-Each block is one subcircuit in `cells/`, sized from the gm/ID and delay tables that `make tables` builds under `build/tables/`. The clock receiver is slower than its budget (278 ps at typical), and the delay line (0.44 mW) and the sampler (0.24 mW) draw more than theirs. The design notes give the reasons.
+Each block is one subcircuit in `cells/`, sized from the gm/ID and delay tables that `make tables` builds under `build/tables/`. The clock receiver is slower than its budget (278 ps at typical), and the delay line (0.44 mW) and the sampler (0.24 mW) draw more than theirs. The reference ladder draws 33 uA at typical rather than 25 uA, because shorter units were needed for settling at the cold corner, and it stays within its 0.04 mW share of the power budget. The design notes give the reasons.
 
 ## Benches
 
-Each bench is a plain ngspice deck in `benches/`, named in `signoff/ulurx.toml`. The CPU minutes below are the wall time of each one-thread run in the CI run of commit 45006bb, in which eight runs shared eight cores, summed over the runs of the bench. The budget is the one of the plan.
+Each bench is a plain ngspice deck in `benches/`, named in `signoff/ulurx.toml`. Where a reduction is long, a Python post script reads the waveforms that the deck writes (`ulurx/receive.py` for prbs, `ulurx/delay.py` for delay). The CPU minutes below are the wall times of the one-thread runs in the clean-clone run of commit 2b149c4, in which eight runs shared eight cores, summed over the runs of each bench. The budget is the one of the plan.
 
-| Bench | What it runs | Runs | CPU minutes | Budget |
-|---|---|---|---|---|
-| prbs | whole macro, 800 Mbit/s PRBS7 edge-aligned at code 7 | 4 corners | 78 | 40 |
-| prbs | the same with the clock 585 ps ahead at code 12 | 4 corners | about 76 | none |
-| prbs_fast | whole macro at 1.2 Gbit/s | tt | 16 | 8 |
-| c2q | sampler and vrefgen, 20 mV overdrive from the run's own vref | 4 corners | 1.5 | 4 |
-| aperture | sampler, one-bit pulse against a complementary background | 4 corners | 13 | 16 |
-| offset | sampler and vrefgen, bisection of each threshold | 30 samples | 51 | 30 |
-| delay | bias, clkrx and dline into the sampler, all 16 codes | 4 corners | 19 | 8 with dstep |
-| dstep | the same, with dcode stepped from ckout by standard cells | 4 corners | 25 | |
-| clkrx | bias and clkrx into the delay line | 4 corners | 3.8 | none |
-| vref | vrefgen settling and kickback into the sampler | 4 corners | 3.8 | none |
-| planted fault | delay bench on the faulted line | 4 corners | about 19 | 20 |
+| Bench | What it runs | Runs | CPU minutes | Longest run | Budget |
+|---|---|---|---|---|---|
+| prbs | whole macro, 800 Mbit/s PRBS7 edge-aligned at code 7, 190 ns | 4 corners | 42.8 | 13.5 (fast) | 40 |
+| prbs | the same with the clock 585 ps ahead at code 12 | 4 corners | 39.1 | 12.3 (fast) | none |
+| prbs_fast | whole macro at 1.2 Gbit/s, 134 ns | tt | 8.1 | 8.1 | 8 |
+| c2q | sampler and vrefgen, 20 mV overdrive from the run's own vref | 4 corners | 1.5 | 0.4 | 4 |
+| aperture | sampler, one-bit pulse against a complementary background | 4 corners | 18.6 | 4.7 | 16 |
+| offset | sampler and vrefgen, bisection of each threshold | 30 samples | 37.1 | 1.6 | 30 |
+| delay | bias, clkrx and dline into the sampler, codes stepped from ideal sources | 4 corners | 13.8 | 4.3 | 8 with dstep |
+| dstep | the same, with dcode stepped from ckout by standard cells | 4 corners | 26.5 | 7.3 | |
+| clkrx | bias and clkrx into the delay line | 4 corners | 4.3 | 1.2 | none |
+| vref | vrefgen settling and kickback into the sampler | 4 corners | 2.7 | 0.7 | none |
+| planted fault | delay bench on the faulted line | 4 corners | 13.7 | 4.6 | 20 |
 
-The whole `signoff run` took 55 minutes on eight cores, against the 30 minutes that CI aims at. The receive bench dominates: about 900 PSP devices and 96 rppd units take 13 CPU minutes for 222 ns at typical.
+The 20 ps step cap that the delay bench got after this run costs it about 25 % more, which adds about 7 CPU minutes to the two delay rows of the table. The whole `.ci/run` took 35 minutes on eight cores: 1.4 for the tables and tests, 29.1 for the rows and 4.6 for the planted fault. That is over the 30 minutes that CI aims at, although the runs add up to about 210 CPU minutes, within the 240 that eight cores give in 30 minutes. In this run the sign-off started the runs in the order of the rows, so the skewed receive runs, which belong to a row of the project's own, started only after the runs of every locked row, and the fault runs came last. The levers that were measured, one at a time, are in the design notes (Simulation cost).
+
+The tests (`make test`) check every measure that a deck or a post script writes. `tests/deckrun.py` runs a deck's control block on a synthetic circuit from `tests/cases/` whose answer is known (ideal edges, or a stand-in flip-flop built from XSPICE code models), and the post scripts are tested on synthetic waveforms. A missing edge, a run cut short and a garbled waveform must each make the bench fail.
 
 ## Documents
 
