@@ -23,17 +23,17 @@ def linear(start, step):
     return [start + step * code for code in delay.CODES]
 
 
-def code_order(skip=(), brief=(), ends=3):
+def code_order(skip=(), short=(), ends=3):
     """Code of each ck_dl high phase, two phases a code and ends phases at codes 0 and 15."""
     order = []
     for code in delay.CODES:
-        if code in skip or code in brief:
+        if code in skip or code in short:
             continue
         order += [code] * (ends if code in (0, 15) else 2)
     return order
 
 
-def line_edges(delays, duty=None, runt=None, swallow=None, skip=(), brief=(), stray=None,
+def line_edges(delays, duty=None, runt=None, swallow=None, skip=(), short=(), stray=None,
                ends=3):
     """ck_dl edges (ps, level) and select register changes (ps, value).
 
@@ -43,7 +43,7 @@ def line_edges(delays, duty=None, runt=None, swallow=None, skip=(), brief=(), st
     (code, other) pair gives the first phase of code to the other code, 300 ps late.
     """
     duty = duty or {}
-    order = code_order(skip, brief, ends)
+    order = code_order(skip, short, ends)
     late = [0.0] * len(order)
     if stray:
         index = order.index(stray[0])
@@ -59,7 +59,7 @@ def line_edges(delays, duty=None, runt=None, swallow=None, skip=(), brief=(), st
         fall = CLOCK_FALL + (index + 1) * PERIOD + delays[code] + late[index] + offset
         if index and code != order[index - 1]:
             load = last_fall + REGISTER_DELAY
-            if code - 1 in brief:
+            if code - 1 in short:
                 changes.append((load, delay.gray(code - 1)))
                 changes.append((load + 300.0, delay.gray(code)))
             else:
@@ -71,7 +71,7 @@ def line_edges(delays, duty=None, runt=None, swallow=None, skip=(), brief=(), st
                 continue
         edges += [(rise, 1), (fall, 0)]
         last_fall = fall
-    if 15 in brief:
+    if 15 in short:
         changes.append((last_fall + REGISTER_DELAY, delay.gray(15)))
     stop = last_fall + 1000.0
     return edges, changes, stop
@@ -252,7 +252,7 @@ def test_short_line_fails(tmp_path, capsys):
     assert "=" not in capsys.readouterr().out
 
 
-@pytest.mark.parametrize("case", [{"skip": (7,)}, {"brief": (7,)}, {"brief": (15,)}])
+@pytest.mark.parametrize("case", [{"skip": (7,)}, {"short": (7,)}, {"short": (15,)}])
 def test_code_never_held_fails(tmp_path, capsys, case):
     path = synthesize(tmp_path / "delay.txt", linear(600.0, 100.0), **case)
     assert delay.main(["--waveform", str(path)]) != 0
