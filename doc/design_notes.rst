@@ -106,7 +106,7 @@ Simulation cost
    The whole sign-off run took 55 to 71 minutes, and receive runs at the fast corner ran into the sign-off's 30-minute stop. Each lever was measured on its own, one thread a run, at the corner named. The kit's default reltol of 1e-3 in place of 1e-4, with gear kept, took a receive run at typical from more than 21 CPU minutes to 12, and the block benches 1.3 to 2.1 times less, with clock-to-Q within 2 ps and the aperture within its 4 ps resolution. Receive runs now stop at 190 ns, which leaves 132 to 134 checked bits at every corner in both receive configurations. A 1 ns cap on the internal step of the receive run instead of 50 ps gave no gain that stood out from the load of the machine, and neither did the KLU solver (12.9 against 14.8 CPU minutes at the fast corner, with the same figures), so neither was kept. A larger step cap was kept on the ``offset`` bench only (40 ps in place of 20 ps, 10 to 25 % less), because every cap that saved time on the other block benches moved their figures by more than their resolution.
 
 Delay figures under the looser tolerance
-   With reltol at 1e-3 and a 1 ns step cap, the ``delay`` bench let the crossings of the starved ramps wander. The largest step at the slow corner read 198 ps where reltol 1e-4 gives 170 ps, and the duty error 27 ps where it gives 9 ps, which a full run on a clean clone showed. A 20 ps cap on the internal step brings every figure within 3 ps of the 1e-4 result (slow corner: smallest step 162.5 against 159.7 ps, largest 167.6 against 170.5 ps) for about 25 % more CPU time.
+   With reltol at 1e-3 and a 1 ns step cap, the ``delay`` bench let the crossings of the starved ramps wander. The largest step at the slow corner read 198 ps where reltol 1e-4 gives 170 ps, and the duty error 27 ps where it gives 9 ps, which a full run on a clean clone showed. A 20 ps cap on the internal step brings every figure within 3 ps of the 1e-4 result (slow corner: smallest step 162.5 against 159.7 ps, largest 167.6 against 170.5 ps) for about 25 % more CPU time in a run on its own. In the whole sign-off run the four delay runs took 13.9 CPU minutes against 13.8 before, within the spread of machine load.
 
 Insertion delay drift
    At a fixed code, the delay from the clock pins to ck_dl moves from -450 ps (fast) to +919 ps (cold) about typical at code 7, against a budget of +/-200 ps (``delay`` bench). The clock receiver alone moves from 220 to 387 ps, and the starved cells, whose switches follow the input ramp, move the rest. The receive rows hold at every corner because each run finds its own bit latency. The drift stays open until the replica-biased delay line of the later work.

@@ -22,7 +22,7 @@ ULURX is a one-lane, source-synchronous, double-data-rate receiver macro for IHP
 
 ## Results
 
-Every figure below comes from the schematic, with estimated wire loads. All but the four delay-line rows come from the run `signoff run signoff/ulurx.toml` that `.ci/run` made on a clean clone of commit 2b149c4. The delay bench then got a 20 ps cap on its internal time step (see the design notes), and its four rows come from `signoff sim signoff/ulurx.toml delay` at each corner on commit cabe2b7. No block is drawn yet, so the rows that the specification judges after extraction (clock-to-Q and aperture) are met on the schematic only. The margin is the distance to the limit at the worst corner, as a share of the limit.
+Every figure below comes from the schematic, with estimated wire loads, in the run `signoff run signoff/ulurx.toml` that `.ci/run` made on a clean clone of commit 43603f6. No block is drawn yet, so the rows that the specification judges after extraction (clock-to-Q and aperture) are met on the schematic only. The margin is the distance to the limit at the worst corner, as a share of the limit.
 
 | Row | Limit | Figure | Worst corner | Margin | Bench |
 |---|---|---|---|---|---|
@@ -50,7 +50,7 @@ The first eleven rows are the specification's, the others are the project's own,
 
 Clock-to-Q at the cold corner leaves 5.6 % to its limit on the schematic, which extraction of the flip-flops' inner nodes will use up. The sampler must gain margin before it is drawn.
 
-The plot below was made by `ulurx/plots.py`, which `make plots` runs on a full sign-off run, from the four delay runs named above.
+The plot below was made by `make plots` (`ulurx/plots.py`) from the same run.
 
 ![Delay per code at the four corners](doc/delay_per_code.png)
 
@@ -87,23 +87,23 @@ Each block is one subcircuit in `cells/`, sized from the gm/ID and delay tables 
 
 ## Benches
 
-Each bench is a plain ngspice deck in `benches/`, named in `signoff/ulurx.toml`. Where a reduction is long, a Python post script reads the waveforms that the deck writes (`ulurx/receive.py` for prbs, `ulurx/delay.py` for delay). The CPU minutes below are the wall times of the one-thread runs in the clean-clone run of commit 2b149c4, in which eight runs shared eight cores, summed over the runs of each bench. The budget is the one of the plan.
+Each bench is a plain ngspice deck in `benches/`, named in `signoff/ulurx.toml`. Where a reduction is long, a Python post script reads the waveforms that the deck writes (`ulurx/receive.py` for prbs, `ulurx/delay.py` for delay). The CPU minutes below are the wall times of the one-thread runs in the clean-clone run of commit 43603f6, in which eight runs shared eight cores, summed over the runs of each bench. The sign-off writes no run time, so each is the time between the run's command file and the last write of its log. The budget is the one of the plan.
 
 | Bench | What it runs | Runs | CPU minutes | Longest run | Budget |
 |---|---|---|---|---|---|
-| prbs | whole macro, 800 Mbit/s PRBS7 edge-aligned at code 7, 190 ns | 4 corners | 42.8 | 13.5 (fast) | 40 |
-| prbs | the same with the clock 585 ps ahead at code 12 | 4 corners | 39.1 | 12.3 (fast) | none |
-| prbs_fast | whole macro at 1.2 Gbit/s, 134 ns | tt | 8.1 | 8.1 | 8 |
+| prbs | whole macro, 800 Mbit/s PRBS7 edge-aligned at code 7, 190 ns | 4 corners | 43.9 | 14.1 (fast) | 40 |
+| prbs | the same with the clock 585 ps ahead at code 12 | 4 corners | 39.1 | 12.1 (fast) | none |
+| prbs_fast | whole macro at 1.2 Gbit/s, 134 ns | tt | 8.0 | 8.0 | 8 |
 | c2q | sampler and vrefgen, 20 mV overdrive from the run's own vref | 4 corners | 1.5 | 0.4 | 4 |
-| aperture | sampler, one-bit pulse against a complementary background | 4 corners | 18.6 | 4.7 | 16 |
-| offset | sampler and vrefgen, bisection of each threshold | 30 samples | 37.1 | 1.6 | 30 |
-| delay | bias, clkrx and dline into the sampler, codes stepped from ideal sources | 4 corners | 13.8 | 4.3 | 8 with dstep |
-| dstep | the same, with dcode stepped from ckout by standard cells | 4 corners | 26.5 | 7.3 | |
+| aperture | sampler, one-bit pulse against a complementary background | 4 corners | 18.1 | 4.7 | 16 |
+| offset | sampler and vrefgen, bisection of each threshold | 30 samples | 41.7 | 1.6 | 30 |
+| delay | bias, clkrx and dline into the sampler, codes stepped from ideal sources | 4 corners | 13.9 | 3.9 | 8 with dstep |
+| dstep | the same, with dcode stepped from ckout by standard cells | 4 corners | 26.5 | 7.1 | |
 | clkrx | bias and clkrx into the delay line | 4 corners | 4.3 | 1.2 | none |
-| vref | vrefgen settling and kickback into the sampler | 4 corners | 2.7 | 0.7 | none |
-| planted fault | delay bench on the faulted line | 4 corners | 13.7 | 4.6 | 20 |
+| vref | vrefgen settling and kickback into the sampler | 4 corners | 3.2 | 0.8 | none |
+| planted fault | delay bench on the faulted line | 4 corners | 15.2 | 4.3 | 20 |
 
-The 20 ps step cap that the delay bench got after this run costs it about 25 % more, which adds about 7 CPU minutes to the two delay rows of the table. The whole `.ci/run` took 35 minutes on eight cores: 1.4 for the tables and tests, 29.1 for the rows and 4.6 for the planted fault. That is over the 30 minutes that CI aims at, although the runs add up to about 210 CPU minutes, within the 240 that eight cores give in 30 minutes. In this run the sign-off started the runs in the order of the rows, so the skewed receive runs, which belong to a row of the project's own, started only after the runs of every locked row, and the fault runs came last. The levers that were measured, one at a time, are in the design notes (Simulation cost).
+The whole `.ci/run` took 34 minutes on eight cores: 1.5 for the tables and tests, 28.1 for the rows and 4.4 for the planted fault. That is over the 30 minutes that CI aims at, although the runs add up to about 215 CPU minutes, within the 240 that eight cores give in 30 minutes. The sign-off starts the runs in the order of the rows and runs the planted fault last. The project's own rows are ordered longest run first, which started the skewed receive runs about five minutes earlier than before and saved about a minute of the whole. The levers that were measured, one at a time, are in the design notes (Simulation cost).
 
 The tests (`make test`) check every measure that a deck or a post script writes. `tests/deckrun.py` runs a deck's control block on a synthetic circuit from `tests/cases/` whose answer is known (ideal edges, or a stand-in flip-flop built from XSPICE code models), and the post scripts are tested on synthetic waveforms. A missing edge, a run cut short and a garbled waveform must each make the bench fail.
 
