@@ -27,8 +27,8 @@ Rckn ckn_source ckn 50
 
 Xdut ckp ckn vbp ck_rx vdd vss clkrx
 
-* next stage on its own supply, delay code 0
-Xwire ck_rx vss cparasitic c=5f
+* next stage on its own supply, delay code 0, and the top cell's wire load
+Xwire ck_rx vss cparasitic c=8f
 Xnext ck_rx vss vss vss vss vbn vbp ck_dl vddl vss dline
 
 * The operating point fails to converge with the delay line attached unless ck_rx starts
