@@ -255,11 +255,25 @@ while index < 3
   end
 
   * check setup, hold and the stored code of each capture
+  * The setup figure is taken against the contract, a code valid 1.2 ns after the
+  * ckout edge that launched it, because the bench's own launch chain settles earlier.
   let setup = 1
+  let contract = 1
   let hold = 1
   let checked = 0
   let i = 0
   while i < capture_count
+    let source = -1
+    let j = 0
+    while j < launch_count
+      if launches[j] < captures[i] & launches[j] > source
+        let source = launches[j]
+      end
+      let j = j + 1
+    end
+    if source > 0 & captures[i] - source - 1.2e-9 < contract
+      let contract = captures[i] - source - 1.2e-9
+    end
     let before = -1
     let after = 1
     let j = 0
@@ -331,13 +345,20 @@ while index < 3
     set failures = "$&count"
   end
 
+  if contract > 0.999
+    echo "error: no capture edge follows a ckout edge at base $base"
+    let count = $failures + 1
+    set failures = "$&count"
+  end
+
   let pulse_ps = pulse*1e12
-  let setup_ps = setup*1e12
+  let setup_ps = contract*1e12
+  let chain_ps = setup*1e12
   let hold_ps = hold*1e12
   let latest_ps = latest*1e12
   let earliest_ps = earliest*1e12
   echo "base $base: $&edges edges, $&change_count code changes, $&checked captures checked"
-  echo "base $base: shortest pulse $&pulse_ps ps, setup $&setup_ps ps, hold $&hold_ps ps"
+  echo "base $base: shortest pulse $&pulse_ps ps, setup $&setup_ps ps to the contract, $&chain_ps ps to the bench's own launch, hold $&hold_ps ps"
   echo "base $base: code settles $&earliest_ps to $&latest_ps ps after ckout rises"
   if pulse_ps < $best_pulse
     set best_pulse = "$&pulse_ps"

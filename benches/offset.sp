@@ -92,15 +92,17 @@ repeat 7
     quit 1
   end
 
-  * read the decisions and vref at their edges
+  * read the decisions, and vref 50 ps before each test edge starts
+  * The sampler's own kick lands on vref after the edge, so a later reading would move
+  * each threshold by the kick.
   meas tran decision1 find v(q1) at=4.95n
   meas tran decision2 find v(q2) at=8.7n
   meas tran decision3 find v(q1) at=12.45n
   meas tran decision4 find v(q2) at=16.2n
-  meas tran vref1 find v(vref) at=3.86n
-  meas tran vref2 find v(vref) at=7.61n
-  meas tran vref3 find v(vref) at=11.36n
-  meas tran vref4 find v(vref) at=15.11n
+  meas tran vref1 find v(vref) at=3.65n
+  meas tran vref2 find v(vref) at=7.40n
+  meas tran vref3 find v(vref) at=11.15n
+  meas tran vref4 find v(vref) at=14.90n
 
   * a high q puts the threshold below the level
   let middle = ($low1 + $high1) / 2

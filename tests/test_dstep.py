@@ -12,9 +12,9 @@ DECK = "benches/dstep.sp"
 # The worst step is at base 7 in the first case, at base 0 in the second (a runt) and at
 # base 14 in the third.
 @pytest.mark.parametrize("case, pulse_ps, setup_ps, hold_ps", [
-    ("dstep_steps.cir", 1110.0, 330.0, 1910.0),
-    ("dstep_runt.cir", 250.0, 330.0, 1910.0),
-    ("dstep_last.cir", 1050.0, 290.0, 1850.0),
+    ("dstep_steps.cir", 1110.0, 150.0, 1910.0),
+    ("dstep_runt.cir", 250.0, 150.0, 1910.0),
+    ("dstep_last.cir", 1050.0, -10.0, 1850.0),
 ])
 def test_known_steps(case, pulse_ps, setup_ps, hold_ps, tmp_path):
     result = deckrun.run(DECK, case, tmp_path)

@@ -17,6 +17,7 @@ RESOLUTION_MV = 128 / 2**7 / 2
     ("offset_hysteresis.cir", 4.2, -3.3, 6.4),
     ("offset_hysteresis_q2.cir", 4.2, -3.3, 6.4),
     ("offset_drift.cir", 6.2, -4.1, 3.0),
+    ("offset_kick.cir", 5.4, -3.1, 0),
 ])
 def test_offsets_and_hysteresis(case, rise, fall, hysteresis, tmp_path):
     result = deckrun.run(DECK, case, tmp_path)

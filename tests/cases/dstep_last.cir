@@ -1,7 +1,8 @@
 * Delay line code step measures, worst at base 14
 * As dstep_steps.cir, with tap 15 a further 320 ps late and high 160 ps short. Step 14 to
 * 15 then gives the shortest pulse, the shortest setup and the shortest hold:
-* min_pulse_ps = 1050, dcode_setup_ps = 290, dcode_hold_ps = 1850.
+* min_pulse_ps = 1050, dcode_hold_ps = 1850, and dcode_setup_ps = -10, since the capture
+* after tap 15 comes 1190 ps after its ckout edge.
 .param vdd=1.2 base=0 mask=1
 .param period=2.5n sample=400p capture=500p clock_to_q=150p
 .param launch0=900p launch1=940p launch2=980p launch3=1020p
