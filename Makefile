@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/ulurx.toml
 
-.PHONY: all tables stimulus receive test signoff plots clean
+.PHONY: all tables stimulus receive test signoff plots crossed clean
 
 all: tables
 
@@ -28,6 +28,21 @@ signoff:
 
 clean:
 	rm -rf build
+
+# Shortest bench of each block at the crossed corners, then one receive run, outside CI
+CROSSED := signoff/crossed/ulurx.toml
+CROSSINGS := wcs,bcs,tt_low_hot,tt_high_cold,ff_wcs,ss_bcs
+RECEIVE_CROSSING ?= wcs
+crossed:
+	mkdir -p build/crossed
+	for bench in clkrx delay c2q vref; do \
+	  $(SIGNOFF) sim $(CROSSED) $$bench --corner $(CROSSINGS) --samples 0 -j 6 \
+	    --out build/crossed/$$bench > build/crossed/$$bench.log 2>&1; \
+	  echo "crossed: $$bench exits $$?"; grep '^row' build/crossed/$$bench.log; \
+	done
+	$(SIGNOFF) sim $(CROSSED) prbs --corner $(RECEIVE_CROSSING) -j 2 \
+	  --out build/crossed/prbs > build/crossed/prbs.log 2>&1; \
+	echo "crossed: prbs exits $$?"; grep '^row' build/crossed/prbs.log
 
 # Delay per code from the last full sign-off run
 plots:

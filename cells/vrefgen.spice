@@ -1,24 +1,24 @@
 * Reference ladder and tap mux
 
 * Eight ladder units
-* 380 ohm a unit puts 33 uA through 96 units at 1.2 V (rppd 260 ohm/sq, 35 ohm a head)
+* 127 ohm a unit puts 98 uA through 96 units at 1.2 V (rppd 260 ohm/sq, 12 ohm a head at 3 um)
 .subckt vref_ladder8 n0 n1 n2 n3 n4 n5 n6 n7 n8 vss
-XR1 n0 n1 vss rppd w=1u l=1.2u
-XR2 n1 n2 vss rppd w=1u l=1.2u
-XR3 n2 n3 vss rppd w=1u l=1.2u
-XR4 n3 n4 vss rppd w=1u l=1.2u
-XR5 n4 n5 vss rppd w=1u l=1.2u
-XR6 n5 n6 vss rppd w=1u l=1.2u
-XR7 n6 n7 vss rppd w=1u l=1.2u
-XR8 n7 n8 vss rppd w=1u l=1.2u
+XR1 n0 n1 vss rppd w=3u l=1.2u
+XR2 n1 n2 vss rppd w=3u l=1.2u
+XR3 n2 n3 vss rppd w=3u l=1.2u
+XR4 n3 n4 vss rppd w=3u l=1.2u
+XR5 n4 n5 vss rppd w=3u l=1.2u
+XR6 n5 n6 vss rppd w=3u l=1.2u
+XR7 n6 n7 vss rppd w=3u l=1.2u
+XR8 n7 n8 vss rppd w=3u l=1.2u
 .ends vref_ladder8
 
 * Two-way transmission-gate mux
 * Taps sit below 400 mV, so the NMOS half carries the current (gate drive 0.7 V or more)
 .subckt vref_mux2 a0 a1 y sel selb vdd vss
-XN0 a0 selb y vss sg13_lv_nmos w=8u l=0.13u  $ about 220 ohm on, five in series are a seventh of the 8 kohm ladder at tap 31
+XN0 a0 selb y vss sg13_lv_nmos w=24u l=0.13u  $ about 75 ohm on, five in series are a seventh of the 2.7 kohm ladder at tap 31
 XP0 a0 sel y vdd sg13_lv_pmos w=1u l=0.13u  $ only leaks near ground, kept small to load the tree little
-XN1 a1 sel y vss sg13_lv_nmos w=8u l=0.13u  $ as XN0
+XN1 a1 sel y vss sg13_lv_nmos w=24u l=0.13u  $ as XN0
 XP1 a1 selb y vdd sg13_lv_pmos w=1u l=0.13u  $ as XP0
 .ends vref_mux2
 
@@ -88,9 +88,15 @@ XD1 c2 c3 d1 vcode3 vcode3b vdd vss vref_mux2
 XE0 d0 d1 vref vcode4 vcode4b vdd vss vref_mux2
 
 * Decoupling against kickback
-* 2 x 1.01 pF (1.5 fF/um2) gives 7 tau of 152 ns typical and 189 ns cold for the step from code 0 to 31
+* 6 x 1.01 pF (1.5 fF/um2) holds the kick of both flip-flops on toggling data within
+* the error row at codes 16 and 4, and the ladder at a third of its former resistance
+* keeps settling where it was.
 XCD0 vref vss cap_cmim w=26u l=26u
 XCD1 vref vss cap_cmim w=26u l=26u
+XCD2 vref vss cap_cmim w=26u l=26u
+XCD3 vref vss cap_cmim w=26u l=26u
+XCD4 vref vss cap_cmim w=26u l=26u
+XCD5 vref vss cap_cmim w=26u l=26u
 
 * Estimated wiring of the tree and the run to the sampler
 XW0 vref vss cparasitic c=20f

@@ -1,13 +1,16 @@
-* Reference measures, kick above the tap
-* vref steps at 10 ns towards 1 mV above the code 31 tap (31/96 of vdd) with a time
-* constant of 20 ns, so it settles to seven time constants at 150 ns: settle_ns = 140.
-* From 390 ns the clock kicks it 3 mV up and 1 mV down in each cycle:
-* error_mv = 4, ripple_mv = 4. The ladder draws 25 uA: ladder_ua = 25.
+* Reference measures, kicks above the taps
+* Codes 16 and 4 sit 1 mV and 0.5 mV above their taps, and the clock kicks vref 3 mV up
+* and 1 mV down in each cycle: error16_mv = 4, error4_mv = 3.5, error_mv = 4,
+* ripple_mv = 4. From 300 ns vref steps towards 1 mV above the code 31 tap with a time
+* constant of 20 ns, so it settles to seven time constants at 440 ns: settle_ns = 140.
+* The ladder draws 25 uA: ladder_ua = 25.
 .param vdd=1.2 period=2.5n
-.param tap={31*vdd/96} level={tap + 1m} tau=20n
+.param tap16={16*vdd/96} tap4={4*vdd/96} tap31={31*vdd/96}
+.param up=3m down=1m
 Vdd vdd 0 {vdd}
 Rladder vdd 0 48k
-Bsettle settled 0 v={level * (1 - exp(-max(time - 10n, 0) / tau))}
-Vup vref kicked pulse(0 3m 390.5n 100p 100p 200p {period})
-Vdown kicked settled pulse(0 -1m 391.75n 100p 100p 200p {period})
+Bheld held 0 v = time < 160n ? tap16 + 1m : (time < 280n ? tap4 + 0.5m : (time < 300n ? 0 : (tap31 + 1m) * (1 - exp(-(time - 300n) / 20n))))
+Vup up 0 pulse(0 {up} 2.5n 100p 100p 200p {period})
+Vdown down 0 pulse(0 {-down} 3.75n 100p 100p 200p {period})
+Bkick vref held v = (v(up) + v(down)) * (time < 279n ? 1 : 0)
 .end

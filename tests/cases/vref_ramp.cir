@@ -1,8 +1,8 @@
 * Reference measures, vref never settles
-* vref ramps from 10 ns and passes the code 31 tap at 310 ns.
+* vref ramps from 300 ns and passes the code 31 tap at 600 ns.
 .param vdd=1.2 period=2.5n
-.param tap={31*vdd/96}
+.param tap16={16*vdd/96} tap4={4*vdd/96} tap31={31*vdd/96}
 Vdd vdd 0 {vdd}
 Rladder vdd 0 48k
-Vref vref 0 pwl(0 0 10n 0 310n {tap} 400n {1.3 * tap})
+Bref vref 0 v = time < 160n ? tap16 : (time < 280n ? tap4 : (time < 300n ? 0 : tap31 * (time - 300n) / 300n))
 .end
