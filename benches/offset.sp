@@ -55,17 +55,17 @@ let vrefop = v(vref)
 set vrefop = "$&vrefop"
 echo offset: vref at the operating point $vrefop V
 
-* search +/-64 mV about vref: 1 q1 rise, 2 q2 rise, 3 q1 fall, 4 q2 fall
-set low1 = -0.064
-set low2 = -0.064
-set low3 = -0.064
-set low4 = -0.064
-set high1 = 0.064
-set high2 = 0.064
-set high3 = 0.064
-set high4 = 0.064
+* search +/-40 mV about vref: 1 q1 rise, 2 q2 rise, 3 q1 fall, 4 q2 fall
+set low1 = -0.040
+set low2 = -0.040
+set low3 = -0.040
+set low4 = -0.040
+set high1 = 0.040
+set high2 = 0.040
+set high3 = 0.040
+set high4 = 0.040
 set step = 0
-repeat 7
+repeat 6
   let level1 = $vrefop + ($low1 + $high1) / 2
   let level2 = $vrefop + ($low2 + $high2) / 2
   let level3 = $vrefop + ($low3 + $high3) / 2
@@ -137,12 +137,12 @@ end
 * reject a search that ran into its range
 let outside = 0
 foreach bound $low1 $low2 $low3 $low4
-  if $bound lt -0.0635
+  if $bound lt -0.0395
     let outside = 1
   end
 end
 foreach bound $high1 $high2 $high3 $high4
-  if $bound gt 0.0635
+  if $bound gt 0.0395
     let outside = 1
   end
 end

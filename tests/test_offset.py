@@ -6,9 +6,9 @@ import deckrun
 
 DECK = "benches/offset.sp"
 
-# Seven halvings of the 128 mV search range leave 1 mV, and each threshold is
+# Six halvings of the 80 mV search range leave 1.25 mV, and each threshold is
 # the middle of its last bracket.
-RESOLUTION_MV = 128 / 2**7 / 2
+RESOLUTION_MV = 80 / 2**6 / 2
 
 
 @pytest.mark.parametrize("case, rise, fall, hysteresis", [

@@ -1,7 +1,7 @@
 * Offset of a stand-in latch above the search range
-* q1 switches 70 mV above vref, q2 7.4 mV below it.
+* q1 switches 44 mV above vref, q2 7.4 mV below it.
 .param vdd=1.2
-.param offset1=70m hysteresis1=0m
+.param offset1=44m hysteresis1=0m
 .param offset2=-7.4m hysteresis2=0m
 
 * clock and test bits as in the bench

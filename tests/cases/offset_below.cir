@@ -1,8 +1,8 @@
 * Offset of a stand-in latch below the search range
-* q1 switches 12.3 mV above vref, q2 70 mV below it.
+* q1 switches 12.3 mV above vref, q2 44 mV below it.
 .param vdd=1.2
 .param offset1=12.3m hysteresis1=0m
-.param offset2=-70m hysteresis2=0m
+.param offset2=-44m hysteresis2=0m
 
 * clock and test bits as in the bench
 Vvref vref 0 0.2
