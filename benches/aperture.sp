@@ -142,10 +142,10 @@ repeat 8
   let w = width[7]
   alter @vtest8[pulse] = [ 0 $&a $&d 100p 100p $&w 1u ]
   if $step eq 0
-    tran 20p 53.8n
+    tran 20p 53.8n 0 40p
     set tests = 12
   else
-    tran 20p 33.8n
+    tran 20p 33.8n 0 40p
     set tests = 8
   end
 

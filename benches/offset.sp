@@ -20,15 +20,14 @@ Xvref vcode0 vcode1 vcode2 vcode3 vcode4 vref vdd 0 vrefgen
 Vck cksrc 0 pulse(0 {vdd} 1.2n 100p 100p 1.15n 2.5n)
 Rck cksrc ck_dl 50
 
-* Twelve bits centred on the sampling edges (slot j at 1.25 ns + j * 1.25 ns):
-* L L q1r L L q2r H H q1f H H q2f, where L is 0 V, H is 400 mV and each test bit
-* takes its own level, so every test bit follows a bit and a sample of its own
-* flip-flop at the same level.
-Vpat pat 0 pwl(0 0 8.075n 0 8.175n 0.4)
+* Eight bits centred on the sampling edges (slot j at 1.25 ns + j * 1.25 ns):
+* L L q1r q2r H H q1f q2f, where L is 0 V, H is 400 mV and each test bit takes its
+* own level, so every flip-flop's sample before its test bit is at the same level.
+Vpat pat 0 pwl(0 0 5.575n 0 5.675n 0.4)
 Vwin1 win1 0 pwl(0 0 3.075n 0 3.175n 1 4.325n 1 4.425n 0)
-Vwin2 win2 0 pwl(0 0 6.825n 0 6.925n 1 8.075n 1 8.175n 0)
-Vwin3 win3 0 pwl(0 0 10.575n 0 10.675n 1 11.825n 1 11.925n 0)
-Vwin4 win4 0 pwl(0 0 14.325n 0 14.425n 1 15.575n 1 15.675n 0)
+Vwin2 win2 0 pwl(0 0 4.325n 0 4.425n 1 5.575n 1 5.675n 0)
+Vwin3 win3 0 pwl(0 0 8.075n 0 8.175n 1 9.325n 1 9.425n 0)
+Vwin4 win4 0 pwl(0 0 9.325n 0 9.425n 1 10.575n 1 10.675n 0)
 Vlev1 lev1 0 0.2
 Vlev2 lev2 0 0.2
 Vlev3 lev3 0 0.2
@@ -74,10 +73,10 @@ repeat 6
   alter Vlev2 dc = level2
   alter Vlev3 dc = level3
   alter Vlev4 dc = level4
-  tran 20p 16.3n 0 40p
+  tran 20p 11.3n 0 40p
 
   * a transient that stopped short leaves the last decisions unread
-  if time[length(time) - 1] lt 16.2e-9
+  if time[length(time) - 1] lt 11.2e-9
     echo offset: transient stopped short at step $step
     quit 1
   end
@@ -85,8 +84,8 @@ repeat 6
   * check the full-swing bits around the tests
   meas tran known1 find v(q1) at=2.45n
   meas tran known2 find v(q2) at=3.7n
-  meas tran known3 find v(q1) at=9.95n
-  meas tran known4 find v(q2) at=11.2n
+  meas tran known3 find v(q1) at=7.45n
+  meas tran known4 find v(q2) at=8.7n
   if known1 gt $&half or known2 gt $&half or known3 lt $&half or known4 lt $&half
     echo offset: a flip-flop missed a full-swing bit
     quit 1
@@ -96,13 +95,13 @@ repeat 6
   * The sampler's own kick lands on vref after the edge, so a later reading would move
   * each threshold by the kick.
   meas tran decision1 find v(q1) at=4.95n
-  meas tran decision2 find v(q2) at=8.7n
-  meas tran decision3 find v(q1) at=12.45n
-  meas tran decision4 find v(q2) at=16.2n
+  meas tran decision2 find v(q2) at=6.2n
+  meas tran decision3 find v(q1) at=9.95n
+  meas tran decision4 find v(q2) at=11.2n
   meas tran vref1 find v(vref) at=3.65n
-  meas tran vref2 find v(vref) at=7.40n
-  meas tran vref3 find v(vref) at=11.15n
-  meas tran vref4 find v(vref) at=14.90n
+  meas tran vref2 find v(vref) at=4.90n
+  meas tran vref3 find v(vref) at=8.65n
+  meas tran vref4 find v(vref) at=9.90n
 
   * a high q puts the threshold below the level
   let middle = ($low1 + $high1) / 2

@@ -9,11 +9,11 @@
 * clock and test bits as in the bench
 Vvref vref 0 pulse(0.2 0.208 1.27n 10p 10p 380p 1.25n)
 Vck ck_dl 0 pulse(0 1.2 1.2n 100p 100p 1.15n 2.5n)
-Vpat pat 0 pwl(0 0 8.075n 0 8.175n 0.4)
+Vpat pat 0 pwl(0 0 5.575n 0 5.675n 0.4)
 Vwin1 win1 0 pwl(0 0 3.075n 0 3.175n 1 4.325n 1 4.425n 0)
-Vwin2 win2 0 pwl(0 0 6.825n 0 6.925n 1 8.075n 1 8.175n 0)
-Vwin3 win3 0 pwl(0 0 10.575n 0 10.675n 1 11.825n 1 11.925n 0)
-Vwin4 win4 0 pwl(0 0 14.325n 0 14.425n 1 15.575n 1 15.675n 0)
+Vwin2 win2 0 pwl(0 0 4.325n 0 4.425n 1 5.575n 1 5.675n 0)
+Vwin3 win3 0 pwl(0 0 8.075n 0 8.175n 1 9.325n 1 9.425n 0)
+Vwin4 win4 0 pwl(0 0 9.325n 0 9.425n 1 10.575n 1 10.675n 0)
 Vlev1 lev1 0 0.2
 Vlev2 lev2 0 0.2
 Vlev3 lev3 0 0.2
