@@ -114,7 +114,7 @@ while index < 3
   alterparam base = $base
   alterparam mask = $mask
   reset
-  tran 10p $&stop
+  tran 10p $&stop 0 20p
 
   * check that the run reached its stop
   let end_time = time[length(time) - 1]

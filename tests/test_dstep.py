@@ -37,7 +37,7 @@ def test_bad_steps_fail(case, message, tmp_path):
 
 
 def test_short_run_fails(tmp_path):
-    result = deckrun.run(DECK, "dstep_steps.cir", tmp_path, [("tran 10p $&stop", "tran 10p 13n")])
+    result = deckrun.run(DECK, "dstep_steps.cir", tmp_path, [("tran 10p $&stop 0 20p", "tran 10p 13n 0 20p")])
     assert result.returncode != 0
     assert not result.figures
     assert any(line.startswith("error: the run at base 0 ends at") for line in result.errors), \
