@@ -3,8 +3,10 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/ulurx.toml
+PDK_ROOT ?= /opt/pdk
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all tables stimulus receive test signoff plots clean
+.PHONY: all tables stimulus receive test signoff plots layout layout-png clean
 
 all: tables
 
@@ -25,6 +27,14 @@ test:
 
 signoff:
 	$(SIGNOFF) run $(CONFIG)
+
+# Sampler layout from the kit's PCells
+layout:
+	$(KLAYOUT) -r layout/sampler.py
+
+# Picture of the sampler layout (committed)
+layout-png: layout
+	$(KLAYOUT) -r layout/render.py
 
 clean:
 	rm -rf build

@@ -45,9 +45,4 @@ XMBP2 qb q vdd vdd sg13_lv_pmos w=1u l=0.13u ; as XMQP1
 XMBN1 qb rn nqb vss sg13_lv_nmos w=1u l=0.13u ; as XMQN1
 XMBN2 nqb q vss vss sg13_lv_nmos w=1u l=0.13u ; as XMQN1
 
-* wire loads
-XCR r vss cparasitic c=1f
-XCS s vss cparasitic c=1f
-XCT tail vss cparasitic c=1f
-
 .ends saff

@@ -29,11 +29,4 @@ XMON ckout clk1 vss vss sg13_lv_nmos w=1u l=0.13u ; 350 uA, equal edges
 XMDP ckdummy clk2 vdd vdd sg13_lv_pmos w=2u l=0.13u ; as XMOP
 XMDN ckdummy clk2 vss vss sg13_lv_nmos w=1u l=0.13u ; as XMON
 
-* wire loads
-XCK1 clk1 vss cparasitic c=3f
-XCK2 clk2 vss cparasitic c=3f
-XCO ckout vss cparasitic c=3f
-XCQ1 q1 vss cparasitic c=3f
-XCQ2 q2 vss cparasitic c=3f
-
 .ends sampler
