@@ -227,13 +227,13 @@ y["g5"] = y["c2"][2] + TRACK + 0.40
 y["t5"] = y["g5"] + finger_max(CROSS_P)
 y["vddc"] = y["g5"] + finger_max(CLOCK_P) + RAIL_GAP
 QUAD_F = SIZES["MIP"][1] / SIZES["MIP"][3]
-y["g6"] = max(y["t5"] + 1.6, y["vddc"] + TAP + 0.6)
+y["g6"] = max(y["t5"] + 1.9, y["vddc"] + TAP + 0.6)
 y["g7"] = y["g6"] + 2 * QUAD_F + 0.6
 y["c3"] = [y["g7"] + 0.40 + TRACK * k for k in range(3)]
 y["g8"] = y["c3"][2] + TRACK + 0.40
 y["vdd1"] = y["g8"] + SIZES["MT"][1] / SIZES["MT"][3] + RAIL_GAP
-y["top"] = [y["vdd1"] + TAP + 0.35 + TRACK * k for k in range(2)]
-y["edge"] = y["top"][1] + 0.6
+y["top"] = [y["vdd1"] + TAP + 0.35 + TRACK * k for k in range(3)]
+y["edge"] = y["top"][2] + 0.6
 y["bottom"] = -0.6
 
 
@@ -254,7 +254,7 @@ quad_width = 2 * wd + 2 * wq + 3 * GAP
 xl = 0.4
 xc = xl + quad_width / 2
 xr_edge = xl + quad_width
-x_clk = xr_edge + 0.55
+x_clk = xr_edge + 1.0
 ff_width = x_clk + 0.45
 
 
@@ -273,12 +273,12 @@ for row, names in (("g6", ["D", "B", "A", "D"]), ("g7", ["D", "A", "B", "D"])):
         quad[(row, k)] = dev
         x = dev.right + GAP
 
-# Quad tracks: tail, xr, xs in the bottom row, mirrored in the top row
-tracks6 = {"tail": y["g6"] + QUAD_F / 2 - TRACK, "xr": y["g6"] + QUAD_F / 2,
+# Quad tracks: the tail between xr and xs, so that xr faces the inp channel and xs the inn one
+tracks6 = {"xr": y["g6"] + QUAD_F / 2 - TRACK, "tail": y["g6"] + QUAD_F / 2,
            "xs": y["g6"] + QUAD_F / 2 + TRACK}
 top0 = y["g7"] - QUAD_F
-tracks7 = {"xs": top0 + QUAD_F / 2 - TRACK, "xr": top0 + QUAD_F / 2,
-           "tail": top0 + QUAD_F / 2 + TRACK}
+tracks7 = {"xr": top0 + QUAD_F / 2 - TRACK, "tail": top0 + QUAD_F / 2,
+           "xs": top0 + QUAD_F / 2 + TRACK}
 for row, tracks in (("g6", tracks6), ("g7", tracks7)):
     for k in (1, 2):
         dev = quad[(row, k)]
@@ -299,30 +299,37 @@ for k in (0, 3):
         box(saff, "m1", dev.stripes[0] - 0.08, dev.gate_y - PAD / 2,
             dev.stripes[-1] + 0.08, dev.gate_y + PAD / 2)
 
-# Quad gates: inp on the strip level, inn one track further out
+# Quad gates: one net on the strip level, a vdd shield, then the other net
 x_inp = xl + wd / 2
 x_inn = mirror_x(x_inp)
+gate_levels = {}
 for row, sign in (("g7", 1), ("g6", -1)):
     a_index, b_index = (1, 2) if row == "g7" else (2, 1)
     a, b = quad[(row, a_index)], quad[(row, b_index)]
     a.gate()
     b.gate()
-    y_a = a.gate_y
-    y_b = a.gate_y + sign * TRACK
-    xa = a.gates[0] if row == "g7" else a.gates[-1]
-    xb = b.gates[-1] if row == "g7" else b.gates[0]
-    via(saff, xa, y_a, 1, 2)
-    box(saff, "m1", xb - PAD / 2, b.gate_y, xb + PAD / 2, y_b)
-    via(saff, xb, y_b, 1, 2)
-    wire(saff, "m2", x_inp, y_a, xa, y_a)
-    wire(saff, "m2", xb, y_b, x_inn, y_b)
-    via(saff, x_inp, y_a, 2, 3)
-    via(saff, x_inn, y_b, 2, 3)
-c_qb = quad[("g6", 2)].gate_y
-wire(saff, "m3", x_inp, c_qb, x_inp, y["top"][0])
-wire(saff, "m3", x_inn, c_qb - TRACK, x_inn, y["top"][1])
+    near, shield, far = (a.gate_y + sign * TRACK * k for k in range(3))
+    if row == "g7":
+        (direct, x_direct, x_near), (stub, x_stub, x_far) = (b, b.gates[-1], x_inn), (a, a.gates[0], x_inp)
+    else:
+        (direct, x_direct, x_near), (stub, x_stub, x_far) = (a, a.gates[-1], x_inp), (b, b.gates[0], x_inn)
+    via(saff, x_direct, near, 1, 2)
+    wire(saff, "m2", x_direct, near, x_near, near)
+    via(saff, x_near, near, 2, 3)
+    box(saff, "m1", x_stub - PAD / 2, stub.gate_y, x_stub + PAD / 2, far)
+    via(saff, x_stub, far, 1, 2)
+    wire(saff, "m2", x_stub, far, x_far, far)
+    via(saff, x_far, far, 2, 3)
+    wire(saff, "m2", xl + 0.15, shield, xr_edge - 0.15, shield)
+    for k in (0, 3):
+        for s in quad[(row, k)].stripes:
+            box(saff, "m1", s - 0.08, shield, s + 0.08, quad[(row, k)].gate_y)
+            via(saff, s, shield, 1, 2)
+    gate_levels[row] = (near, far)
+wire(saff, "m3", x_inp, gate_levels["g6"][0], x_inp, y["top"][0])
+wire(saff, "m3", x_inn, gate_levels["g6"][1], x_inn, y["top"][2])
 via(saff, x_inp, y["top"][0], 2, 3)
-via(saff, x_inn, y["top"][1], 2, 3)
+via(saff, x_inn, y["top"][2], 2, 3)
 
 # Tail source
 mt = Device(saff, "MT", xc - variant("MT").width / 2, y["g8"], False)
@@ -367,9 +374,10 @@ for dev in (mnr, mns, mrr, mrs, mrxr, mrxs):
     dev.to_rail(sources(SIZES[dev.name][3]), vss_top)
     dev.gate()
 
-# Reset gates on the clock track
-y_ck2, y_r, y_s = y["c2"]
+# Reset gates on the clock track, which runs between the r and s tracks
+y_r, y_ck2, y_s = y["c2"]
 for dev in (mrxr, mrr, mrs, mrxs):
+    box(saff, "m1", dev.gates[0] - PAD / 2, dev.gate_y, dev.gates[0] + PAD / 2, y_ck2)
     via(saff, dev.gates[0], y_ck2, 1, 2)
 wire(saff, "m2", mrxr.gates[0], y_ck2, x_clk, y_ck2)
 via(saff, x_clk, y_ck2, 2, 3)
@@ -646,11 +654,13 @@ for driver, load in (("MA2N", "MA3N"), ("MB1N", "MB2N")):
 for x in (0.45, total - 0.45):
     via(top, x, y_vdd0, 1, 3)
     via(top, x, y_vdd1, 1, 3)
-    wire(top, "m3", x, y_vdd0, x, y_vdd1)
+    via(top, x, y["top"][1], 2, 3)
+    wire(top, "m3", x, y_vdd0, x, y["top"][1])
 
-# din and vref across the top
+# din and vref across the top, with a vdd track between them
 wire(top, "m2", f1(x_inp), y["top"][0], f2(x_inp), y["top"][0])
-wire(top, "m2", f1(x_inn), y["top"][1], f2(x_inn), y["top"][1])
+wire(top, "m2", 0.45, y["top"][1], total - 0.45, y["top"][1])
+wire(top, "m2", f1(x_inn), y["top"][2], f2(x_inn), y["top"][2])
 
 # Wells and p+ implant
 NW = 0.31
@@ -665,7 +675,7 @@ for x0, x1 in ((f1(xl - 0.3), f1(xr_edge + 0.3)), (f2(xr_edge + 0.3), f2(xl - 0.
 label(top, "m1", "vdd", 1.0, y_vdd1)
 label(top, "m1", "vss", 1.0, y_vss)
 label(top, "m2", "din", f1(x_inp) + 0.5, y["top"][0])
-label(top, "m2", "vref", f1(x_inn) + 0.5, y["top"][1])
+label(top, "m2", "vref", f1(x_inn) + 0.5, y["top"][2])
 label(top, "m3", "q1", f1(x_q), y["bottom"] + PAD / 2)
 label(top, "m3", "q2", f2(x_q), y["bottom"] + PAD / 2)
 label(top, "m3", "ckout", x_ckout, y["bottom"] + PAD / 2)
