@@ -247,7 +247,9 @@ saff = layout.create_cell("saff")
 half_quad = SIZES["MIP"][3] // 2
 quad_size = ("pmos", SIZES["MIP"][1] / 2, SIZES["MIP"][2], half_quad)
 dummy_size = ("pmos", QUAD_F, SIZES["MIP"][2], 1)
-assert SIZES["MIN"] == SIZES["MIP"] and SIZES["MIP"][3] % 2 == 0
+assert SIZES["MIN"] == SIZES["MIP"] and SIZES["MIP"][3] % 2 == 0, "the quad needs an even input pair"
+assert QUAD_F >= 1.4 and SIZES["MPR"][1] / SIZES["MPR"][3] >= 1.0, "three quad tracks need 1.4 um fingers"
+assert all(SIZES[n][3] == 1 for n in LOGIC_P[:6] + LOGIC_N[:6]), "latch devices have one finger"
 wq = variant(quad_size).width
 wd = variant(dummy_size).width
 quad_width = 2 * wd + 2 * wq + 3 * GAP
@@ -537,9 +539,19 @@ def f2(x):
 
 
 # Rails and taps
+taps = {}
+
+
+def tap_cell(kind, length):
+    if (kind, length) not in taps:
+        taps[(kind, length)] = layout.create_cell(kind, "SG13_dev",
+                                                  {"w": "%gu" % length, "l": "%gu" % TAP})
+    return taps[(kind, length)]
+
+
 def rail(name, kind, x0, x1):
     length = round((x1 - x0) * 100) / 100
-    tap = layout.create_cell(kind, "SG13_dev", {"w": "%gu" % length, "l": "%gu" % TAP})
+    tap = tap_cell(kind, length)
     top.insert(pya.CellInstArray(tap.cell_index(), pya.Trans(pya.Point(dbu(x0), dbu(y[name])))))
     low, high = rail_inner(name)
     box(top, "m1", x0, low, x0 + length, high)
@@ -591,10 +603,8 @@ x_ckout = clock["MON_out"]
 wire(top, "m3", x_ckout, y["bottom"], x_ckout, clock["MOP"].mid)
 
 # First stages beside the cross-coupled pairs
-vddc_low = y["vddc"]
 a1w = max(variant("MA1N").width, variant("MA1P").width)
 a2w = max(variant("MA2N").width, variant("MA2P").width)
-b1w = max(variant("MB1N").width, variant("MB1P").width)
 x_a1 = xs - 0.6 - a1w
 x_a2 = x_a1 - GAP - 0.2 - a2w
 x_b1 = xs + 1.25
@@ -619,7 +629,7 @@ for n_name, p_name, x in (("MA1N", "MA1P", x_a1), ("MA2N", "MA2P", x_a2), ("MB1N
 local_x0 = clock_x0 + 0.4
 local_x1 = clock_x0 + clock_width - 0.4
 length = round((local_x1 - local_x0) * 100) / 100
-tap = layout.create_cell("ntap1", "SG13_dev", {"w": "%gu" % length, "l": "%gu" % TAP})
+tap = tap_cell("ntap1", length)
 top.insert(pya.CellInstArray(tap.cell_index(), pya.Trans(pya.Point(dbu(local_x0), dbu(y["vddc"])))))
 box(top, "m1", local_x0, y["vddc"] + 0.08, local_x0 + length, y["vddc"] + TAP - 0.08)
 x_local = local_x0 + 0.4
@@ -680,10 +690,8 @@ label(top, "m3", "q1", f1(x_q), y["bottom"] + PAD / 2)
 label(top, "m3", "q2", f2(x_q), y["bottom"] + PAD / 2)
 label(top, "m3", "ckout", x_ckout, y["bottom"] + PAD / 2)
 
-if os.environ.get("SAMPLER_DEBUG"):
-    print({k: v for k, v in y.items()}, "xc", xc, "xl", xl)
 os.makedirs(os.path.dirname(OUT) or ".", exist_ok=True)
 layout.write(OUT)
 area = total * (y["edge"] - y["bottom"])
-print("sampler: %.2f x %.2f um (%.0f um2), %d device variants, %.1f s"
-      % (total, y["edge"] - y["bottom"], area, len(variants), time.time() - started))
+print("sampler: %.2f x %.2f um (%.0f um2), %d device and %d tap variants, %.1f s"
+      % (total, y["edge"] - y["bottom"], area, len(variants), len(taps), time.time() - started))
