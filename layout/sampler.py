@@ -355,8 +355,8 @@ via(saff, x_clk, y_ck3, 2, 3)
 mpr = Device(saff, "MPR", xc - 0.3 - variant("MPR").width, y["g5"], False)
 mps = Device(saff, "MPS", xc + 0.3, y["g5"], False)
 ng_p = SIZES["MPR"][3]
-y5_x = mpr.y0 + (mpr.y1 - mpr.y0) / 2 - TRACK / 2
-y5_d = y5_x + TRACK
+y5_x = mpr.y0 + 0.3
+y5_d = mpr.y1 - 0.3
 mpr.strap(sources(ng_p), y5_x)
 mps.strap(sources(ng_p), y5_x)
 mpr.strap(drains(ng_p), y5_d)
@@ -408,7 +408,7 @@ for x_net, dev_p, dev_n, dev_rst, x_gate, y_track in ((x_r, mpr, mnr, mrr, x_gs,
     via(saff, x_net, y4_d, 2, 3)
 
 # xr and xs: quad drains, cross-coupled sources and their resets
-x_xr = mpr.stripes[0] - 0.2
+x_xr = mpr.stripes[0] - 0.8
 x_xs = mirror_x(x_xr)
 for x_net, name, dev_p, dev_rst in ((x_xr, "xr", mpr, mrxr), (x_xs, "xs", mps, mrxs)):
     wire(saff, "m3", x_net, y4_x, x_net, tracks7[name])
@@ -427,8 +427,8 @@ for x_net, name, dev_p, dev_rst in ((x_xr, "xr", mpr, mrxr), (x_xs, "xs", mps, m
 col_pitch = variant("MIRN").width + GAP
 logic = {}
 for side, sign in (("r", -1), ("s", 1)):
-    names = (["MIRN", "MIRP"], ["MBN2", "MBP2"], ["MBN1", "MBP1"]) if side == "r" else \
-            (["MISN", "MISP"], ["MQN2", "MQP2"], ["MQN1", "MQP1"])
+    names = (["MIRN", "MIRP"], ["MBN1", "MBP1"], ["MBN2", "MBP2"]) if side == "r" else \
+            (["MISN", "MISP"], ["MQN1", "MQP1"], ["MQN2", "MQP2"])
     for k, (n_name, p_name) in enumerate(names):
         width = variant(n_name).width
         centre = xc + sign * (0.3 + width / 2 + (2 - k) * col_pitch)
@@ -442,10 +442,10 @@ for name, dev in logic.items():
 # Stripe nets, left to right, of each latch device
 stripe_nets = {
     "MIRN": ("rn", "vss"), "MIRP": ("rn", "vdd"),
-    "MBN2": ("vss", "nqb"), "MBP2": ("vdd", "qb"),
-    "MBN1": ("nqb", "qb"), "MBP1": ("qb", "vdd"),
-    "MQN1": ("q", "nq"), "MQP1": ("vdd", "q"),
-    "MQN2": ("nq", "vss"), "MQP2": ("q", "vdd"),
+    "MBN1": ("qb", "nqb"), "MBP1": ("vdd", "qb"),
+    "MBN2": ("nqb", "vss"), "MBP2": ("qb", "vdd"),
+    "MQN2": ("vss", "nq"), "MQP2": ("vdd", "q"),
+    "MQN1": ("nq", "q"), "MQP1": ("q", "vdd"),
     "MISN": ("vss", "sn"), "MISP": ("vdd", "sn"),
 }
 for name, nets in stripe_nets.items():
@@ -457,11 +457,13 @@ for name, nets in stripe_nets.items():
             dev.to_rail([i], vdd_top)
 
 # Series nodes and the shared PMOS drains, joined across the gap
-for left, right in (("MBN2", "MBN1"), ("MBP2", "MBP1"), ("MQN1", "MQN2"), ("MQP1", "MQP2")):
+for left, right in (("MBN1", "MBN2"), ("MBP1", "MBP2"), ("MQN2", "MQN1"), ("MQP2", "MQP1")):
     a, b = logic[left], logic[right]
     box(saff, "m1", a.stripes[-1], a.mid - PAD / 2, b.stripes[0], a.mid + PAD / 2)
 
-t_rn, t_rs, t_q, t_qb, t_ck = y["c1"][0:5]
+# Channel levels: an empty level between rn and sn, qb and q, so that they couple little
+t_rn, t_qb, t_q, t_rs = y["c1"][0], y["c1"][2], y["c1"][4], y["c1"][5]
+t_ck = y["c1"][4]
 
 # Gate risers of the latch columns
 for n_name, p_name in (("MIRN", "MIRP"), ("MBN2", "MBP2"), ("MBN1", "MBP1"),
@@ -491,13 +493,13 @@ for x_net, gate_name in ((x_r, "MIRN"), (x_s, "MISN")):
 
 # q and qb: NAND outputs, each to the other NAND's gate
 outputs = {}
-for n_name, pj_left, pj_right, track, gate_name in (("MBN1", "MBP2", "MBP1", t_qb, "MQN2"),
-                                                   ("MQN1", "MQP1", "MQP2", t_q, "MBN2")):
+for n_name, pj_left, pj_right, track, gate_name in (("MBN1", "MBP1", "MBP2", t_qb, "MQN2"),
+                                                   ("MQN1", "MQP2", "MQP1", t_q, "MBN2")):
     n = logic[n_name]
     a, b = logic[pj_left], logic[pj_right]
     x_net = (a.stripes[-1] + b.stripes[0]) / 2
     via(saff, x_net, a.mid, 1, 3)
-    x_stripe = n.stripes[-1] if n_name == "MBN1" else n.stripes[0]
+    x_stripe = n.stripes[0] if n_name == "MBN1" else n.stripes[-1]
     via(saff, x_stripe, n.mid, 1, 2)
     wire(saff, "m2", x_stripe, n.mid, x_net, n.mid)
     via(saff, x_net, n.mid, 2, 3)
@@ -508,7 +510,7 @@ for n_name, pj_left, pj_right, track, gate_name in (("MBN1", "MBP2", "MBP1", t_q
     via(saff, x_gate, track, 1, 2)
     outputs[n_name] = x_net
 x_q = outputs["MQN1"]
-wire(saff, "m3", x_q, y["bottom"], x_q, logic["MQP1"].mid)
+wire(saff, "m3", x_q, y["bottom"], x_q, logic["MQP2"].mid)
 
 # Clock of the flip-flop: from the channel track up to the reset and tail tracks
 wire(saff, "m3", x_clk, t_ck, x_clk, y_ck3)
