@@ -110,3 +110,20 @@ Delay figures under the looser tolerance
 
 Insertion delay drift
    At a fixed code, the delay from the clock pins to ck_dl moves from -450 ps (fast) to +919 ps (cold) about typical at code 7, against a budget of +/-200 ps (``delay`` bench). The clock receiver alone moves from 220 to 387 ps, and the starved cells, whose switches follow the input ramp, move the rest. The receive rows hold at every corner because each run finds its own bit latency. The drift stays open until the replica-biased delay line of the later work.
+
+Sampler layout
+--------------
+
+The sampler is drawn by ``layout/sampler.py`` (``make layout``), which places the kit's PCells, wires them and writes ``build/gds/sampler.gds``. Every device size is in the table at the top of the script. The picture ``doc/sampler_layout.png`` is made by ``layout/render.py`` (``make layout-png``). Figures below are from the extracted sampler at the corner named (``c2q`` bench), unless the schematic is named.
+
+Decision reversed after extraction
+   The first drawn sampler gave no q edge at 20 mV overdrive at typical. In both rows of the input quad the tail track ran beside the xr track, and xr faced the input gate tracks on both sides, so xr carried 12.6 fF of wiring against 9.5 fF on xs. That imbalance outweighed the overdrive. The tail track now runs between xr and xs in each row, xr faces the inp channel and xs the inn channel, and the clock track of the resets runs between the r and s tracks. The two sides now differ by less than 0.2 fF on every node.
+
+din coupled into vref
+   The din and vref tracks first ran side by side across the top of the block, and the two gate tracks of the lower input channel overlapped for most of the quad, which gave 5.2 fF from din into vref. A vdd track now runs between din and vref at the top, and between the two gate tracks of each input channel (tied to the dummies), which leaves 0.6 fF. The clock riser of each flip-flop was moved 0.45 um further from the vref riser, which took clk1 to vref from 0.6 to 0.37 fF.
+
+Clock-to-Q at the cold corner
+   The symmetric layout gave 867 ps at the cold corner against 848 ps on the schematic with its estimated wire loads. Removing one group of extracted capacitors at a time showed that clock-to-Q follows the coupling between nodes of the latch far more than their load to the rails. The 1.7 fF between xr and r cost 47 ps, the 0.85 fF between q and qb 19 ps, and 0.8 fF between r and s 13 ps, while the 5 fF from the tail to each of xr and xs cost 3 ps. The source and drain straps of the cross-coupled PMOS are now 1.4 um apart, the xr riser 1.3 um from the r riser, the latch tracks in the channel leave an empty level between rn or sn, qb and q, and the NAND stacks face each other with their vss and vdd stripes. Clock-to-Q is now 524 ps at tt, 814 ps at slow, 350 ps at fast and 830 ps at cold. The 70 ps left at cold is still short of the 15 % margin (765 ps) that the plan asks of the schematic before layout, which the schematic itself missed by 83 ps.
+
+First DRC and LVS runs
+   One-finger gate strips fell under the Metal1 area rule (M1.d), lone via pads under the Metal2 area rule (M2.d), and a via pad on a narrower jumper left a notch (M1.b). Gate strips are now 0.32 um long at least, the inner pads of a via stack are stretched to their minimum area, and jumpers are as wide as the pads. In the first LVS run the vref label sat beside the end of its track, on a pad of its own.
