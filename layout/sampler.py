@@ -48,7 +48,7 @@ SIZES = {
 
 OUT = os.environ.get("SAMPLER_GDS", "build/gds/sampler.gds")
 
-# Wiring rules, um
+# Wiring rules (um)
 PAD = 0.29          # via landing on either metal, 0.05 around a 0.19 via
 VIA = 0.19
 TRACK = 0.54        # metal 2 and 3 pitch
@@ -108,7 +108,7 @@ def label(cell, metal, text, x, y):
     cell.shapes(layer[metal + "pin"]).insert(pya.Text(text, pya.Trans(pya.Point(dbu(x), dbu(y)))))
 
 
-# Kit devices, one variant of each size
+# Create each kit device once for each size
 variants = {}
 
 
@@ -202,9 +202,8 @@ def column(cell, x, y_low, y_high):
     box(cell, "m1", x - PAD / 2, y_low - PAD / 2, x + PAD / 2, y_high + PAD / 2)
 
 
-# Rows, bottom to top: vdd rail, latch PMOS, latch channel, latch NMOS, vss rail,
-# cross-coupled NMOS and resets, reset channel, cross-coupled PMOS, input channel,
-# input quad (two rows), tail channel, tail, vdd rail, input tracks.
+# Stack the rows from the bottom up. The latch sits between the lower vdd rail and the vss rail,
+# the cross-coupled pairs above the vss rail, then the input quad, the tail and the upper vdd rail.
 def finger_max(names):
     return max(SIZES[n][1] / SIZES[n][3] for n in names)
 
@@ -242,7 +241,7 @@ def rail_inner(name):
     return y[name] + 0.08, y[name] + TAP - 0.08
 
 
-# Flip-flop, r side on the left
+# Draw one flip-flop with its r side on the left
 saff = layout.create_cell("saff")
 half_quad = SIZES["MIP"][3] // 2
 quad_size = ("pmos", SIZES["MIP"][1] / 2, SIZES["MIP"][2], half_quad)
@@ -264,7 +263,7 @@ def mirror_x(x):
     return 2 * xc - x
 
 
-# Input quad: A is the inp half, B the inn half
+# Place the input quad with dummies (A is the inp half, B the inn half)
 quad = {}
 for row, names in (("g6", ["D", "B", "A", "D"]), ("g7", ["D", "A", "B", "D"])):
     x = xl
@@ -275,7 +274,7 @@ for row, names in (("g6", ["D", "B", "A", "D"]), ("g7", ["D", "A", "B", "D"])):
         quad[(row, k)] = dev
         x = dev.right + GAP
 
-# Quad tracks: the tail between xr and xs, so that xr faces the inp channel and xs the inn one
+# Strap the quad. The tail track runs between xr and xs, xr faces the inp channel and xs the inn one.
 tracks6 = {"xr": y["g6"] + QUAD_F / 2 - TRACK, "tail": y["g6"] + QUAD_F / 2,
            "xs": y["g6"] + QUAD_F / 2 + TRACK}
 top0 = y["g7"] - QUAD_F
@@ -290,7 +289,7 @@ for row, tracks in (("g6", tracks6), ("g7", tracks7)):
     for name in ("tail", "xr", "xs"):
         wire(saff, "m2", xl + 0.15, tracks[name], xr_edge - 0.15, tracks[name])
 
-# Dummies: every terminal on vdd through metal 1 to the upper rail
+# Tie every terminal of the dummies to the upper vdd rail
 for k in (0, 3):
     low, high = quad[("g6", k)], quad[("g7", k)]
     for dev in (low, high):
@@ -301,7 +300,7 @@ for k in (0, 3):
         box(saff, "m1", dev.stripes[0] - 0.08, dev.gate_y - PAD / 2,
             dev.stripes[-1] + 0.08, dev.gate_y + PAD / 2)
 
-# Quad gates: one net on the strip level, a vdd shield, then the other net
+# Connect the quad gates, with a vdd shield track between inp and inn
 x_inp = xl + wd / 2
 x_inn = mirror_x(x_inp)
 gate_levels = {}
@@ -333,7 +332,7 @@ wire(saff, "m3", x_inn, gate_levels["g6"][1], x_inn, y["top"][2])
 via(saff, x_inp, y["top"][0], 2, 3)
 via(saff, x_inn, y["top"][2], 2, 3)
 
-# Tail source
+# Place the tail device
 mt = Device(saff, "MT", xc - variant("MT").width / 2, y["g8"], False)
 ng_t = SIZES["MT"][3]
 mt.to_rail(sources(ng_t), rail_inner("vdd1")[0] + 0.3)
@@ -351,7 +350,7 @@ via(saff, mt.gates[-1], y_ck3, 1, 2)
 wire(saff, "m2", mt.gates[-1], y_ck3, x_clk, y_ck3)
 via(saff, x_clk, y_ck3, 2, 3)
 
-# Cross-coupled PMOS, sources on xr and xs
+# Place the cross-coupled PMOS with their straps 1.4 um apart
 mpr = Device(saff, "MPR", xc - 0.3 - variant("MPR").width, y["g5"], False)
 mps = Device(saff, "MPS", xc + 0.3, y["g5"], False)
 ng_p = SIZES["MPR"][3]
@@ -364,7 +363,7 @@ mps.strap(drains(ng_p), y5_d)
 mpr.gate()
 mps.gate()
 
-# Cross-coupled NMOS and resets
+# Place the cross-coupled NMOS and the resets
 mnr = Device(saff, "MNR", mpr.right - variant("MNR").width, y["g4"], True)
 mns = Device(saff, "MNS", mps.x, y["g4"], True)
 mrr = Device(saff, "MRR", mnr.x - GAP - variant("MRR").width, y["g4"], True)
@@ -376,7 +375,7 @@ for dev in (mnr, mns, mrr, mrs, mrxr, mrxs):
     dev.to_rail(sources(SIZES[dev.name][3]), vss_top)
     dev.gate()
 
-# Reset gates on the clock track, which runs between the r and s tracks
+# Put the reset gates on the clock track, which runs between the r and s tracks
 y_r, y_ck2, y_s = y["c2"]
 for dev in (mrxr, mrr, mrs, mrxs):
     box(saff, "m1", dev.gates[0] - PAD / 2, dev.gate_y, dev.gates[0] + PAD / 2, y_ck2)
@@ -384,13 +383,13 @@ for dev in (mrxr, mrr, mrs, mrxs):
 wire(saff, "m2", mrxr.gates[0], y_ck2, x_clk, y_ck2)
 via(saff, x_clk, y_ck2, 2, 3)
 
-# Cross-coupled gates: a riser on each side, r and s tracks between them
+# Join each cross-coupled gate pair with a riser
 x_gr = (max(mpr.gates[0], mnr.gates[0]) + min(mpr.gates[-1], mnr.gates[-1])) / 2
 x_gs = mirror_x(x_gr)
 column(saff, x_gr, mnr.gate_y, mpr.gate_y)
 column(saff, x_gs, mns.gate_y, mps.gate_y)
 
-# r and s: drains of the cross-coupled pair, resets and the latch inputs
+# Wire r and s
 x_r = mpr.stripes[drains(ng_p)[0]]
 x_s = mirror_x(x_r)
 y4_d = y["g4"] - 0.25
@@ -407,7 +406,7 @@ for x_net, dev_p, dev_n, dev_rst, x_gate, y_track in ((x_r, mpr, mnr, mrr, x_gs,
     wire(saff, "m2", x_net, y4_d, dev_n.stripes[1], y4_d)
     via(saff, x_net, y4_d, 2, 3)
 
-# xr and xs: quad drains, cross-coupled sources and their resets
+# Wire xr and xs
 x_xr = mpr.stripes[0] - 0.8
 x_xs = mirror_x(x_xr)
 for x_net, name, dev_p, dev_rst in ((x_xr, "xr", mpr, mrxr), (x_xs, "xs", mps, mrxs)):
@@ -423,7 +422,7 @@ for x_net, name, dev_p, dev_rst in ((x_xr, "xr", mpr, mrxr), (x_xs, "xs", mps, m
     wire(saff, "m2", d, y4_x, x_net, y4_x)
     via(saff, x_net, y4_x, 2, 3)
 
-# Latch: output inverters and NAND pair, N above the channel and P below
+# Place the output inverters and the NAND latch, NMOS above the channel
 col_pitch = variant("MIRN").width + GAP
 logic = {}
 for side, sign in (("r", -1), ("s", 1)):
@@ -439,7 +438,7 @@ vss_bottom = rail_inner("vss")[0] + 0.3
 vdd_top = rail_inner("vdd0")[1] - 0.3
 for name, dev in logic.items():
     dev.gate()
-# Stripe nets, left to right, of each latch device
+# Tie the rail stripes of the latch devices (nets from left to right)
 stripe_nets = {
     "MIRN": ("rn", "vss"), "MIRP": ("rn", "vdd"),
     "MBN1": ("qb", "nqb"), "MBP1": ("vdd", "qb"),
@@ -456,22 +455,22 @@ for name, nets in stripe_nets.items():
         elif net == "vdd":
             dev.to_rail([i], vdd_top)
 
-# Series nodes and the shared PMOS drains, joined across the gap
+# Join series nodes and shared PMOS drains across the gap
 for left, right in (("MBN1", "MBN2"), ("MBP1", "MBP2"), ("MQN2", "MQN1"), ("MQP2", "MQP1")):
     a, b = logic[left], logic[right]
     box(saff, "m1", a.stripes[-1], a.mid - PAD / 2, b.stripes[0], a.mid + PAD / 2)
 
-# Channel levels: an empty level between rn and sn, qb and q, so that they couple little
+# Leave an empty channel level between rn or sn, qb and q, so that they couple little
 t_rn, t_qb, t_q, t_rs = y["c1"][0], y["c1"][2], y["c1"][4], y["c1"][5]
 t_ck = y["c1"][4]
 
-# Gate risers of the latch columns
+# Join the latch gates
 for n_name, p_name in (("MIRN", "MIRP"), ("MBN2", "MBP2"), ("MBN1", "MBP1"),
                        ("MISN", "MISP"), ("MQN2", "MQP2"), ("MQN1", "MQP1")):
     n, p = logic[n_name], logic[p_name]
     column(saff, n.gates[0], p.gate_y, n.gate_y)
 
-# rn and sn: inverter outputs to the NAND inputs
+# Wire rn and sn
 for n_name, p_name, gate_name, stripe in (("MIRN", "MIRP", "MBN1", 0), ("MISN", "MISP", "MQN1", 1)):
     n, p = logic[n_name], logic[p_name]
     x_net = n.stripes[stripe]
@@ -483,7 +482,7 @@ for n_name, p_name, gate_name, stripe in (("MIRN", "MIRP", "MBN1", 0), ("MISN", 
     wire(saff, "m2", x_net, t_rn, x_gate, t_rn)
     via(saff, x_gate, t_rn, 1, 2)
 
-# r and s down to the inverter gates
+# Run r and s down to the inverter gates
 for x_net, gate_name in ((x_r, "MIRN"), (x_s, "MISN")):
     wire(saff, "m3", x_net, t_rs, x_net, y5_d)
     via(saff, x_net, t_rs, 2, 3)
@@ -491,7 +490,7 @@ for x_net, gate_name in ((x_r, "MIRN"), (x_s, "MISN")):
     wire(saff, "m2", x_net, t_rs, x_gate, t_rs)
     via(saff, x_gate, t_rs, 1, 2)
 
-# q and qb: NAND outputs, each to the other NAND's gate
+# Wire q and qb
 outputs = {}
 for n_name, pj_left, pj_right, track, gate_name in (("MBN1", "MBP1", "MBP2", t_qb, "MQN2"),
                                                    ("MQN1", "MQP2", "MQP1", t_q, "MBN2")):
@@ -512,11 +511,11 @@ for n_name, pj_left, pj_right, track, gate_name in (("MBN1", "MBP1", "MBP2", t_q
 x_q = outputs["MQN1"]
 wire(saff, "m3", x_q, y["bottom"], x_q, logic["MQP2"].mid)
 
-# Clock of the flip-flop: from the channel track up to the reset and tail tracks
+# Run the flip-flop clock up to the reset and tail tracks
 wire(saff, "m3", x_clk, t_ck, x_clk, y_ck3)
 via(saff, x_clk, t_ck, 2, 3)
 
-# Sampler
+# Place the flip-flops, the second one mirrored
 top = layout.create_cell("sampler")
 OFF = 0.8
 clock_x0 = OFF + ff_width
@@ -540,7 +539,7 @@ def f2(x):
     return f2_right - x
 
 
-# Rails and taps
+# Draw the rails on their taps
 taps = {}
 
 
@@ -564,7 +563,7 @@ y_vdd0 = rail("vdd0", "ntap1", 0.3, total - 0.3)
 y_vss = rail("vss", "ptap1", 0.3, total - 0.3)
 y_vdd1 = rail("vdd1", "ntap1", 0.3, total - 0.3)
 
-# Clock buffers: last stages and ckout driver in the latch rows, mirrored about the centre
+# Place the last clock stages and the ckout driver in the latch rows, mirrored about the centre
 clock = {}
 for side, sign in (("a", -1), ("b", 1)):
     last_n, last_p = ("MA3N", "MA3P") if side == "a" else ("MB2N", "MB2P")
@@ -593,7 +592,7 @@ for n_name, p_name in (("MA3N", "MA3P"), ("MB2N", "MB2P"), ("MON", "MOP"), ("MDN
     wire(top, "m3", x_out, p.mid, x_out, n.mid)
     clock[n_name + "_out"] = x_out
 
-# clk1 and clk2 to the flip-flops and the ckout driver and its dummy
+# Wire clk1 and clk2
 for last, load, to_ff in (("MA3N", "MON", f1(x_clk)), ("MB2N", "MDN", f2(x_clk))):
     x_out = clock[last + "_out"]
     via(top, x_out, t_ck, 2, 3)
@@ -604,7 +603,7 @@ for last, load, to_ff in (("MA3N", "MON", f1(x_clk)), ("MB2N", "MDN", f2(x_clk))
 x_ckout = clock["MON_out"]
 wire(top, "m3", x_ckout, y["bottom"], x_ckout, clock["MOP"].mid)
 
-# First stages beside the cross-coupled pairs
+# Place the first clock stages beside the cross-coupled pairs
 a1w = max(variant("MA1N").width, variant("MA1P").width)
 a2w = max(variant("MA2N").width, variant("MA2P").width)
 x_a1 = xs - 0.6 - a1w
@@ -627,7 +626,7 @@ for n_name, p_name, x in (("MA1N", "MA1P", x_a1), ("MA2N", "MA2P", x_a2), ("MB1N
     wire(top, "m3", x_out, y4_d, x_out, p.y0 + 0.4)
     clock[n_name + "_out"] = x_out
 
-# Local vdd rail of the first stages, tied to the upper rail
+# Tie the local vdd rail of the first stages to the upper rail
 local_x0 = clock_x0 + 0.4
 local_x1 = clock_x0 + clock_width - 0.4
 length = round((local_x1 - local_x0) * 100) / 100
@@ -639,7 +638,7 @@ via(top, x_local, y["vddc"] + TAP / 2, 1, 3)
 via(top, x_local, y_vdd1, 1, 3)
 wire(top, "m3", x_local, y["vddc"] + TAP / 2, x_local, y_vdd1)
 
-# ck_dl to the first stages, a1 to the second
+# Wire ck_dl and a1
 y_ckdl, y_a1 = y["c2"][1], y["c2"][2]
 g_a1, g_b1, g_a2 = clock["MA1N"].gates[0], clock["MB1N"].gates[0], clock["MA2N"].gates[0]
 via(top, g_a1, y_ckdl, 1, 2)
@@ -653,7 +652,7 @@ via(top, x_a1out, y_a1, 2, 3)
 wire(top, "m2", x_a1out, y_a1, g_a2, y_a1)
 via(top, g_a2, y_a1, 1, 2)
 
-# a2 and b1 down to the last stages
+# Run a2 and b1 down to the last stages
 for driver, load in (("MA2N", "MA3N"), ("MB1N", "MB2N")):
     x_net = clock[driver + "_out"]
     wire(top, "m3", x_net, t_rn, x_net, y4_d)
@@ -662,19 +661,19 @@ for driver, load in (("MA2N", "MA3N"), ("MB1N", "MB2N")):
     wire(top, "m2", x_net, t_rn, x_gate, t_rn)
     via(top, x_gate, t_rn, 1, 2)
 
-# Upper and lower vdd rails, joined at both sides
+# Join the vdd rails at both sides
 for x in (0.45, total - 0.45):
     via(top, x, y_vdd0, 1, 3)
     via(top, x, y_vdd1, 1, 3)
     via(top, x, y["top"][1], 2, 3)
     wire(top, "m3", x, y_vdd0, x, y["top"][1])
 
-# din and vref across the top, with a vdd track between them
+# Run din and vref across the top, with a vdd track between them
 wire(top, "m2", f1(x_inp), y["top"][0], f2(x_inp), y["top"][0])
 wire(top, "m2", 0.45, y["top"][1], total - 0.45, y["top"][1])
 wire(top, "m2", f1(x_inn), y["top"][2], f2(x_inn), y["top"][2])
 
-# Wells and p+ implant
+# Draw the wells and the p+ implant
 NW = 0.31
 box(top, "nwell", 0, y["vdd0"] - 0.24, total, y["g1"] + NW + 0.1)
 box(top, "nwell", 0, y["g5"] - NW - 0.1, total, y["vdd1"] + TAP + 0.24)
@@ -683,7 +682,7 @@ box(top, "psd", f1(xl - 0.3), y["g5"] - 0.3, f2(xl - 0.3), y["g5"] + finger_max(
 for x0, x1 in ((f1(xl - 0.3), f1(xr_edge + 0.3)), (f2(xr_edge + 0.3), f2(xl - 0.3))):
     box(top, "psd", x0, y["g5"] - 0.3, x1, y["vdd1"] - RAIL_GAP + 0.3)
 
-# Ports
+# Label the ports
 label(top, "m1", "vdd", 1.0, y_vdd1)
 label(top, "m1", "vss", 1.0, y_vss)
 label(top, "m2", "din", f1(x_inp) + 0.5, y["top"][0])
