@@ -115,3 +115,93 @@ A second reading of the plan worked five more cases through it. Each held for th
      - serious
      - Scan the height with a pattern whose low level lies above the largest offset (50 to 300 mV).
      - Model scan, not built yet. The rule is in ``signoff/pending``.
+
+Timing over corners
+-------------------
+
+A clean run of the first receiver on transistors showed that its rows held at the corners for reasons that would not hold between them. The plan was amended for each finding below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A1
+     - At code 7 the sampling instant moved by about +1.0 ns from typical to cold and -0.45 ns to fast. Each receive run found its own bit latency, so the rows held by wrapping into the next bit, and at an ss supply and temperature inside the range the tail turned on within a few tens of ps of the data crossing.
+     - serious
+     - Each sampling instant must lie in the unit interval that the deck names, at least 200 ps from both of its crossings, at every corner, in both receive configurations.
+     - ``prbs`` bench, rows ``receive_margin`` and ``receive_skewed_margin``. The receive run at a crossed corner (``make crossed``).
+   * - A2
+     - A margin taken to the nearest crossing works modulo the unit interval, so an instant that drifts by one interval keeps its typical margin.
+     - serious
+     - The deck names the unit interval of the instants at typical, and the margin is taken against that interval's crossings, negative once an instant has left it.
+     - ``tests/test_receive.py``, with an instant one interval late that must read negative.
+   * - A3
+     - A step set by gate thresholds drifts like a plain gate, and a fixed clock path of about 890 ps at typical drifts by about +530 ps at cold on its own.
+     - serious
+     - A current-defined delay step and a fixed path of about 560 ps at typical, with clkrx at 150 ps. The step's growth at ss, 1.32 V with wcs capacitance is checked at the crossed corners.
+     - ``delay`` and ``prbs`` benches at the locked corners, ``make crossed`` at the crossed ones.
+   * - A4
+     - A few long rppd resistors in place of the upper 64 units move tap 31 by about 6 mV at fast and slow, because their heads follow neither the sheet corner nor its temperature coefficient.
+     - serious
+     - The ladder's units stay equal in geometry (now 3 um by 1.2 um, all 96).
+     - ``vref`` bench, row ``vref_error``.
+   * - A5
+     - The CPU plan did not close, and a receive run came near the sign-off's 30-minute stop.
+     - serious
+     - Each lever is measured on its own, the tally with the extracted sampler must fit 240 CPU minutes, and no run may take more than 15 minutes.
+     - CPU table in the README, and the time of the whole ``.ci/run``.
+   * - A6
+     - The drawn sampler had no locked limits file, and kind analog accepts typical and two extremes, which could leave out the cold corner where clock-to-Q is worst.
+     - minor
+     - A locked limits file for the sampler with all four corners and the row ``clock_to_q``.
+     - ``signoff/sampler.toml``, which includes ``signoff/sampler.limits.toml``.
+   * - A7
+     - A stop time chosen at typical loses the last bit pair at the cold corner with the clock leading, which leaves 126 bits.
+     - minor
+     - Receive runs stop once 128 bits are in at the slowest corner.
+     - Rows ``receive_bits`` and ``receive_skewed_bits``.
+
+Reading of the benches
+----------------------
+
+A second reader, given the netlists, benches and sign-off files of the first receiver, looked for defects that the figures would hide. The findings were in the benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - vref_error was measured at code 31 with din held low, where the vref-side input device carries little of the tail's charge. On toggling data at code 16 the kick was estimated at 6 to 8 mV against 5 mV.
+     - serious
+     - Measure the kick at code 16 and at a low code with toggling data, keep code 31 for settling, and grow the decoupling if the row fails.
+     - ``vref`` bench at codes 16 and 4, row ``vref_error``. The row failed at 5.5 mV, and the decoupling grew to 6 pF (design notes, Kickback on toggling data). ``tests/test_vref.py``.
+   * - B2
+     - dcode_setup was taken to the bench's own launch chain, which settles 0.55 ns after ckout at fast, rather than to the 1.2 ns contract.
+     - minor
+     - The capture edge less ckout's rise less 1200 ps, at every corner.
+     - ``dstep`` bench, row ``dcode_setup``. ``tests/test_dstep.py``.
+   * - B3
+     - The offset bench read vref 110 ps after each test edge, during the kick, and referred the threshold to that reading.
+     - minor
+     - Read vref before the edge.
+     - ``offset`` bench. ``tests/test_offset.py`` with a stand-in latch that kicks vref.
+   * - B4
+     - The clkrx bench loaded ck_rx with 5 fF, where the top cell and the delay benches use 8 fF.
+     - minor
+     - The same 8 fF.
+     - ``clkrx`` bench, row ``clkrx_duty``.
+   * - B5
+     - The skewed receive run was judged on errors alone, so a run that lost most of its bit pairs would have passed.
+     - minor
+     - A bits row for the skewed run.
+     - Row ``receive_skewed_bits``.
