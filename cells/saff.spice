@@ -3,13 +3,14 @@
 .subckt saff inp inn clk q qb vdd vss
 
 * tail
-* The tail limits the current so that the pair integrates at |vgs| near 0.75 V. A full
-* switch lets the tail rise to 1.1 V, and at gm/ID 3.6 the latch decides on its own mismatch.
-XMT tail clk vdd vdd sg13_lv_pmos w=8u l=0.26u ng=4 ; 90 uA/um fully on at L 0.26, half of L 0.13, tail 0.95 V at tt
+* At the cold corner the cross-coupled PMOS and NMOS thresholds take most of the 1.08 V
+* supply, so the tail is driven hard to sit near vdd. The faster turn-on kicks vref by
+* about 10 mV while din is held by its source, which costs a few mV of systematic offset.
+XMT tail clk vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 ; L 0.13 for headroom, 84 ps less clock-to-Q at cold than L 0.26
 
 * input pair
 * Each device is its own instance, so the pair gets two mismatch draws.
-XMIP xr inp tail vdd sg13_lv_pmos w=16u l=0.26u ng=8 ; 4.2 um2 for 1.1 mV Vt sigma, gm/ID 5.2 and 21 uA/um at |vgs| 0.75 V
+XMIP xr inp tail vdd sg13_lv_pmos w=16u l=0.26u ng=8 ; 4.2 um2 for 1.1 mV Vt sigma and gain over the latch mismatch
 XMIN xs inn tail vdd sg13_lv_pmos w=16u l=0.26u ng=8 ; as XMIP
 
 * cross-coupled pair
@@ -22,28 +23,29 @@ XMNR r s vss vss sg13_lv_nmos w=4u l=0.26u ng=2 ; gm/ID 10 and 15 uA/um at vgs 0
 XMNS s r vss vss sg13_lv_nmos w=4u l=0.26u ng=2 ; as XMNR
 
 * reset while clk is high
-XMRR r clk vss vss sg13_lv_nmos w=0.5u l=0.13u ; 176 uA fully on, clears 10 fF within 0.1 ns
-XMRS s clk vss vss sg13_lv_nmos w=0.5u l=0.13u ; as XMRR
-XMRXR xr clk vss vss sg13_lv_nmos w=0.5u l=0.13u ; as XMRR
-XMRXS xs clk vss vss sg13_lv_nmos w=0.5u l=0.13u ; as XMRR
+XMRR r clk vss vss sg13_lv_nmos w=0.75u l=0.13u ; 260 uA fully on, 5 ps less clock-to-Q at cold than 0.5 um
+XMRS s clk vss vss sg13_lv_nmos w=0.75u l=0.13u ; as XMRR
+XMRXR xr clk vss vss sg13_lv_nmos w=0.75u l=0.13u ; as XMRR
+XMRXS xs clk vss vss sg13_lv_nmos w=0.75u l=0.13u ; as XMRR
 
 * output inverters, resting high
-* Both outputs rise to 0.5 to 0.6 V before they part. The inverters switch only on
-* the winning side (the losing one stays above 1.0 V at tt, fast and cold).
-XMISP sn s vdd vdd sg13_lv_pmos w=1u l=0.13u ; 173 uA/um against the NMOS 352 uA/um at full gate
-XMISN sn s vss vss sg13_lv_nmos w=1u l=0.13u ; equal load on s and r
+* Both outputs rise to 0.5 to 0.6 V before they part. The low threshold lets the
+* winning side switch early, while the losing output stays above 0.98 V at every corner.
+XMISP sn s vdd vdd sg13_lv_pmos w=1u l=0.13u ; resting high only, kept small
+XMISN sn s vss vss sg13_lv_nmos w=3u l=0.13u ; low threshold, 32 ps less clock-to-Q at cold than 1 um
 XMIRP rn r vdd vdd sg13_lv_pmos w=1u l=0.13u ; as XMISP
-XMIRN rn r vss vss sg13_lv_nmos w=1u l=0.13u ; as XMISN
+XMIRN rn r vss vss sg13_lv_nmos w=3u l=0.13u ; as XMISN
 
 * NAND latch
-XMQP1 q sn vdd vdd sg13_lv_pmos w=1u l=0.13u ; 173 uA into a dfrbp D pin and wire
-XMQP2 q qb vdd vdd sg13_lv_pmos w=1u l=0.13u ; as XMQP1
-XMQN1 q sn nq vss sg13_lv_nmos w=1u l=0.13u ; two in series match one PMOS
-XMQN2 nq qb vss vss sg13_lv_nmos w=1u l=0.13u ; as XMQN1
-XMBP1 qb rn vdd vdd sg13_lv_pmos w=1u l=0.13u ; as XMQP1
-XMBP2 qb q vdd vdd sg13_lv_pmos w=1u l=0.13u ; as XMQP1
-XMBN1 qb rn nqb vss sg13_lv_nmos w=1u l=0.13u ; as XMQN1
-XMBN2 nqb q vss vss sg13_lv_nmos w=1u l=0.13u ; as XMQN1
+* A falling q passes both NANDs, so the set PMOS and the series NMOS carry the sizing.
+XMQP1 q sn vdd vdd sg13_lv_pmos w=2u l=0.13u ; 350 uA into a dfrbp D pin and wire
+XMQP2 q qb vdd vdd sg13_lv_pmos w=1u l=0.13u ; holds only
+XMQN1 q sn nq vss sg13_lv_nmos w=1.5u l=0.13u ; series pair, 13 ps less on the falling edge at cold than 1 um
+XMQN2 nq qb vss vss sg13_lv_nmos w=1.5u l=0.13u ; as XMQN1
+XMBP1 qb rn vdd vdd sg13_lv_pmos w=2u l=0.13u ; as XMQP1
+XMBP2 qb q vdd vdd sg13_lv_pmos w=1u l=0.13u ; as XMQP2
+XMBN1 qb rn nqb vss sg13_lv_nmos w=1.5u l=0.13u ; as XMQN1
+XMBN2 nqb q vss vss sg13_lv_nmos w=1.5u l=0.13u ; as XMQN1
 
 * wire loads
 XCR r vss cparasitic c=1f
