@@ -118,4 +118,4 @@ Headroom at the cold corner
    With the tail at 8 x 0.26 um the sampler gave 850 ps at the cold corner (``c2q`` bench), too close to the 900 ps limit for a latch whose inner nodes extraction will load. Of that, 170 ps was the local clock chain, 380 ps ran from the local clock falling to the winning output at vdd/2, and 290 ps went to the output inverter and the NAND latch. At ss and -40 C the cross-coupled PMOS and NMOS thresholds take most of the 1.08 V supply, so the outputs crawled up to the NMOS threshold while the tail sat below 1 V. A tail of 8 x 0.13 um saved 84 ps, and 3 um NMOS in the output inverters, which lower their threshold, saved 32 ps. The losing output still stays above 0.98 V at every corner. A 2 um set PMOS and 1.5 um series NMOS in the NAND latch and 0.75 um reset devices gave another 20 ps. Clock-to-Q is now 433 ps at typical, 667 ps at the slow corner, 294 ps at the fast corner and 712 ps at the cold corner, with the local clock chain unchanged.
 
 Kickback offset against speed
-   A faster candidate, which also had 6 um cross-coupled PMOS, a 12 um input pair and skewed first stages in both clock chains, gave 700 ps at the cold corner. Its offset without mismatch was -8 mV, and 8 mismatch seeds put its 3-sigma figure near 28 mV. The tail node steps from 0.6 V to 1.15 V under the input pair when the tail turns on, and vref, held only by its decoupling, rises by about 10 mV while din is restored by its 50 ohm source. The faster the flip-flop decides, the more of that kick it sees, and a sharper local clock edge adds to it. The cross-coupled PMOS and the clock chain were therefore left at their old sizes. The harder tail alone still raises the mismatch sigma by about a quarter, since the input pair runs at a lower gm/ID. Over 30 samples the 3-sigma figures are -20.9 mV (q1) and -16.6 mV (q2), against about 15 mV before.
+   A faster candidate, which also had 6 um cross-coupled PMOS, a 12 um input pair and skewed first stages in both clock chains, gave 700 ps at the cold corner. Its offset without mismatch was -8 mV, and 8 mismatch seeds put its 3-sigma figure near 28 mV. The tail node steps from 0.6 V to 1.15 V under the input pair when the tail turns on, and vref, held only by its decoupling, rose by 10 mV while din is restored by its 50 ohm source (5 mV with the sizes kept). The faster the flip-flop decides, the more of that kick it sees, and a sharper local clock edge adds to it. The cross-coupled PMOS and the clock chain were therefore left at their old sizes. The harder tail alone still raises the mismatch sigma by about a quarter, since the input pair runs at a lower gm/ID. Over 30 samples the 3-sigma figures are -20.9 mV (q1) and -16.6 mV (q2), against about 15 mV before.
