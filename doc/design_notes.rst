@@ -34,7 +34,7 @@ Offset of the first cut
    The first flip-flop missed the offset row: q1's offset read +12.6, -17.4 and -24.4 mV over three samples, a 3-sigma figure of -68.7 mV (``offset`` bench, ``--samples 3``). Exchanging the frozen device draws between the two flip-flops showed that the offset follows the devices, not the position, so the larger spread of q1 was the luck of three seeds. The tail was a full switch, so the input pair integrated at gm/ID 3.6 for about 50 ps and then went into triode, and the outputs stalled near 0.6 V behind a weak 1 um NMOS pair. The cross-coupled devices then made the decision on their own mismatch. The tail now limits the current (8 x 0.26 um), the input pair is 16 x 0.26 um (gm/ID about 5.2) and the cross-coupled NMOS are 4 x 0.26 um. Over 30 samples the sigma is 4.9 mV (q1) and 4.4 mV (q2).
 
 Clock-to-Q against offset
-   Every harder tail limit or longer cross-coupled PMOS tried after that took clock-to-Q at the cold corner over 900 ps (920 to 1162 ps), because the tail current also feeds the latch. The tail and the cross-coupled PMOS length were left as above, which gives 848 ps at the cold corner. The sampler draws 0.243 mW at typical, over its 0.15 mW budget, because of the larger input pair and NMOS.
+   Every harder tail limit or longer cross-coupled PMOS tried after that took clock-to-Q at the cold corner over 900 ps (920 to 1162 ps), because the tail current also feeds the latch. The tail and the cross-coupled PMOS length were left as above, which gives 848 ps at the cold corner. The sampler draws 0.243 mW at typical, over its 0.15 mW budget, because of the larger input pair and NMOS. The tail was later shortened again (Sampler clock-to-Q before layout).
 
 Offset bench pattern
    The high background first began in q2's test slot, so the q2 search from a high previous bit ran into the end of its range. The range check caught it, and the pattern now gives each test bit a previous bit and a previous sample of the same level on its own flip-flop.
@@ -119,6 +119,15 @@ Capture of dcode against its contract
 
 Vref read during the kick
    The ``offset`` bench read vref 110 ps after each test edge, which is inside the sampler's own kick, and moved each threshold by it. It now reads vref 50 ps before each test edge starts. A stand-in latch that kicks vref by 8 mV after every edge reads its true offsets (5.4 and -3.1 mV) with the new reading and -2.5 and -11.5 mV with the old one.
+
+Sampler clock-to-Q before layout
+--------------------------------
+
+Headroom at the cold corner
+   With the tail at 8 x 0.26 um the sampler gave 850 ps at the cold corner (``c2q`` bench), too close to the 900 ps limit for a latch whose inner nodes extraction will load. Of that, 170 ps was the local clock chain, 380 ps ran from the local clock falling to the winning output at vdd/2, and 290 ps went to the output inverter and the NAND latch. At ss and -40 C the cross-coupled PMOS and NMOS thresholds take most of the 1.08 V supply, so the outputs crawled up to the NMOS threshold while the tail sat below 1 V. A tail of 8 x 0.13 um saved 84 ps, and 3 um NMOS in the output inverters, which lower their threshold, saved 32 ps. The losing output still stays above 0.98 V at every corner. A 2 um set PMOS and 1.5 um series NMOS in the NAND latch and 0.75 um reset devices gave another 20 ps. Clock-to-Q is now 433 ps at typical, 667 ps at the slow corner, 294 ps at the fast corner and 712 ps at the cold corner, with the local clock chain unchanged.
+
+Kickback offset against speed
+   A faster candidate, which also had 6 um cross-coupled PMOS, a 12 um input pair and skewed first stages in both clock chains, gave 700 ps at the cold corner. Its offset without mismatch was -8 mV, and 8 mismatch seeds put its 3-sigma figure near 28 mV. The tail node steps from 0.6 V to 1.15 V under the input pair when the tail turns on, and vref, held only by its decoupling, rose by 10 mV while din is restored by its 50 ohm source (5 mV with the sizes kept). The faster the flip-flop decides, the more of that kick it sees, and a sharper local clock edge adds to it. The cross-coupled PMOS and the clock chain were therefore left at their old sizes. The harder tail alone still raises the mismatch sigma by about a quarter, since the input pair runs at a lower gm/ID. Over 30 samples the 3-sigma figures are -20.9 mV (q1) and -16.6 mV (q2), against about 15 mV before.
 
 Sampler layout
 --------------
