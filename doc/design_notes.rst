@@ -141,7 +141,7 @@ din coupled into vref
    The din and vref tracks first ran side by side across the top of the block, and the two gate tracks of the lower input channel overlapped for most of the quad, which gave 5.2 fF from din into vref. A vdd track now runs between din and vref at the top, and between the two gate tracks of each input channel (tied to the dummies), which leaves 0.6 fF. The clock riser of each flip-flop was moved 0.45 um further from the vref riser, which took clk1 to vref from 0.6 to 0.37 fF.
 
 Clock-to-Q at the cold corner
-   The symmetric layout gave 867 ps at the cold corner against 848 ps on the schematic with its estimated wire loads. Removing one group of extracted capacitors at a time showed that clock-to-Q follows the coupling between nodes of the latch far more than their load to the rails. The 1.7 fF between xr and r cost 47 ps, the 0.85 fF between q and qb 19 ps, and 0.8 fF between r and s 13 ps, while the 5 fF from the tail to each of xr and xs cost 3 ps. The source and drain straps of the cross-coupled PMOS are now 1.4 um apart, the xr riser 1.3 um from the r riser, the latch tracks in the channel leave an empty level between rn or sn, qb and q, and the NAND stacks face each other with their vss and vdd stripes. Clock-to-Q is now 524 ps at tt, 814 ps at slow, 350 ps at fast and 830 ps at cold. The 70 ps left at cold is still short of the 15 % margin (765 ps) that the plan asks of the schematic before layout, which the schematic itself missed by 83 ps.
+   The symmetric layout gave 867 ps at the cold corner against 848 ps on the schematic with its estimated wire loads. Removing one group of extracted capacitors at a time showed that clock-to-Q follows the coupling between nodes of the latch far more than their load to the rails. The 1.7 fF between xr and r cost 47 ps, the 0.85 fF between q and qb 19 ps, and 0.8 fF between r and s 13 ps, while the 5 fF from the tail to each of xr and xs cost 3 ps. The source and drain straps of the cross-coupled PMOS are now 1.4 um apart, the xr riser 1.3 um from the r riser, the latch tracks in the channel leave an empty level between rn or sn, qb and q, and the NAND stacks face each other with their vss and vdd stripes. Clock-to-Q is now 524 ps at tt, 814 ps at slow, 350 ps at fast and 830 ps at cold. The 70 ps left at cold is still short of the 15 % margin (765 ps) that the plan asks of the schematic before layout, which the schematic itself missed by 83 ps. Drawn at the retuned sizes (Sampler clock-to-Q before layout), the extracted sampler gives 415 ps at tt, 648 ps at slow, 273 ps at fast and 689 ps at cold, 23 % under the limit, in 1125 um2 (``signoff run signoff/sampler.toml``). It is faster than its schematic (712 ps at cold), whose estimated wire loads were larger than what the drawn wires carry.
 
 First DRC and LVS runs
    One-finger gate strips fell under the Metal1 area rule (M1.d), lone via pads under the Metal2 area rule (M2.d), and a via pad on a narrower jumper left a notch (M1.b). Gate strips are now 0.32 um long at least, the inner pads of a via stack are stretched to their minimum area, and jumpers are as wide as the pads. In the first LVS run the vref label sat beside the end of its track, on a pad of its own.
