@@ -112,7 +112,7 @@ Insertion delay drift
    At a fixed code, the delay from the clock pins to ck_dl moves from -450 ps (fast) to +919 ps (cold) about typical at code 7, against a budget of +/-200 ps (``delay`` bench). The clock receiver alone moves from 220 to 387 ps, and the starved cells, whose switches follow the input ramp, move the rest. The receive rows hold at every corner because each run finds its own bit latency. The drift stays open until the replica-biased delay line of the later work.
 
 Kickback on toggling data
-   The ``vref`` bench measured the kick at code 31 with din held at 0 V, where the vref-side input device is the weak side of each pair. It now holds code 16 and then code 4 while the sampler clocks on a repeating 1110010 pattern at 800 Mbit/s, and keeps the step from code 0 to code 31, unclocked, for settling. With the 2 pF decoupling the error at the slow corner read 4.3 mV at code 16 and 5.5 mV at code 4, against 5 mV, with 8.9 mV of ripple. Four capacitors (4 pF) on a ladder of half the resistance left 4.95 mV at fast, where the kick is sharpest. The ladder units are now 3 um wide (still all equal, 127 ohm each, 98 uA at typical), the mux switches 24 um and the decoupling 6 pF. The error is now 3.34 mV at fast and 2.5 mV or less elsewhere, and settling takes 125 to 183 ns (cold).
+   The ``vref`` bench measured the kick at code 31 with din held at 0 V, where the vref-side input device is the weak side of each pair. It now holds code 16 and then code 4 while the sampler clocks on a repeating 1110010 pattern at 800 Mbit/s, and keeps the step from code 0 to code 31, unclocked, for settling. With the 2 pF decoupling the error at the slow corner read 4.3 mV at code 16 and 5.5 mV at code 4, against 5 mV, with 8.9 mV of ripple. Four capacitors (4 pF) on a ladder of half the resistance left 4.95 mV at fast, where the kick is sharpest. The ladder units are now 3 um wide (still all equal, 127 ohm each, 98 uA at typical), the mux switches 24 um and the decoupling 6 pF. With the retuned, drawn sampler the error is 3.35 mV at fast and 2.4 mV or less elsewhere, and settling takes 125 to 183 ns (cold). The peak of each kick falls on the time steps differently from cycle to cycle. In a 300 ns run held at code 4 at fast, 50 ns windows read peaks from 3.35 to 3.9 mV about a steady mean of +0.25 mV, so the bench reads code 4 over 100 ns (40 clock cycles).
 
 Capture of dcode against its contract
    The ``dstep`` bench took dcode's setup to the arrival of its own launch chain, which settles about 0.55 ns after ckout at fast, not to the 1.2 ns that the datasheet promises the test logic. The figure is now the capture edge less the ckout rise before it less 1200 ps, and the chain's figure is only echoed. On the line of the first receiver this gives 290.6 ps at fast against the 300 ps row, where the old measure read about 950 ps.

@@ -5,7 +5,7 @@ import pytest
 import deckrun
 
 DECK = "benches/vref.sp"
-STOP = "tran 0.5n 675n"
+STOP = "tran 0.5n 635n"
 
 
 
@@ -50,7 +50,7 @@ def test_bad_vref_fails(case, message, tmp_path):
     assert message in result.errors, result.output
 
 
-@pytest.mark.parametrize("stop", ["250n", "500n", "650n"])
+@pytest.mark.parametrize("stop", ["200n", "450n", "610n"])
 def test_short_run_fails(stop, tmp_path):
     result = deckrun.run(DECK, "vref_kick_above.cir", tmp_path, [(STOP, f"tran 0.5n {stop}")])
     assert result.returncode != 0
