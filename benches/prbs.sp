@@ -9,6 +9,13 @@
 .param vcode=16
 .param clock_lead=0
 
+* Name the bit of the sampling instants
+* Each flip-flop's tail must turn on inside this unit interval after the data edge nearest
+* its forwarded clock edge (0 is the bit that edge starts) at every corner. It is the
+* interval of the instants at typical, and a run never searches for it.
+.param interval=1
+.csparam interval={interval}
+
 * Supplies, macro and loads apart
 Vdd vdd 0 {vdd}
 Vddl vddl 0 {vdd}
@@ -52,13 +59,27 @@ XLQ2 lq2 lq2b ckout q2 vddl vddl 0 sg13g2_dfrbp_1
 * Start the clock path at its time-zero level to help the operating point
 .nodeset v(xdut.ck_rx)=0
 
-.save v(ckout) v(lq1) v(lq2) v(vdd) i(vdd)
+* Start the code registers at the static code
+* The margin pairs each tail turn-on with a forwarded clock edge by counting from time
+* zero, so a register that came up at another code must not add or swallow a ck_dl pulse.
+.param gray0={abs(dcode - 2*floor(dcode/2) - floor(dcode/2) + 2*floor(dcode/4))}
+.param gray1={abs(floor(dcode/2) - 2*floor(dcode/4) - floor(dcode/4) + 2*floor(dcode/8))}
+.param gray2={abs(floor(dcode/4) - 2*floor(dcode/8) - floor(dcode/8))}
+.param gray3={floor(dcode/8)}
+.ic v(xdut.xdline.xcap0.net5)={vdd*gray0} v(xdut.xdline.xcap1.net5)={vdd*gray1}
+.ic v(xdut.xdline.xcap2.net5)={vdd*gray2} v(xdut.xdline.xcap3.net5)={vdd*gray3}
+.ic v(xdut.xdline.xreg0.net5)={vdd*gray0} v(xdut.xdline.xreg1.net5)={vdd*gray1}
+.ic v(xdut.xdline.xreg2.net5)={vdd*gray2} v(xdut.xdline.xreg3.net5)={vdd*gray3}
+
+.save v(ckout) v(lq1) v(lq2) v(vdd) i(vdd) v(ckp) v(ckn) v(din) v(xdut.vref)
+.save v(xdut.xsampler.clk1) v(xdut.xsampler.clk2)
 
 .control
 set num_threads=1
 tran 50p 190n
 set wr_singlescale
 set wr_vecnames
-wrdata receive.txt v(ckout) v(lq1) v(lq2) v(vdd) i(vdd)
+wrdata receive.txt v(ckout) v(lq1) v(lq2) v(vdd) i(vdd) v(ckp) v(ckn) v(din) v(xdut.vref) v(xdut.xsampler.clk1) v(xdut.xsampler.clk2)
+echo "interval = $&interval" > receive_interval.txt
 .endc
 .end

@@ -1,73 +1,157 @@
-"""Receive measurement on synthetic load flip-flop waveforms."""
+"""Receive measures on synthetic waveforms of the forwarded clock, data and flip-flops."""
 
 import math
+import shutil
 
 import pytest
 
+import deckrun
 from ulurx import receive
-from ulurx.stimulus import STREAMS, prbs7, unit_interval_ps
+from ulurx.stimulus import EDGE_PS, SKEW_PS, STREAMS, prbs7, pwl_points, unit_interval_ps
+from ulurx.waveform import value_at
 
 RATE = 800
 VDD = 1.2
+SWING = 0.4
+VREF = 0.2
 CLOCK_TO_Q_PS = 120.0
-CKOUT_DELAY_PS = 830.0
+CKOUT_LAG_PS = 30.0
+TAIL_RAMP_PS = 20.0
+SAMPLE_PS = 10.0
+HEADER = ("time", "v(ckout)", "v(lq1)", "v(lq2)", "v(vdd)", "i(vdd)", "v(ckp)", "v(ckn)",
+          "v(din)", "v(xdut.vref)", "v(xdut.xsampler.clk1)", "v(xdut.xsampler.clk2)")
+
+# din crosses vref half an edge after each data edge starts, and the forwarded clock
+# crosses half an edge after its own edge starts.
+DATA_LAG_PS = SKEW_PS + 0.5 * EDGE_PS
+CLOCK_LAG_PS = 0.5 * EDGE_PS
+
+
+def centre_ps(rate=RATE, interval=1, lead_ps=0.0):
+    """Delay from a forwarded clock crossing to the middle of the named unit interval."""
+    ui = unit_interval_ps(rate)
+    start = 2 * ui - lead_ps if lead_ps > 0 else 0.0
+    edge = start + CLOCK_LAG_PS
+    bit = round((edge - DATA_LAG_PS) / ui)
+    return (bit + interval + 0.5) * ui + DATA_LAG_PS - edge
+
+
+def square(times, high, low, ramp, stop, start_high=True):
+    """Corners of a clock that leaves its resting level at each time for half a period."""
+    points = [(0.0, high if start_high else low)]
+    for when, back in times:
+        first, second = (high, low) if start_high else (low, high)
+        points += [(when - 0.5 * ramp, first), (when + 0.5 * ramp, second),
+                   (back - 0.5 * ramp, second), (back + 0.5 * ramp, first)]
+    points.append((stop, points[-1][1]))
+    return [when for when, _ in points], [value for _, value in points]
 
 
 def synthesize(tmp_path, flip=None, swap=False, stuck=None, invert=False, supply_ma=1.0,
-               delay_ps=CKOUT_DELAY_PS, rate=RATE):
-    """Ideal receiver: q1 samples at each ckout rise less its delay, q2 half a period later.
+               tail_ps=None, tail_q2_ps=None, shift_ps=0.0, ckout_ps=0.0, rate=RATE, interval=1,
+               lead_ps=0.0, drop=None, still=None):
+    """Ideal receiver whose flip-flops turn their tails on tail_ps after each clock crossing.
 
-    swap gives q1 the later bit of each pair and q2 the earlier one, as a receiver whose
-    flip-flops evaluate on the wrong edges would.
+    Each flip-flop takes the bit that din holds at its instant. shift_ps moves both
+    instants by the same time without telling the named interval, and ckout_ps delays
+    ckout and the load flip-flops behind the instants. swap gives q1 the later
+    bit of each pair and q2 the earlier one, as a receiver whose flip-flops evaluate on the
+    wrong edges would. still holds one of the columns at its first level.
     """
     ui = unit_interval_ps(rate)
     period = 2 * ui
     sent = prbs7(STREAMS[rate])
-    stop = len(sent) * ui
-    step = 10.0
+    stop = (len(sent) - 8) * ui
+    tail_ps = centre_ps(rate, interval, lead_ps) if tail_ps is None else tail_ps
+    tail_q2_ps = tail_ps if tail_q2_ps is None else tail_q2_ps
 
-    # Bits each load flip-flop holds, as (time it changes, value)
+    # Forwarded clock and data
+    start = period - lead_ps if lead_ps > 0 else 0.0
+    clock_edges = []
+    when = start
+    while when < stop:
+        clock_edges.append(when)
+        when += ui
+    ckp = [(0.0, 0.0)]
+    for index, when in enumerate(clock_edges):
+        level = SWING if index % 2 == 0 else 0.0
+        ckp += [(when, SWING - level), (when + EDGE_PS, level)]
+    ckp.append((stop, ckp[-1][1]))
+    data = [point for point in pwl_points(sent, rate) if point[0] < stop]
+    data.append((stop, data[-1][1]))
+
+    # Tail turn-on instants and the bits they take
+    instants = [[], []]
+    for index, when in enumerate(clock_edges):
+        side = index % 2
+        instant = when + CLOCK_LAG_PS + (tail_ps if side == 0 else tail_q2_ps) + shift_ps
+        if instant + period < stop:
+            instants[side].append(instant)
+    count = min(len(instants[0]), len(instants[1]))
+
+    def bit_at(instant):
+        return sent[int(math.floor((instant - DATA_LAG_PS) / ui))]
+
     changes_q1, changes_q2 = [(0.0, 0)], [(0.0, 0)]
-    rise = delay_ps
-    count = 0
-    while rise + period < stop:
-        index = int(math.floor((rise - delay_ps + 0.5 * ui) / ui))
-        first, second = sent[index], sent[index + 1]
+    for pair in range(count):
+        rise = instants[0][pair] + CKOUT_LAG_PS + ckout_ps
+        first, second = bit_at(instants[0][pair]), bit_at(instants[1][pair])
         if swap:
             first, second = second, first
-        if flip == count:
+        if flip == pair:
             second = 1 - second
         changes_q1.append((rise + 0.5 * period + CLOCK_TO_Q_PS, first))
         changes_q2.append((rise + period + CLOCK_TO_Q_PS, second))
-        rise += period
-        count += 1
 
     def level(changes, when):
         value = 0
-        for start, bit in changes:
-            if start <= when:
+        for begin, bit in changes:
+            if begin <= when:
                 value = bit
         return value
 
+    signals = {
+        "v(ckp)": ([t for t, _ in ckp], [v for _, v in ckp]),
+        "v(din)": ([t for t, _ in data], [v for _, v in data]),
+        "v(xdut.xsampler.clk1)": square([(t, t + 0.5 * period) for t in instants[0]],
+                                        VDD, 0.0, TAIL_RAMP_PS, stop),
+        "v(xdut.xsampler.clk2)": square([(t, t + 0.5 * period) for t in instants[1]],
+                                        VDD, 0.0, TAIL_RAMP_PS, stop),
+        "v(ckout)": square([(t + CKOUT_LAG_PS + ckout_ps, t + CKOUT_LAG_PS + ckout_ps + 0.5 * period)
+                            for t in instants[0]], VDD, 0.0, TAIL_RAMP_PS, stop,
+                           start_high=False),
+    }
+
+    names = [name for name in HEADER if name != drop]
     rows = []
     time = 0.0
     while time <= stop:
-        phase = (time - delay_ps) % period
-        ckout = VDD if time >= delay_ps and phase < 0.5 * period else 0.0
-        q1, q2 = level(changes_q1, time), level(changes_q2, time)
-        if stuck is not None:
-            q1 = q2 = stuck
-        if invert:
-            q1, q2 = 1 - q1, 1 - q2
-        current = -supply_ma * 1e-3 * (1 + 0.5 * math.sin(2 * math.pi * time / period))
-        rows.append((time * 1e-12, ckout, q1 * VDD, q2 * VDD, VDD, current))
-        time += step
+        values = {
+            "v(vdd)": VDD,
+            "i(vdd)": -supply_ma * 1e-3 * (1 + 0.5 * math.sin(2 * math.pi * time / period)),
+            "v(xdut.vref)": VREF,
+            "v(lq1)": level(changes_q1, time),
+            "v(lq2)": level(changes_q2, time),
+        }
+        for name, (times, points) in signals.items():
+            values[name] = value_at(times, points, 0.0 if name == still else time)
+        values["v(ckn)"] = SWING - values["v(ckp)"]
+        for name in ("v(lq1)", "v(lq2)"):
+            bit = values[name]
+            if stuck is not None:
+                bit = stuck
+            if invert:
+                bit = 1 - bit
+            values[name] = bit * VDD
+        rows.append([time * 1e-12] + [values[name] for name in names[1:]])
+        time += SAMPLE_PS
 
     path = tmp_path / receive.WAVEFORM
     with open(path, "w") as handle:
-        handle.write("time v(ckout) v(lq1) v(lq2) v(vdd) i(vdd)\n")
+        handle.write(" ".join(names) + "\n")
         for row in rows:
             handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+    (tmp_path / receive.SETTINGS).write_text(f"interval = {interval}\n")
     return path
 
 
@@ -97,17 +181,18 @@ def test_broken_streams_give_many_errors(tmp_path, case):
     assert result["errors"] > 30
 
 
-@pytest.mark.parametrize("delay_ps", [CKOUT_DELAY_PS, CKOUT_DELAY_PS + 4 * 1250.0])
-def test_latency_is_found_low_and_high_in_the_range(tmp_path, delay_ps):
-    result = run(synthesize(tmp_path, delay_ps=delay_ps))
+@pytest.mark.parametrize("ckout_ps, latency", [(0.0, 0), (4 * 1250.0, 4)])
+def test_latency_is_found_low_and_high_in_the_range(tmp_path, ckout_ps, latency):
+    result = run(synthesize(tmp_path, ckout_ps=ckout_ps))
     assert result["errors"] == 0
-    assert result["latency_bits"] in receive.LATENCIES
+    assert result["latency_bits"] == latency
 
 
 def test_fast_stream_is_clean(tmp_path):
-    result = run(synthesize(tmp_path, rate=1200, delay_ps=560.0), rate=1200)
+    result = run(synthesize(tmp_path, rate=1200), rate=1200)
     assert result["errors"] == 0
     assert result["bits"] >= 128
+    assert result["margin_ps"] == pytest.approx(0.5 * unit_interval_ps(1200), abs=1.0)
 
 
 def test_power_is_supply_times_mean_current(tmp_path):
@@ -115,6 +200,102 @@ def test_power_is_supply_times_mean_current(tmp_path):
     assert result["power_mw"] == pytest.approx(1.2, rel=0.01)
     result = run(synthesize(tmp_path, supply_ma=0.5))
     assert result["power_mw"] == pytest.approx(0.6, rel=0.01)
+
+
+# Margin of the sampling instant
+
+@pytest.mark.parametrize("interval", [0, 1, 2])
+def test_instant_at_the_centre_has_half_an_interval(tmp_path, interval):
+    result = run(synthesize(tmp_path, interval=interval))
+    assert result["margin_ps"] == pytest.approx(625.0, abs=1.0)
+    assert result["margin_q1_ps"] == pytest.approx(625.0, abs=1.0)
+    assert result["margin_q2_ps"] == pytest.approx(625.0, abs=1.0)
+    assert result["tail_delay_q1_ps"] == pytest.approx(centre_ps(interval=interval), abs=1.0)
+
+
+@pytest.mark.parametrize("shift_ps", [-312.5, 312.5])
+def test_instant_a_quarter_off_has_a_quarter(tmp_path, shift_ps):
+    result = run(synthesize(tmp_path, shift_ps=shift_ps))
+    assert result["margin_ps"] == pytest.approx(312.5, abs=1.0)
+
+
+@pytest.mark.parametrize("shift_ps, margin_ps", [
+    (1250.0, -625.0),
+    (-1250.0, -625.0),
+    (2500.0, -1875.0),
+    (700.0, -75.0),
+])
+def test_instant_outside_its_interval_is_negative(tmp_path, shift_ps, margin_ps):
+    result = run(synthesize(tmp_path, shift_ps=shift_ps))
+    assert result["errors"] == 0
+    assert result["margin_ps"] == pytest.approx(margin_ps, abs=1.0)
+
+
+@pytest.mark.parametrize("early_ps, late_ps", [(0.0, 400.0), (-250.0, 0.0)])
+def test_unequal_flip_flops_give_the_smaller(tmp_path, early_ps, late_ps):
+    centre = centre_ps()
+    result = run(synthesize(tmp_path, tail_ps=centre + early_ps, tail_q2_ps=centre + late_ps))
+    q1, q2 = 625.0 - abs(early_ps), 625.0 - abs(late_ps)
+    assert result["margin_q1_ps"] == pytest.approx(q1, abs=1.0)
+    assert result["margin_q2_ps"] == pytest.approx(q2, abs=1.0)
+    assert result["margin_ps"] == pytest.approx(min(q1, q2), abs=1.0)
+
+
+def test_leading_clock_names_the_interval_from_the_nearest_data_edge(tmp_path):
+    result = run(synthesize(tmp_path, lead_ps=585.0, tail_ps=centre_ps(lead_ps=585.0) - 100.0))
+    assert result["margin_ps"] == pytest.approx(525.0, abs=1.0)
+    assert result["tail_delay_q1_ps"] == pytest.approx(1.5 * 1250.0 + 585.0 + 1.0 - 100.0, abs=1.0)
+
+
+def test_repeated_bit_bounds_lie_where_a_crossing_would_be():
+    edges = {3: [3 * 1250e-12 + 51e-12]}
+    start, end = receive.interval_bounds(edges, 51e-12, 3, 1250.0)
+    assert start == pytest.approx(3 * 1250e-12 + 51e-12)
+    assert end == pytest.approx(4 * 1250e-12 + 51e-12)
+    start, end = receive.interval_bounds(edges, 51e-12, 2, 1250.0)
+    assert start == pytest.approx(2 * 1250e-12 + 51e-12)
+    assert end == pytest.approx(3 * 1250e-12 + 51e-12)
+
+
+@pytest.mark.parametrize("case", [
+    {"drop": "v(xdut.xsampler.clk2)"},
+    {"drop": "v(xdut.xsampler.clk1)"},
+    {"drop": "v(ckp)"},
+    {"still": "v(xdut.xsampler.clk1)"},
+    {"still": "v(ckp)"},
+    {"still": "v(din)"},
+    {"lead_ps": 625.0},
+])
+def test_missing_clock_or_data_fails_without_figures(tmp_path, capsys, case):
+    path = synthesize(tmp_path, **case)
+    assert receive.main(["--waveform", str(path)]) != 0
+    assert not deckrun.figures(capsys.readouterr().out)
+
+
+@pytest.mark.parametrize("text", ["", "interval = 1.5\n", "interval = 1\ninterval = 2\n",
+                                  "code = 1\n", "interval = one\n"])
+def test_bad_interval_file_fails(tmp_path, capsys, text):
+    path = synthesize(tmp_path)
+    (tmp_path / receive.SETTINGS).write_text(text)
+    assert receive.main(["--waveform", str(path)]) != 0
+    assert not deckrun.figures(capsys.readouterr().out)
+
+
+def test_missing_interval_file_fails(tmp_path, capsys):
+    path = synthesize(tmp_path)
+    (tmp_path / receive.SETTINGS).unlink()
+    assert receive.main(["--waveform", str(path)]) != 0
+    assert not deckrun.figures(capsys.readouterr().out)
+
+
+def test_deck_writes_what_the_script_reads(tmp_path, capsys):
+    shutil.copy(deckrun.ROOT / "benches" / "prbs7_800.inc", tmp_path)
+    result = deckrun.run("benches/prbs.sp", "receive_centred.cir", tmp_path)
+    assert result.returncode == 0, result.output
+    assert receive.main(["--waveform", str(tmp_path / receive.WAVEFORM)]) == 0
+    found = deckrun.figures(capsys.readouterr().out)
+    assert found["margin_ps"] == pytest.approx(625.0, abs=2.0)
+    assert found["tail_delay_q2_ps"] == pytest.approx(1876.0, abs=2.0)
 
 
 def test_missing_waveform_fails(tmp_path):

@@ -2,15 +2,30 @@
 
 import argparse
 import math
+from pathlib import Path
 import sys
 
-from ulurx.stimulus import STREAMS, prbs7, unit_interval_ps
+from ulurx.stimulus import EDGE_PS, SKEW_PS, STREAMS, prbs7, unit_interval_ps
 from ulurx.waveform import WaveformError, crossings, read_waveform, run_file, value_at
 
 WAVEFORM = "receive.txt"
+SETTINGS = "receive_interval.txt"
 COLUMNS = ("v(ckout)", "v(lq1)", "v(lq2)", "v(vdd)", "i(vdd)")
+CLOCK = ("v(ckp)", "v(ckn)")
+TAILS = ("v(xdut.xsampler.clk1)", "v(xdut.xsampler.clk2)")
+DATA = ("v(din)", "v(xdut.vref)")
 LATENCIES = range(0, 8)
 SAMPLE_LEAD_PS = 100.0
+
+# Fewer instants than this after start-up leave the margin unmeasured
+LEAST_INSTANTS = 16
+
+# A forwarded clock edge this close to the middle of a bit has no nearest data edge
+CLOCK_EDGE_GUARD_PS = 20.0
+
+
+def log(message):
+    print(f"receive: {message}", file=sys.stderr, flush=True)
 
 
 def received_bits(columns, skip_ps):
@@ -77,18 +92,153 @@ def average_power_mw(columns, start_s, stop_s):
     return energy / (stop_s - start_s) * 1e3
 
 
-def evaluate(path, rate_mbps, skip_ps):
-    columns = read_waveform(path, COLUMNS)
+def read_interval(path):
+    """Unit interval of the sampling instants that the deck names, from its settings file."""
+    if not path.is_file():
+        raise WaveformError(f"no interval file {path}")
+    found = []
+    for line in path.read_text().splitlines():
+        fields = line.replace("=", " ").split()
+        if not fields:
+            continue
+        if len(fields) != 2 or fields[0] != "interval":
+            raise WaveformError(f"{path}: unreadable line {line!r}")
+        try:
+            value = float(fields[1])
+        except ValueError:
+            raise WaveformError(f"{path}: unreadable line {line!r}") from None
+        if value != int(value):
+            raise WaveformError(f"{path}: interval {value} is not a whole number")
+        found.append(int(value))
+    if len(found) != 1:
+        raise WaveformError(f"{path} names {len(found)} intervals, not one")
+    return found[0]
+
+
+def data_edges(columns, sent, ui_ps):
+    """Crossings of vref by din at each data edge, and their mean lag from the edge.
+
+    Edge j is the start of bit j at j unit intervals. Every edge between unequal bits must
+    be crossed within the run, and no other.
+    """
+    time = columns["time"]
+    difference = [din - vref for din, vref in zip(columns["v(din)"], columns["v(xdut.vref)"])]
+    found = sorted(crossings(time, difference, 0.0, True) + crossings(time, difference, 0.0, False))
+    nominal_ps = SKEW_PS + 0.5 * EDGE_PS
+    edges = {}
+    for when in found:
+        index = round((when * 1e12 - nominal_ps) / ui_ps)
+        if abs(when * 1e12 - nominal_ps - index * ui_ps) > 0.25 * ui_ps:
+            raise WaveformError(f"din crosses vref at {when * 1e9:.3f} ns, away from every data edge")
+        if not 0 < index < len(sent) or sent[index] == sent[index - 1]:
+            raise WaveformError(f"din crosses vref at {when * 1e9:.3f} ns, where the sent bits do not change")
+        edges.setdefault(index, []).append(when)
+    last = int((time[-1] * 1e12 - nominal_ps) / ui_ps)
+    for index in range(1, min(last, len(sent))):
+        if sent[index] != sent[index - 1] and index not in edges:
+            raise WaveformError(f"din does not cross vref at the edge of bit {index}")
+    if not edges:
+        raise WaveformError("din never crosses vref")
+    lags = [when - index * ui_ps * 1e-12 for index, whens in edges.items() for when in whens]
+    return edges, sum(lags) / len(lags)
+
+
+def interval_bounds(edges, lag, index, ui_ps):
+    """Start and end of bit index.
+
+    Where din does not cross vref (a repeated bit) the bound is placed where a crossing
+    would have been: the edge's nominal time plus the mean lag of the run's crossings.
+    """
+    ui = ui_ps * 1e-12
+    start = max(edges[index]) if index in edges else index * ui + lag
+    end = min(edges[index + 1]) if index + 1 in edges else (index + 1) * ui + lag
+    return start, end
+
+
+def tail_instants(columns, clock_rising, tail, threshold):
+    """(forwarded clock edge, tail turn-on) pairs, counted from time zero.
+
+    The k-th fall of a flip-flop's local clock answers the k-th forwarded clock edge of
+    its polarity, so an instant that drifts by a whole period is never paired with the
+    next edge.
+    """
+    time = columns["time"]
+    clock = [p - n for p, n in zip(columns["v(ckp)"], columns["v(ckn)"])]
+    forwarded = crossings(time, clock, 0.0, rising=clock_rising)
+    turns = crossings(time, columns[tail], threshold, rising=False)
+    if not forwarded:
+        raise WaveformError("the forwarded clock has no edge")
+    if not turns:
+        raise WaveformError(f"{tail} never falls through vdd/2")
+    if len(turns) > len(forwarded):
+        raise WaveformError(f"{tail} falls {len(turns)} times on {len(forwarded)} clock edges")
+    pairs = list(zip(forwarded, turns))
+    if any(turn <= edge for edge, turn in pairs):
+        raise WaveformError(f"{tail} falls before the clock edge it answers")
+    return pairs
+
+
+def margins(columns, rate_mbps, sent, interval, skip_ps):
+    """Least distance of each flip-flop's tail turn-on to the bounds of its named bit."""
+    ui_ps = unit_interval_ps(rate_mbps)
+    ui = ui_ps * 1e-12
+    supply = columns["v(vdd)"]
+    threshold = 0.5 * sum(supply) / len(supply)
+    edges, lag = data_edges(columns, sent, ui_ps)
+    stop = columns["time"][-1]
+
+    result = {}
+    for name, tail, clock_rising in (("q1", TAILS[0], True), ("q2", TAILS[1], False)):
+        pairs = tail_instants(columns, clock_rising, tail, threshold)
+        delays = sorted(turn - edge for edge, turn in pairs if turn > skip_ps * 1e-12)
+        if delays and delays[-1] - delays[0] > 0.5 * ui:
+            raise WaveformError(f"the delay to {tail} moves by {(delays[-1] - delays[0]) * 1e12:.0f} ps "
+                                "over the run, so clock edges were lost or added")
+        after_start = before_end = None
+        count = 0
+        for edge, turn in pairs:
+            if turn <= skip_ps * 1e-12:
+                continue
+            # Take the bit whose leading data edge lies nearest the forwarded clock edge
+            place = (edge - lag) / ui
+            if abs(place - math.floor(place) - 0.5) * ui_ps < CLOCK_EDGE_GUARD_PS:
+                raise WaveformError(f"the clock edge at {edge * 1e9:.3f} ns lies midway between data edges")
+            index = round(place) + interval
+            start, end = interval_bounds(edges, lag, index, ui_ps)
+            if end > stop or index + 1 >= len(sent):
+                continue
+            early, late = turn - start, end - turn
+            after_start = early if after_start is None else min(after_start, early)
+            before_end = late if before_end is None else min(before_end, late)
+            count += 1
+        if count < LEAST_INSTANTS:
+            raise WaveformError(f"only {count} instants of {tail} lie inside the run after start-up")
+        log(f"{name}: {count} instants {delays[len(delays) // 2] * 1e12:.1f} ps after the clock edge, "
+            f"{after_start * 1e12:.1f} ps after the start and {before_end * 1e12:.1f} ps before "
+            f"the end of interval {interval}")
+        result[name] = min(after_start, before_end) * 1e12
+        result[f"delay_{name}"] = delays[len(delays) // 2] * 1e12
+    return result
+
+
+def evaluate(path, rate_mbps, skip_ps, interval_path=None):
+    path = Path(path)
+    columns = read_waveform(path, COLUMNS + CLOCK + TAILS + DATA)
     sent = prbs7(STREAMS[rate_mbps])
     pairs = received_bits(columns, skip_ps)
     latency, errors, bits = count_errors(pairs, rate_mbps, sent)
+    interval = read_interval(Path(interval_path) if interval_path else path.with_name(SETTINGS))
+    margin = margins(columns, rate_mbps, sent, interval, skip_ps)
 
     # Average power over whole clock periods after start-up
     period_s = 2 * unit_interval_ps(rate_mbps) * 1e-12
     start = skip_ps * 1e-12
     periods = int((columns["time"][-1] - start) / period_s)
     power = average_power_mw(columns, start, start + periods * period_s)
-    return {"errors": errors, "bits": bits, "latency_bits": latency, "power_mw": power}
+    return {"errors": errors, "bits": bits, "latency_bits": latency, "power_mw": power,
+            "margin_ps": min(margin["q1"], margin["q2"]), "margin_q1_ps": margin["q1"],
+            "margin_q2_ps": margin["q2"], "tail_delay_q1_ps": margin["delay_q1"],
+            "tail_delay_q2_ps": margin["delay_q2"]}
 
 
 def main(argv=None):
@@ -96,10 +246,12 @@ def main(argv=None):
     parser.add_argument("--rate", type=int, choices=sorted(STREAMS), default=800, help="Mbit/s")
     parser.add_argument("--skip-ns", type=float, default=20.0, help="start-up time left out")
     parser.add_argument("--waveform", help="wrdata file (default: $SIGNOFF_DIR/receive.txt)")
+    parser.add_argument("--interval", help=f"interval file (default: {SETTINGS} beside the waveform)")
     args = parser.parse_args(argv)
 
     try:
-        result = evaluate(run_file(args.waveform, WAVEFORM), args.rate, args.skip_ns * 1e3)
+        result = evaluate(run_file(args.waveform, WAVEFORM), args.rate, args.skip_ns * 1e3,
+                          args.interval)
     except WaveformError as error:
         print(f"receive: {error}", file=sys.stderr)
         return 1
@@ -107,6 +259,8 @@ def main(argv=None):
     print(f"bits = {result['bits']}")
     print(f"latency_bits = {result['latency_bits']}")
     print(f"power_mw = {result['power_mw']:.4f}")
+    for name in ("margin_ps", "margin_q1_ps", "margin_q2_ps", "tail_delay_q1_ps", "tail_delay_q2_ps"):
+        print(f"{name} = {result[name]:.1f}")
     return 0
 
 
