@@ -76,7 +76,7 @@ XLQ2 lq2 lq2b ckout q2 vddl vddl 0 sg13g2_dfrbp_1
 
 .control
 set num_threads=1
-tran 50p 190n
+tran 50p 180n
 set wr_singlescale
 set wr_vecnames
 wrdata receive.txt v(ckout) v(lq1) v(lq2) v(vdd) i(vdd) v(ckp) v(ckn) v(din) v(xdut.vref) v(xdut.xsampler.clk1) v(xdut.xsampler.clk2)

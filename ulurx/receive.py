@@ -244,7 +244,7 @@ def evaluate(path, rate_mbps, skip_ps, interval_path=None):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Count bit errors of a receive run.")
     parser.add_argument("--rate", type=int, choices=sorted(STREAMS), default=800, help="Mbit/s")
-    parser.add_argument("--skip-ns", type=float, default=20.0, help="start-up time left out")
+    parser.add_argument("--skip-ns", type=float, default=8.0, help="start-up time left out")
     parser.add_argument("--waveform", help="wrdata file (default: $SIGNOFF_DIR/receive.txt)")
     parser.add_argument("--interval", help=f"interval file (default: {SETTINGS} beside the waveform)")
     args = parser.parse_args(argv)
