@@ -45,11 +45,9 @@ CROSSINGS := wcs,bcs,tt_low_hot,tt_high_cold,ff_wcs,ss_bcs
 RECEIVE_CROSSING ?= wcs
 crossed:
 	mkdir -p build/crossed
-	for bench in clkrx delay c2q vref; do \
-	  $(SIGNOFF) sim $(CROSSED) $$bench --corner $(CROSSINGS) --samples 0 -j 6 \
-	    --out build/crossed/$$bench > build/crossed/$$bench.log 2>&1; \
-	  echo "crossed: $$bench exits $$?"; grep '^row' build/crossed/$$bench.log; \
-	done
+	$(SIGNOFF) sim $(CROSSED) clkrx delay c2q vref --corner $(CROSSINGS) --samples 0 -j 8 \
+	  --out build/crossed/blocks > build/crossed/blocks.log 2>&1; \
+	echo "crossed: block benches exit $$?"; grep '^row' build/crossed/blocks.log
 	$(SIGNOFF) sim $(CROSSED) prbs --corner $(RECEIVE_CROSSING) -j 2 \
 	  --out build/crossed/prbs > build/crossed/prbs.log 2>&1; \
 	echo "crossed: prbs exits $$?"; grep '^row' build/crossed/prbs.log

@@ -137,10 +137,11 @@ Xgray3 gray3 dcode3 vdd vss sg13g2_buf_1
 
 * capture the code in the low phase of ck_dl
 * dcode must settle within 1.2 ns after ckout rises and may change from that edge on.
-* The capture edge comes 0.3 ns (fast) to 0.7 ns (slow) after ck_dl falls.
+* The capture edge comes about 0.45 ns (fast) to 1 ns (slow) after ck_dl falls, which
+* centres it between the 1.2 ns contract and the next ckout edge.
 Xcapinv ck_dl_b ck_dl vdd vss sg13g2_inv_1
 Xcapdly1 ck_dl_d ck_dl_b vdd vss sg13g2_dlygate4sd3_1
-Xcapdly2 ck_cap ck_dl_d vdd vss sg13g2_dlygate4sd1_1
+Xcapdly2 ck_cap ck_dl_d vdd vss sg13g2_dlygate4sd3_1
 Xcap0 cap0 ck_cap gray0 vdd vdd vss sg13g2_dfrbpq_1
 Xcap1 cap1 ck_cap gray1 vdd vdd vss sg13g2_dfrbpq_1
 Xcap2 cap2 ck_cap gray2 vdd vdd vss sg13g2_dfrbpq_1
