@@ -42,7 +42,7 @@ clean:
 # Shortest bench of each block at the crossed corners, then one receive run, outside CI
 CROSSED := signoff/crossed/ulurx.toml
 CROSSINGS := wcs,bcs,tt_low_hot,tt_high_cold,ff_wcs,ss_bcs
-RECEIVE_CROSSING ?= wcs
+RECEIVE_CROSSING ?= ss_bcs
 crossed:
 	mkdir -p build/crossed
 	$(SIGNOFF) sim $(CROSSED) clkrx delay c2q vref --corner $(CROSSINGS) --samples 0 -j 8 \

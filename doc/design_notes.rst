@@ -120,6 +120,9 @@ Kickback on toggling data
 Capture of dcode against its contract
    The ``dstep`` bench took dcode's setup to the arrival of its own launch chain, which settles about 0.55 ns after ckout at fast, not to the 1.2 ns that the datasheet promises the test logic. The figure is now the capture edge less the ckout rise before it less 1200 ps, and the chain's figure is only echoed. On the line of the first receiver this gives 290.6 ps at fast against the 300 ps row, where the old measure read about 950 ps.
 
+Capture edge of dcode
+   Against the 1.2 ns contract the capture edge left 290.6 ps at the fast corner, under the 300 ps row. The second delay gate of the capture clock is now a dlygate4sd3 in place of a dlygate4sd1, which moves the capture edge later by about 160 ps at fast. dcode_setup now reads 464 ps at fast, 627 ps at tt, 650 ps at cold and 920 ps at slow (``dstep`` bench). At slow the capture edge then comes 2.12 ns after ckout rises, 380 ps before the next ckout edge from which the contract lets dcode change.
+
 Vref read during the kick
    The ``offset`` bench read vref 110 ps after each test edge, which is inside the sampler's own kick, and moved each threshold by it. It now reads vref 50 ps before each test edge starts. A stand-in latch that kicks vref by 8 mV after every edge reads its true offsets (5.4 and -3.1 mV) with the new reading and -2.5 and -11.5 mV with the old one.
 
