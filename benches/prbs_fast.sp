@@ -13,7 +13,7 @@
 * Each flip-flop's tail must turn on inside this unit interval after the data edge nearest
 * its forwarded clock edge (0 is the bit that edge starts) at every corner. It is the
 * interval of the instants at typical, and a run never searches for it.
-.param interval=1
+.param interval=2
 .csparam interval={interval}
 
 * Supplies, macro and loads apart

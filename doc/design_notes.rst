@@ -110,3 +110,45 @@ Delay figures under the looser tolerance
 
 Insertion delay drift
    At a fixed code, the delay from the clock pins to ck_dl moves from -450 ps (fast) to +919 ps (cold) about typical at code 7, against a budget of +/-200 ps (``delay`` bench). The clock receiver alone moves from 220 to 387 ps, and the starved cells, whose switches follow the input ramp, move the rest. The receive rows hold at every corner because each run finds its own bit latency. The drift stays open until the replica-biased delay line of the later work.
+
+Sampling instant and clock path
+-------------------------------
+
+Margin of the sampling instant
+   The ``prbs`` bench names the bit in which the sampling instants lie at typical (deck parameter ``interval``, counted from the bit that starts at the data edge nearest the forwarded clock edge). ``ulurx/receive.py`` pairs the k-th fall of each flip-flop's local clock (``clk1``, ``clk2``) with the k-th forwarded clock edge of its polarity, counted from time zero, so an instant that drifts by a period is never paired with the next edge. The deck starts the code registers at the static code with ``.ic`` to keep that count exact. Each instant is measured to the crossings of vref by din that bound its named bit, and ``margin_ps`` is the least distance over the run, negative when an instant lies outside its bit. Where din does not cross at a bound (a repeated bit), the bound is placed where the crossing would have been: the nominal edge time plus the mean lag of the run's measured crossings. An instant outside its bit therefore reads negative whether or not the bits around it repeat. A run whose clocks lose or gain an edge, whose din does not follow the sent sequence, or whose forwarded clock edge lies within 20 ps of the middle of a bit fails without figures.
+
+Margin at a fixed code
+   With the clock path of the first receiver, the edge-aligned run at code 7 turns the tail of the q1 flip-flop on 1390 ps after its clock edge at fast, 1873 ps at typical, 2770 ps at slow and 2891 ps at cold (``prbs`` bench, schematic). Both receive configurations pass their error rows at every corner, because each run finds its own latency, but the margins are these:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Run
+        - tt
+        - fast
+        - slow
+        - cold
+      * - edge-aligned, code 7
+        - 613 ps
+        - 129 ps
+        - -272 ps
+        - -394 ps
+      * - clock 585 ps ahead, code 12
+        - 592 ps
+        - -1 ps
+        - -531 ps
+        - -693 ps
+
+   No single code holds 200 ps at every corner. The tail delay at code 0, taken as the delay at code 7 less seven steps of its corner, moves by about 920 ps between the fast and the cold corner, more than the 850 ps that a 1250 ps bit leaves after two margins of 200 ps.
+
+Clock path, first attempt: parallel stages
+   Sixteen starved stages in parallel, each two ramps (a falling and a rising one, so that both clock edges see the same pair) with a restorer and a gate cap that grows by one unit a code, behind a 16:1 tree. Only the graded caps set the step, and the gate delays of a stage fall into the fixed part. The code-0 delay was 1241 ps at typical (``delay`` bench on a scratch copy, schematic): the clock receiver 300 ps, the input buffer for sixteen stages 108 ps, the two ramps with their restorers and the inverter between them 504 ps, the tap driver and two tree switches 180 ps, and the output driver 140 ps. The ramps of the high stages took about 600 ps each and had not settled when their next ramp began, so the steps fell from 112 ps to 26 ps toward code 15, the duty error reached 103 ps, and at the cold corner the line stopped toggling above code 13. Sixteen stages toggling all the time also drew about 0.8 mA.
+
+Clock path, second attempt: one stage with switched caps
+   One pair of ramps in place of sixteen stages removes the tree. Each ramp node carries a binary bank of cap_cmim units switched at the bottom plate, and latches change a bank only while its node rests low, where a floating bottom plate sits at ground and the switch moves no charge. The starving currents come from a denser bias (20 uA/um for the NMOS diode, 10 uA/um for the PMOS). The code-0 delay was 811 ps at fast, 924 ps at typical, 1140 ps at slow and 1260 ps at cold (``delay`` bench, scratch copy), and the step grew from 58 ps at fast to 85 ps at cold. The span at fast was 878 ps, short of the 1250 ps row. Two causes were measured on a lone ramp. For 80 uA nominal, the NMOS sources gave 78 uA at cold and 88 uA at fast, and the PMOS sources 64 to 71 uA, because the NMOS leg that feeds the vbp diode sits at 0.35 V at cold and 0.66 V at fast, where the input diode sits at 0.60 and 0.49 V. The restorer lagged the crossing of vdd/2 by 118 ps at code 0 and 209 ps at code 15 at the cold corner, against 48 and 51 ps at fast. At 1.08 V and -40 C the two thresholds add up to about vdd, so an inverter fed a slow ramp barely conducts near vdd/2, and its lag grows with the ramp time, which is with the code. Above code 8 the steps at slow and cold became irregular.
+
+Clock path, third attempt: gate caps that follow the threshold
+   Half of each bank unit became an NMOS and a PMOS gate cap whose source and drain are driven to the off rail when the bit is clear. Their charge between a rail and vdd/2 falls as the threshold rises, which cancels the restorer lag: on a lone ramp pair the step was 83 ps at typical, 89 ps at cold, 87 ps at fast and 82 ps at slow, within 5 %. The off gate caps (depletion, about a fifth of the on value) added about 24 fF to each ramp node, so the code-0 delay rose to 1207 ps at typical, and the restorer switched 0.9 to 1.14 ns after the start of a code-15 ramp. A ramp node then no longer settled before its next ramp, and the bank latches missed their windows. In the ``delay`` bench the rising and falling edges parted above code 8 (duty error 225 ps at typical) and the slow and cold corners failed at code 13. Four ramps in series, each a quarter of the span, settled in time, but the code-0 delay from ck_rx was 1.21 ns at typical and moved by 570 ps over the corners.
+
+Where the clock path stands
+   None of the three lines held the delay rows at every corner, so the clock path of the first receiver is kept, and the margin rows are missed (see Margin at a fixed code). A line that meets them needs a step within a few percent of constant up to code 15 with each ramp settled inside half a period, and a fixed part of about 560 ps at typical. The measurements above point at three pieces of work: a clock receiver at its 150 ps budget (it takes about 280 ps at typical and moves by 170 ps over the corners), a restorer whose lag does not grow with the ramp time at 1.08 V and -40 C, and a vbp whose NMOS leg sees the same drain voltage at every corner.

@@ -1,4 +1,4 @@
-"""Bit errors and power of a receive run."""
+"""Bit errors, power and sampling margin of a receive run."""
 
 import argparse
 import math
@@ -189,17 +189,19 @@ def margins(columns, rate_mbps, sent, interval, skip_ps):
 
     result = {}
     for name, tail, clock_rising in (("q1", TAILS[0], True), ("q2", TAILS[1], False)):
+        # Pair the tail turn-ons with their clock edges
         pairs = tail_instants(columns, clock_rising, tail, threshold)
         delays = sorted(turn - edge for edge, turn in pairs if turn > skip_ps * 1e-12)
         if delays and delays[-1] - delays[0] > 0.5 * ui:
             raise WaveformError(f"the delay to {tail} moves by {(delays[-1] - delays[0]) * 1e12:.0f} ps "
                                 "over the run, so clock edges were lost or added")
+
+        # Measure each instant against its named bit
         after_start = before_end = None
         count = 0
         for edge, turn in pairs:
             if turn <= skip_ps * 1e-12:
                 continue
-            # Take the bit whose leading data edge lies nearest the forwarded clock edge
             place = (edge - lag) / ui
             if abs(place - math.floor(place) - 0.5) * ui_ps < CLOCK_EDGE_GUARD_PS:
                 raise WaveformError(f"the clock edge at {edge * 1e9:.3f} ns lies midway between data edges")
