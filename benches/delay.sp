@@ -51,6 +51,10 @@ Rdc1 dc1 dcode1 50
 Rdc2 dc2 dcode2 50
 Rdc3 dc3 dcode3 50
 
+* Start the clock path at the level that the clock inputs set at time zero
+* Without it the operating point at typical fails to converge with the drawn sampler.
+.nodeset v(ck_rx)={vdd} v(ck_dl)={vdd}
+
 * start both registers at code 0
 * The clock starts high, so the master latches follow their D inputs at the operating
 * point, and only the slave latches need an initial state.
