@@ -1,7 +1,7 @@
 ULURX datasheet
 ===============
 
-ULURX receives one lane of source-synchronous DDR data at 800 Mbit/s. The data pin carries a ground-referenced signal of 400 mV swing, and the forwarded clock arrives on ckp and ckn as a differential signal of the same swing near ground. The clock is received, delayed by one of 16 codes, and buffered to two StrongARM flip-flops that slice din against vref on the rising and the falling edge. Measured figures are in the results table of the README. They come from the schematic with estimated wire loads, because no block is drawn yet.
+ULURX receives one lane of source-synchronous DDR data at 800 Mbit/s. The data pin carries a ground-referenced signal of 400 mV swing, and the forwarded clock arrives on ckp and ckn as a differential signal of the same swing near ground. The clock is received, delayed by one of 16 codes, and buffered to two StrongARM flip-flops that slice din against vref on the rising and the falling edge. Measured figures are in the results table of the README. The sampler is drawn (1125 um2) and its figures come from its extracted netlist. The other blocks are schematics with estimated wire loads.
 
 Ports
 -----
@@ -89,7 +89,7 @@ The registers of the delay line have no reset. After the clock starts, the first
 Vref
 ----
 
-vref comes from a ladder of 96 rppd units between vss and vdd, so it follows vdd (180 mV at 1.08 V and 220 mV at 1.32 V for code 16). The ladder draws about 33 uA at typical. After a code change, wait at least 250 ns before you rely on vref. Seven time constants of the full-scale step take at most 189 ns (cold corner, ``vref`` bench, schematic).
+vref comes from a ladder of 96 rppd units between vss and vdd, so it follows vdd (180 mV at 1.08 V and 220 mV at 1.32 V for code 16). The ladder draws about 98 uA at typical, and 6 pF of cap_cmim hold the sampler's kick within 3.4 mV at codes 16 and 4 on toggling data. After a code change, wait at least 250 ns before you rely on vref. Seven time constants of the full-scale step take at most 183 ns (cold corner, ``vref`` bench with the extracted sampler, clean-clone run of faaca24).
 
 Choosing the delay code
 -----------------------
@@ -117,4 +117,4 @@ At a fixed code the insertion delay drifts far more over corners than the plan's
      - 3360 ps
      - 3534 ps
 
-The receive rows still hold at every corner, because each run starts at its own corner and finds its own bit latency, and the sampling instant moves by close to a whole unit interval. A link that is trained at one temperature and then drifts to another will pass through the edge of the eye. The replica-biased delay line of the later work is meant to hold the step over supply and temperature, and this item stays open in ``signoff/pending`` until then.
+The receive rows still hold at every corner, because each run starts at its own corner and finds its own bit latency, and the sampling instant moves by close to a whole unit interval. The receive bench's ``margin_ps`` shows it: at code 7 the flip-flops' tails turn on at least 609 ps inside their bit at typical and up to 400 ps outside it at cold. A link that is trained at one temperature and then drifts to another will pass through the edge of the eye. The replica-biased delay line of the later work is meant to hold the step over supply and temperature, and this item stays open in ``signoff/pending`` until then.

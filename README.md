@@ -22,41 +22,61 @@ ULURX is a one-lane, source-synchronous, double-data-rate receiver macro for IHP
 
 ## Results
 
-Every figure below comes from the schematic, with estimated wire loads, in the run `signoff run signoff/ulurx.toml` that `.ci/run` made on a clean clone of commit 43603f6. No block is drawn yet, so the rows that the specification judges after extraction (clock-to-Q and aperture) are met on the schematic only. The margin is the distance to the limit at the worst corner, as a share of the limit.
+Every figure below comes from the run `signoff run signoff/ulurx.toml` that `.ci/run` made on a clean clone of commit faaca24. The sampler is drawn, so every bench that contains it simulates its extracted netlist. The run ended SIGNOFF OPEN and `.ci/run` exited 0. The other blocks are schematics with estimated wire loads. The margin is the distance to the limit at the worst corner, as a share of the limit.
 
-| Row | Limit | Figure | Worst corner | Margin | Bench |
-|---|---|---|---|---|---|
-| Bit errors, PRBS7 at 800 Mbit/s, code 7, typical | 0 | 0 of 132 bits | tt | | prbs |
-| Bit errors, PRBS7 at 800 Mbit/s, code 7, every corner | 0 | 0 | all four | | prbs |
-| PRBS7 bits checked | at least 128 | 132 to 134 | tt, fast | 3 % | prbs |
-| Bit errors with the clock 585 ps ahead, code 12, every corner | 0 | 0 (132 to 134 bits) | all four | | prbs |
-| Bit errors at 1.2 Gbit/s (stretch) | 0 | 0 of 134 bits | tt | | prbs_fast |
-| Total power at 800 Mbit/s | 2 mW | 1.101 mW | tt | 45 % | prbs |
-| Clock-to-Q at 20 mV overdrive | 900 ps | 849.6 ps | cold | 5.6 % | c2q |
-| Setup-plus-hold aperture | 300 ps | 44.2 ps | cold | 85 % | aperture |
-| Offset of the rising-edge flip-flop, 3 sigma of 30 samples | +/-30 mV | -13.8 to +16.7 mV | tt | 44 % | offset |
-| Offset of the falling-edge flip-flop, 3 sigma of 30 samples | +/-30 mV | -11.4 to +16.3 mV | tt | 46 % | offset |
-| Smallest delay step (monotonic) | at least 1 ps | 87.1 ps | fast | | delay |
-| Delay span | at least 1250 ps | 1385 ps | fast | 11 % | delay |
-| Largest delay step | 200 ps | 178.7 ps | cold | 11 % | delay |
-| ck_dl duty-cycle error | 50 ps | 15.4 ps | fast | 69 % | delay |
-| ck_rx duty-cycle error | 2 % | 1.23 % | cold | 39 % | clkrx |
-| Shortest ck_dl pulse while the code steps | at least 1000 ps | 1086 ps | cold | 8.6 % | dstep |
-| dcode margin before its capture edge | at least 300 ps | 348 ps | cold | 16 % | dstep |
-| Vref settling, code 0 to 31, seven time constants | 250 ns | 188.6 ns | cold | 25 % | vref |
-| Vref error at code 31 with the sampler clocking | 5 mV | 3.95 mV | fast | 21 % | vref |
+| Row | Limit | Figure | Worst corner | Margin | Bench | Source |
+|---|---|---|---|---|---|---|
+| Bit errors, PRBS7 at 800 Mbit/s, code 7, typical | 0 | 0 of 134 bits | tt | | prbs | extracted sampler |
+| Bit errors, PRBS7 at 800 Mbit/s, code 7, every corner | 0 | 0 | all four | | prbs | extracted sampler |
+| PRBS7 bits checked | at least 128 | 134 | all four | 4.7 % | prbs | extracted sampler |
+| Bit errors at 1.2 Gbit/s (stretch) | 0 | 0 | tt | | prbs_fast | extracted sampler |
+| Total power at 800 Mbit/s | 2 mW | 1.179 mW | tt | 41 % | prbs | extracted sampler |
+| Clock-to-Q at 20 mV overdrive | 900 ps | 688.3 ps | cold | 24 % | c2q | extracted |
+| Setup-plus-hold aperture | 300 ps | 23.7 ps | cold | 92 % | aperture | extracted |
+| Offset of the rising-edge flip-flop, 3 sigma of 30 samples | +/-30 mV | -14.0 to +14.4 mV | tt | 52 % | offset | extracted |
+| Offset of the falling-edge flip-flop, 3 sigma of 30 samples | +/-30 mV | -11.4 to +13.5 mV | tt | 55 % | offset | extracted |
+| Smallest delay step (monotonic) | at least 1 ps | 87.0 ps | fast | | delay | schematic |
+| Delay span | at least 1250 ps | 1386.5 ps | fast | 11 % | delay | schematic |
+| Largest delay step | 200 ps | 178.3 ps | cold | 11 % | delay | schematic |
+| Bit errors with the clock 585 ps ahead, code 12, every corner | 0 | 0 | all four | | prbs | extracted sampler |
+| Bits checked with the clock 585 ps ahead | at least 128 | 134 | tt, fast | 4.7 % | prbs | extracted sampler |
+| Sampling margin, edge-aligned, code 7 | at least 200 ps | -399.7 ps | cold | missed | prbs | extracted sampler |
+| Sampling margin, clock 585 ps ahead, code 12 | at least 200 ps | -700.1 ps | cold | missed | prbs | extracted sampler |
+| Shortest ck_dl pulse while the code steps | at least 1000 ps | 1084.2 ps | cold | 8.4 % | dstep | schematic |
+| dcode setup against the 1.2 ns contract | at least 300 ps | 464.3 ps | fast | 55 % | dstep | schematic |
+| ck_dl duty-cycle error | 50 ps | 15.7 ps | fast | 69 % | delay | schematic |
+| ck_rx duty-cycle error | 2 % | 1.21 % | cold | 39 % | clkrx | schematic |
+| Vref settling, code 0 to 31, seven time constants | 250 ns | 182.8 ns | cold | 27 % | vref | schematic |
+| Vref error at codes 16 and 4 with the sampler clocking on toggling data | 5 mV | 3.35 mV | fast | 33 % | vref | extracted sampler |
 
-The first eleven rows are the specification's, the others are the project's own, taken from the budgets and the design review of the plan. The planted delay-line fault (two select bits swapped) fails the monotonic row at every corner in the same run. The model, the test logic and its flow are not built yet, so their rows are open. `signoff/pending` lists them with every other open item, among them the drift of the clock insertion delay over corners, which is far larger than its budget (see the datasheet).
+The first eleven rows are the specification's, the others are the project's own, taken from the budgets and the design reviews. The drawn sampler passes its own configuration, `signoff/sampler.toml`, with SIGNOFF PASS: DRC, LVS, and clock-to-Q of 415 ps at tt, 647 ps at slow, 273 ps at fast and 688 ps at cold. The planted delay-line fault (two select bits swapped) fails the monotonic row, and the planted layout fault (a missing via on the tail device) fails LVS. The ulurx run ends SIGNOFF OPEN: every failed item is listed in `signoff/pending`.
 
-Clock-to-Q at the cold corner leaves 5.6 % to its limit on the schematic, which extraction of the flip-flops' inner nodes will use up. The sampler must gain margin before it is drawn.
+The two sampling-margin rows are missed. Each run receives without error because it finds its own bit latency, but with the clock path of the first receiver the instant at which a flip-flop's tail turns on moves by about 1.5 ns between the fast and the cold corner at a fixed code, so it leaves its bit at the slow corners. Three attempts at a current-defined delay step did not hold the delay rows and are recorded in the design notes (Clock path). The rows stay open with their figures in `signoff/pending`. The model, the test logic and its flow are not built yet, so their rows are open too.
 
-The plot below was made by `make plots` (`ulurx/plots.py`) from the same run.
+## Sampler layout
 
-![Delay per code at the four corners](doc/delay_per_code.png)
+The sampler is drawn by `layout/sampler.py`, a KLayout script that places the kit's PCells one at a time and wires them (`make layout` writes `build/gds/sampler.gds`). Each input pair is a common-centroid quad with dummies, the cross-coupled pairs sit side by side with symmetric wiring, the two flip-flops mirror each other about the clock buffers, and the clock reaches both on wires of equal length. `signoff run signoff/sampler.toml` passes DRC and LVS (60 devices, 8 ports) and clock_to_q on the extracted sampler at all four corners. The sampler takes 1125 um2 (`sampler.area_um2`, 33.3 by 33.5 um) and carries 132 fF of extracted wiring. In `signoff/ulurx.toml` the sampler has its layout key, so every bench that contains it simulates the extracted netlist. The picture below was made by `make layout-png` (`layout/render.py`).
+
+![Sampler layout](doc/sampler_layout.png)
+
+## Crossed corners
+
+`make crossed` runs the shortest bench of each block once at the supply, temperature and passive corners that the specification's ranges allow but the locked corners do not pair, through `signoff/crossed/ulurx.toml` (the locked corners plus six crossings), and then the receive bench at the crossing where the delay at code 7 lies furthest from typical. It is not part of CI. The last run used the clock path and extracted sampler of commit 698821a. Delays are from ckp to ck_dl, clock-to-Q is extracted, and the rest is schematic.
+
+| Crossing | Process | vdd | Temp | R, C | clkrx delay | clkrx duty error | Delay at code 7 | Step, min to max | Span | ck_dl duty error | Clock-to-Q | Vref settling | Vref error |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| wcs | ss | 1.32 V | -40 C | wcs | 289 ps | 0.79 % | 1781 ps | 121.6 to 125.7 ps | 1848 ps | 8.2 ps | 403 ps | 174 ns | 2.67 mV |
+| bcs | ff | 1.08 V | 125 C | bcs | 269 ps | 0.33 % | 1654 ps | 108.5 to 111.8 ps | 1655 ps | 21.3 ps | 406 ps | 129 ns | 2.42 mV |
+| tt_low_hot | tt | 1.08 V | 125 C | typical | 314 ps | 0.60 % | 2031 ps | 131.7 to 136.3 ps | 2008 ps | 10.7 ps | 508 ps | 154 ns | 2.12 mV |
+| tt_high_cold | tt | 1.32 V | -40 C | typical | 254 ps | 0.55 % | 1525 ps | 104.5 to 108.9 ps | 1607 ps | 3.7 ps | 335 ps | 148 ns | 2.98 mV |
+| ff_wcs | ff | 1.32 V | -40 C | wcs | 226 ps | 0.35 % | 1321 ps | 92.8 to 97.1 ps | 1415 ps | 16.7 ps | 273 ps | 171 ns | 2.78 mV |
+| ss_bcs | ss | 1.08 V | 125 C | bcs | 367 ps | 0.87 % | 2488 ps | 159.6 to 166.4 ps | 2447 ps | 1.5 ps | 647 ps | 134 ns | 2.28 mV |
+
+Every block row holds at every crossing. The delay at code 7 lies furthest from typical (1726 ps) at ss_bcs, where the receive bench gave no error in 134 bits (edge-aligned, code 7) and 136 bits (clock 585 ps ahead, code 12) at 0.95 mW. Its margin rows fail there as at the slow and cold corners: margin_ps is -229 ps edge-aligned and -471 ps skewed, because the clock path's insertion delay follows the gate thresholds. The clock-to-Q figures come from the sampler of commit 555ed6e, whose sizes and layout are the ones signed off. The vref figures were taken earlier, with the sampler before its retune and the earlier form of the `vref` bench (code 4 read over 50 ns from 70 ns after its step), and have not been repeated.
 
 ## Getting started
 
-The project needs `signoff`, the sign-off command installed on the design machines, with ngspice 45, Python 3.11 (pytest for the tests, matplotlib for `make plots`) and the IHP SG13G2 PDK under `$PDK_ROOT`. The last line of a `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+The project needs `signoff`, the sign-off command installed on the design machines, with ngspice 45, KLayout, Python 3.11 (pytest for the tests, matplotlib for `make plots`) and the IHP SG13G2 PDK under `$PDK_ROOT`. The last line of a `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 On a fresh machine, run the receive bench at typical, which prints errors, bits and power:
 
@@ -70,7 +90,7 @@ Run the tests:
 make test
 ```
 
-`.ci/run` installs what the project needs, builds the sizing tables, runs `make test`, prints `signoff/pending` and then runs `signoff run` on every configuration in `signoff/`.
+`.ci/run` installs what the project needs, builds the sizing tables, runs `make test`, prints `signoff/pending`, draws the sampler (`make layout`, which needs KLayout and the PDK's KLayout set-up) and then runs `signoff run` on every configuration in `signoff/`. `make crossed` runs the crossed corners, which CI leaves out.
 
 ## Blocks
 
@@ -79,31 +99,32 @@ make test
 | `bias` | NMOS diode on ibias, mirror gates vbn and vbp | 20 uA in, 0.1 mW |
 | `clkrx` | PMOS-input differential pair with NMOS loads, two mirror-image output stages and an inverter chain | 0.35 mW, 150 ps |
 | `dline` | 16 cells of two current-starved inverters, a buffer on every tap, a 16:1 transmission-gate tree in Gray order, capture and select registers | 100 ps step, 0.3 mW |
-| `vrefgen` | 96 rppd units from vss to vdd, taps at k x vdd/96 for k = 0 to 31, a 5-level transmission-gate tree, 2 pF of cap_cmim | 25 uA |
-| `sampler` | odd and even local clock chains and two StrongARM flip-flops (`saff`), each closed by a NAND latch | 300 ps clock-to-Q, 0.15 mW |
+| `vrefgen` | 96 equal rppd units (3 by 1.2 um) from vss to vdd, taps at k x vdd/96 for k = 0 to 31, a 5-level transmission-gate tree, 6 pF of cap_cmim | 25 uA |
+| `sampler` | odd and even local clock chains and two StrongARM flip-flops (`saff`), each closed by a NAND latch, drawn in `layout/sampler.py` | 300 ps clock-to-Q, 0.15 mW |
 | `ulurx` | top cell, connects the blocks with estimated wire loads | 2 mW in all |
 
-Each block is one subcircuit in `cells/`, sized from the gm/ID and delay tables that `make tables` builds under `build/tables/`. The clock receiver is slower than its budget (278 ps at typical), and the delay line (0.44 mW) and the sampler (0.24 mW) draw more than theirs. The reference ladder draws 33 uA at typical rather than 25 uA, because shorter units were needed for settling at the cold corner, and it stays within its 0.04 mW share of the power budget. The design notes give the reasons.
+Each block is one subcircuit in `cells/`, sized from the gm/ID and delay tables that `make tables` builds under `build/tables/`. The clock receiver is slower than its budget (about 280 ps at typical), and the delay line (0.44 mW) and the sampler (0.25 mW) draw more than theirs. The reference ladder draws 98 uA at typical rather than 25 uA (0.12 mW), because its resistance was cut to a third so that 6 pF of decoupling, which holds the sampler's kick on toggling data, still settles within 250 ns. The design notes give the reasons.
 
 ## Benches
 
-Each bench is a plain ngspice deck in `benches/`, named in `signoff/ulurx.toml`. Where a reduction is long, a Python post script reads the waveforms that the deck writes (`ulurx/receive.py` for prbs, `ulurx/delay.py` for delay). The CPU minutes below are the wall times of the one-thread runs in the clean-clone run of commit 43603f6, in which eight runs shared eight cores, summed over the runs of each bench. The sign-off writes no run time, so each is the time between the run's command file and the last write of its log. The budget is the one of the plan.
+Each bench is a plain ngspice deck in `benches/`, named in `signoff/ulurx.toml`. Where a reduction is long, a Python post script reads the waveforms that the deck writes (`ulurx/receive.py` for prbs, `ulurx/delay.py` for delay). The CPU minutes below are the wall times of the one-thread runs in the clean-clone run of commit faaca24, in which up to eight runs shared eight cores, summed over the runs of each bench. The sign-off writes no run time, so each is the time between the run's command file and the last write of its log. The budget is the one of the plan.
 
 | Bench | What it runs | Runs | CPU minutes | Longest run | Budget |
 |---|---|---|---|---|---|
-| prbs | whole macro, 800 Mbit/s PRBS7 edge-aligned at code 7, 190 ns | 4 corners | 43.9 | 14.1 (fast) | 40 |
-| prbs | the same with the clock 585 ps ahead at code 12 | 4 corners | 39.1 | 12.1 (fast) | none |
-| prbs_fast | whole macro at 1.2 Gbit/s, 134 ns | tt | 8.0 | 8.0 | 8 |
-| c2q | sampler and vrefgen, 20 mV overdrive from the run's own vref | 4 corners | 1.5 | 0.4 | 4 |
-| aperture | sampler, one-bit pulse against a complementary background | 4 corners | 18.1 | 4.7 | 16 |
-| offset | sampler and vrefgen, bisection of each threshold | 30 samples | 41.7 | 1.6 | 30 |
-| delay | bias, clkrx and dline into the sampler, codes stepped from ideal sources | 4 corners | 13.9 | 3.9 | 8 with dstep |
-| dstep | the same, with dcode stepped from ckout by standard cells | 4 corners | 26.5 | 7.1 | |
-| clkrx | bias and clkrx into the delay line | 4 corners | 4.3 | 1.2 | none |
-| vref | vrefgen settling and kickback into the sampler | 4 corners | 3.2 | 0.8 | none |
-| planted fault | delay bench on the faulted line | 4 corners | 15.2 | 4.3 | 20 |
+| prbs | whole macro, 800 Mbit/s PRBS7 edge-aligned at code 7, 180 ns | 4 corners | 39.2 | 12.1 (fast) | 40 |
+| prbs | the same with the clock 585 ps ahead at code 12 | 4 corners | 34.4 | 12.0 (fast) | none |
+| prbs_fast | whole macro at 1.2 Gbit/s, 124 ns | tt | 7.3 | 7.3 | 8 |
+| c2q | extracted sampler and vrefgen, 20 mV overdrive from the run's own vref | 4 corners | 1.3 | 0.4 | 4 |
+| aperture | extracted sampler, one-bit pulse against a complementary background | 4 corners | 12.9 | 3.6 | 16 |
+| offset | extracted sampler and vrefgen, bisection of each threshold | 30 samples | 26.4 | 1.0 | 30 |
+| delay | bias, clkrx and dline into the sampler, codes stepped from ideal sources | 4 corners | 11.0 | 3.0 | 8 with dstep |
+| dstep | the same, with dcode stepped from ckout by standard cells | 4 corners | 17.1 | 4.8 | |
+| clkrx | bias and clkrx into the delay line | 4 corners | 2.8 | 0.8 | none |
+| vref | vrefgen with the sampler clocking at codes 16 and 4, settling from code 0 to 31 | 4 corners | 10.3 | 2.9 | none |
+| planted fault | delay bench on the faulted line | 4 corners | 16.1 | 4.4 | 20 |
+| sampler configuration | DRC, LVS, extraction and c2q on the drawn sampler, and its planted fault | 1 | under 2 | | 15 |
 
-The whole `.ci/run` took 34 minutes on eight cores: 1.5 for the tables and tests, 28.1 for the rows and 4.4 for the planted fault. That is over the 30 minutes that CI aims at, although the runs add up to about 215 CPU minutes, within the 240 that eight cores give in 30 minutes. The sign-off starts the runs in the order of the rows and runs the planted fault last. The project's own rows are ordered longest run first, which started the skewed receive runs about five minutes earlier than before and saved about a minute of the whole. The levers that were measured, one at a time, are in the design notes (Simulation cost).
+The whole `.ci/run` took 31 minutes (1859 s) on eight cores, against the 30 minutes that CI aims at, with about 179 CPU minutes of runs, within the 240 that eight cores give in 30 minutes. The sign-off starts the runs of the locked rows first, in the order of the rows, so the skewed receive runs start only once the other benches are under way, and the planted fault runs last. The levers that were measured, one at a time, are in the design notes (Simulation cost, and Simulation cost with the drawn sampler). In an earlier clean run, with two other simulations on the machine, a receive run at the fast corner took 19.2 minutes, over the 15 minutes allowed for a single run.
 
 The tests (`make test`) check every measure that a deck or a post script writes. `tests/deckrun.py` runs a deck's control block on a synthetic circuit from `tests/cases/` whose answer is known (ideal edges, or a stand-in flip-flop built from XSPICE code models), and the post scripts are tested on synthetic waveforms. A missing edge, a run cut short and a garbled waveform must each make the bench fail.
 
