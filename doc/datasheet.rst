@@ -94,7 +94,7 @@ vref comes from a ladder of 96 rppd units between vss and vdd, so it follows vdd
 Choosing the delay code
 -----------------------
 
-The delay from the clock pins to ck_dl rises by about 118 ps a code at typical (87 to 95 ps at fast, 162 to 179 ps at the slow corners), on top of 916 ps at code 0, which includes the clock receiver (278 ps). The receive benches send the clock edge-aligned with the data and use code 7, which places q1's sampling instant near the middle of its bit at typical. Codes and delays of the runs named in the README are plotted in ``doc/delay_per_code.png``.
+The delay from the clock pins to ck_dl rises by about 118 ps a code at typical (87 to 95 ps at fast, 162 to 179 ps at the slow corners), on top of 917 ps at code 0, which includes the clock receiver (about 280 ps). The receive benches send the clock edge-aligned with the data and use code 7, which places q1's sampling instant near the middle of its bit at typical. Codes and delays of the runs named in the README are plotted in ``doc/delay_per_code.png``.
 
 At a fixed code the insertion delay drifts far more over corners than the plan's budget of +/-200 ps. Measured in the ``delay`` bench (schematic):
 

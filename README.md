@@ -53,6 +53,10 @@ The first eleven rows are the specification's, the others are the project's own,
 
 The two sampling-margin rows are missed. Each run receives without error because it finds its own bit latency, but with the clock path of the first receiver the instant at which a flip-flop's tail turns on moves by about 1.5 ns between the fast and the cold corner at a fixed code, so it leaves its bit at the slow corners. Three attempts at a current-defined delay step did not hold the delay rows and are recorded in the design notes (Clock path). The rows stay open with their figures in `signoff/pending`. The model, the test logic and its flow are not built yet, so their rows are open too.
 
+The plot below was made by `make plots` (`ulurx/plots.py`) from the same run, with the delay from ckp to ck_dl at every code and corner.
+
+![Delay per code at the four corners](doc/delay_per_code.png)
+
 ## Sampler layout
 
 The sampler is drawn by `layout/sampler.py`, a KLayout script that places the kit's PCells one at a time and wires them (`make layout` writes `build/gds/sampler.gds`). Each input pair is a common-centroid quad with dummies, the cross-coupled pairs sit side by side with symmetric wiring, the two flip-flops mirror each other about the clock buffers, and the clock reaches both on wires of equal length. `signoff run signoff/sampler.toml` passes DRC and LVS (60 devices, 8 ports) and clock_to_q on the extracted sampler at all four corners. The sampler takes 1125 um2 (`sampler.area_um2`, 33.3 by 33.5 um) and carries 132 fF of extracted wiring. In `signoff/ulurx.toml` the sampler has its layout key, so every bench that contains it simulates the extracted netlist. The picture below was made by `make layout-png` (`layout/render.py`).
