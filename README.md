@@ -65,7 +65,7 @@ The sampler is drawn by `layout/sampler.py`, a KLayout script that places the ki
 
 ## Crossed corners
 
-`make crossed` runs the shortest bench of each block once at the supply, temperature and passive corners that the specification's ranges allow but the locked corners do not pair, through `signoff/crossed/ulurx.toml` (the locked corners plus six crossings), and then the receive bench at the crossing where the delay at code 7 lies furthest from typical. It is not part of CI. The last run used the clock path and extracted sampler of commit 698821a. Delays are from ckp to ck_dl, clock-to-Q is extracted, and the rest is schematic.
+`make crossed` runs the shortest bench of each block once at the supply, temperature and passive corners that the specification's ranges allow but the locked corners do not pair, through `signoff/crossed/ulurx.toml` (the locked corners plus six crossings), and then the receive bench at the crossing where the delay at code 7 lies furthest from typical. It is not part of CI. The clkrx and delay runs used the clock path of commit 698821a, whose capture-clock change landed while they ran and does not touch the delay from ckp to ck_dl. Delays are from ckp to ck_dl, clock-to-Q is extracted, and the rest is schematic.
 
 | Crossing | Process | vdd | Temp | R, C | clkrx delay | clkrx duty error | Delay at code 7 | Step, min to max | Span | ck_dl duty error | Clock-to-Q | Vref settling | Vref error |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
