@@ -123,6 +123,9 @@ Capture of dcode against its contract
 Capture edge of dcode
    Against the 1.2 ns contract the capture edge left 290.6 ps at the fast corner, under the 300 ps row. The second delay gate of the capture clock is now a dlygate4sd3 in place of a dlygate4sd1, which moves the capture edge later by about 160 ps at fast. dcode_setup now reads 464 ps at fast, 627 ps at tt, 650 ps at cold and 920 ps at slow (``dstep`` bench). At slow the capture edge then comes 2.12 ns after ckout rises, 380 ps before the next ckout edge from which the contract lets dcode change.
 
+Operating point of the delay bench with the drawn sampler
+   In the first clean run with the extracted sampler, the ``delay`` bench's operating point failed at typical (gmin and source stepping both failed, 'timestep too small' at ibias), so the delay rows had no figure there and the planted fault could not be judged. The other corners and the six crossed corners converged. The bench now sets ``.nodeset`` on ck_rx and ck_dl at the high level that the clock inputs give at time zero, as the ``clkrx`` and ``prbs`` benches already did, and the run at typical converges with the same figures as before (smallest step 116.7 ps, span 1773 ps).
+
 Vref read during the kick
    The ``offset`` bench read vref 110 ps after each test edge, which is inside the sampler's own kick, and moved each threshold by it. It now reads vref 50 ps before each test edge starts. A stand-in latch that kicks vref by 8 mV after every edge reads its true offsets (5.4 and -3.1 mV) with the new reading and -2.5 and -11.5 mV with the old one.
 

@@ -197,6 +197,13 @@ def drains(ng):
     return list(range(1, ng + 1, 2))
 
 
+def jumper(cell, x_net, track, x_gate):
+    """Metal-2 jumper on a track from a metal-3 riser down to a gate strap."""
+    via(cell, x_net, track, 2, 3)
+    wire(cell, "m2", x_net, track, x_gate, track)
+    via(cell, x_gate, track, 1, 2)
+
+
 def column(cell, x, y_low, y_high):
     """Metal 1 riser joining a lower and an upper gate strip."""
     box(cell, "m1", x - PAD / 2, y_low - PAD / 2, x + PAD / 2, y_high + PAD / 2)
@@ -477,18 +484,12 @@ for n_name, p_name, gate_name, stripe in (("MIRN", "MIRP", "MBN1", 0), ("MISN", 
     via(saff, x_net, n.mid, 1, 3)
     via(saff, x_net, p.mid, 1, 3)
     wire(saff, "m3", x_net, p.mid, x_net, n.mid)
-    via(saff, x_net, t_rn, 2, 3)
-    x_gate = logic[gate_name].gates[0]
-    wire(saff, "m2", x_net, t_rn, x_gate, t_rn)
-    via(saff, x_gate, t_rn, 1, 2)
+    jumper(saff, x_net, t_rn, logic[gate_name].gates[0])
 
 # Run r and s down to the inverter gates
 for x_net, gate_name in ((x_r, "MIRN"), (x_s, "MISN")):
     wire(saff, "m3", x_net, t_rs, x_net, y5_d)
-    via(saff, x_net, t_rs, 2, 3)
-    x_gate = logic[gate_name].gates[0]
-    wire(saff, "m2", x_net, t_rs, x_gate, t_rs)
-    via(saff, x_gate, t_rs, 1, 2)
+    jumper(saff, x_net, t_rs, logic[gate_name].gates[0])
 
 # Wire q and qb
 outputs = {}
@@ -503,10 +504,7 @@ for n_name, pj_left, pj_right, track, gate_name in (("MBN1", "MBP1", "MBP2", t_q
     wire(saff, "m2", x_stripe, n.mid, x_net, n.mid)
     via(saff, x_net, n.mid, 2, 3)
     wire(saff, "m3", x_net, a.mid, x_net, n.mid)
-    via(saff, x_net, track, 2, 3)
-    x_gate = logic[gate_name].gates[0]
-    wire(saff, "m2", x_net, track, x_gate, track)
-    via(saff, x_gate, track, 1, 2)
+    jumper(saff, x_net, track, logic[gate_name].gates[0])
     outputs[n_name] = x_net
 x_q = outputs["MQN1"]
 wire(saff, "m3", x_q, y["bottom"], x_q, logic["MQP2"].mid)
