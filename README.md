@@ -69,14 +69,14 @@ The sampler is drawn by `layout/sampler.py`, a KLayout script that places the ki
 
 | Crossing | Process | vdd | Temp | R, C | clkrx delay | clkrx duty error | Delay at code 7 | Step, min to max | Span | ck_dl duty error | Clock-to-Q | Vref settling | Vref error |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| wcs | ss | 1.32 V | -40 C | wcs | 289 ps | 0.79 % | 1781 ps | 121.6 to 125.7 ps | 1848 ps | 8.2 ps | 403 ps | 174 ns | 2.67 mV |
-| bcs | ff | 1.08 V | 125 C | bcs | 269 ps | 0.33 % | 1654 ps | 108.5 to 111.8 ps | 1655 ps | 21.3 ps | 406 ps | 129 ns | 2.42 mV |
-| tt_low_hot | tt | 1.08 V | 125 C | typical | 314 ps | 0.60 % | 2031 ps | 131.7 to 136.3 ps | 2008 ps | 10.7 ps | 508 ps | 154 ns | 2.12 mV |
-| tt_high_cold | tt | 1.32 V | -40 C | typical | 254 ps | 0.55 % | 1525 ps | 104.5 to 108.9 ps | 1607 ps | 3.7 ps | 335 ps | 148 ns | 2.98 mV |
-| ff_wcs | ff | 1.32 V | -40 C | wcs | 226 ps | 0.35 % | 1321 ps | 92.8 to 97.1 ps | 1415 ps | 16.7 ps | 273 ps | 171 ns | 2.78 mV |
-| ss_bcs | ss | 1.08 V | 125 C | bcs | 367 ps | 0.87 % | 2488 ps | 159.6 to 166.4 ps | 2447 ps | 1.5 ps | 647 ps | 134 ns | 2.28 mV |
+| wcs | ss | 1.32 V | -40 C | wcs | 289 ps | 0.79 % | 1781 ps | 121.6 to 125.7 ps | 1848 ps | 8.2 ps | 403 ps | 174 ns | 2.43 mV |
+| bcs | ff | 1.08 V | 125 C | bcs | 269 ps | 0.33 % | 1654 ps | 108.5 to 111.8 ps | 1655 ps | 21.3 ps | 406 ps | 129 ns | 2.50 mV |
+| tt_low_hot | tt | 1.08 V | 125 C | typical | 314 ps | 0.60 % | 2031 ps | 131.7 to 136.3 ps | 2008 ps | 10.7 ps | 508 ps | 154 ns | 2.03 mV |
+| tt_high_cold | tt | 1.32 V | -40 C | typical | 254 ps | 0.55 % | 1525 ps | 104.5 to 108.9 ps | 1607 ps | 3.7 ps | 335 ps | 148 ns | 2.79 mV |
+| ff_wcs | ff | 1.32 V | -40 C | wcs | 226 ps | 0.35 % | 1321 ps | 92.8 to 97.1 ps | 1415 ps | 16.7 ps | 273 ps | 171 ns | 2.80 mV |
+| ss_bcs | ss | 1.08 V | 125 C | bcs | 367 ps | 0.87 % | 2488 ps | 159.6 to 166.4 ps | 2447 ps | 1.5 ps | 647 ps | 134 ns | 2.14 mV |
 
-Every block row holds at every crossing. The delay at code 7 lies furthest from typical (1726 ps) at ss_bcs, where the receive bench gave no error in 134 bits (edge-aligned, code 7) and 136 bits (clock 585 ps ahead, code 12) at 0.95 mW. Its margin rows fail there as at the slow and cold corners: margin_ps is -229 ps edge-aligned and -471 ps skewed, because the clock path's insertion delay follows the gate thresholds. The clock-to-Q figures come from the sampler of commit 555ed6e, whose sizes and layout are the ones signed off. The vref figures were taken earlier, with the sampler before its retune and the earlier form of the `vref` bench (code 4 read over 50 ns from 70 ns after its step), and have not been repeated.
+Every block row holds at every crossing. The delay at code 7 lies furthest from typical (1726 ps) at ss_bcs, where the receive bench gave no error in 134 bits (edge-aligned, code 7) and 136 bits (clock 585 ps ahead, code 12) at 0.95 mW. Its margin rows fail there as at the slow and cold corners: margin_ps is -229 ps edge-aligned and -471 ps skewed, because the clock path's insertion delay follows the gate thresholds. The clock-to-Q figures come from the sampler of commit 555ed6e, whose sizes and layout are the ones signed off. The vref figures come from a later run of the `vref` bench alone at the six crossings (`signoff sim signoff/crossed/ulurx.toml vref`, commit b9ab77e, schematic, with the extracted sampler kicking the reference), after the sampler's retune and the bench's repair; the worst vref error is 2.80 mV at ff_wcs and the slowest settling 174 ns at wcs.
 
 ## Getting started
 
@@ -94,7 +94,7 @@ Run the tests:
 make test
 ```
 
-`.ci/run` installs what the project needs, builds the sizing tables, runs `make test`, prints `signoff/pending`, draws the sampler (`make layout`, which needs KLayout and the PDK's KLayout set-up) and then runs `signoff run` on every configuration in `signoff/`. `make crossed` runs the crossed corners, which CI leaves out.
+`.ci/run` installs what the project needs, builds the sizing tables, prints `signoff/pending`, draws the sampler (`make layout`, which needs KLayout and the PDK's KLayout set-up) and then runs `make test` and `signoff run` on every configuration in `signoff/` side by side, each to a log under `build/ci/` that it prints when all have ended; any of them failing fails CI. `make crossed` runs the crossed corners, which CI leaves out.
 
 ## Blocks
 
