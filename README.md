@@ -76,7 +76,7 @@ The sampler is drawn by `layout/sampler.py`, a KLayout script that places the ki
 | ff_wcs | ff | 1.32 V | -40 C | wcs | 226 ps | 0.35 % | 1321 ps | 92.8 to 97.1 ps | 1415 ps | 16.7 ps | 273 ps | 171 ns | 2.80 mV |
 | ss_bcs | ss | 1.08 V | 125 C | bcs | 367 ps | 0.87 % | 2488 ps | 159.6 to 166.4 ps | 2447 ps | 1.5 ps | 647 ps | 134 ns | 2.14 mV |
 
-Every block row holds at every crossing. The delay at code 7 lies furthest from typical (1726 ps) at ss_bcs, where the receive bench gave no error in 134 bits (edge-aligned, code 7) and 136 bits (clock 585 ps ahead, code 12) at 0.95 mW. Its margin rows fail there as at the slow and cold corners: margin_ps is -229 ps edge-aligned and -471 ps skewed, because the clock path's insertion delay follows the gate thresholds. The clock-to-Q figures come from the sampler of commit 555ed6e, whose sizes and layout are the ones signed off. The vref figures come from a later run of the `vref` bench alone at the six crossings (`signoff sim signoff/crossed/ulurx.toml vref`, commit b9ab77e, schematic, with the extracted sampler kicking the reference), after the sampler's retune and the bench's repair; the worst vref error is 2.80 mV at ff_wcs and the slowest settling 174 ns at wcs.
+Every block row holds at every crossing. The delay at code 7 lies furthest from typical (1726 ps) at ss_bcs, where the receive bench gave no error in 134 bits (edge-aligned, code 7) and 136 bits (clock 585 ps ahead, code 12) at 0.95 mW. Its margin rows fail there as at the slow and cold corners: margin_ps is -229 ps edge-aligned and -471 ps skewed, because the clock path's insertion delay follows the gate thresholds. The clock-to-Q figures come from the sampler of commit 555ed6e, whose sizes and layout are the ones signed off. The vref figures come from a later run of the `vref` bench alone at the six crossings (`signoff sim signoff/crossed/ulurx.toml vref`, commit f446bc4, schematic, with the extracted sampler kicking the reference), after the sampler's retune and the bench's repair; the worst vref error is 2.80 mV at ff_wcs and the slowest settling 174 ns at wcs.
 
 ## Getting started
 
