@@ -35,17 +35,17 @@ Xwire_vbn vbn 0 cparasitic c=10f
 Xwire_vbp vbp 0 cparasitic c=10f
 
 * step the code from 0 to 15 through 50 ohm
-* Each code is held for two clock periods, and code 15 to the end of the run. A code that
-* lands on a capture edge can miss it and reach the select register a period late, and
-* still stays there over one whole high phase of ck_dl.
-Vdc0 dc0 0 pwl(0 0 5n 0 5.1n {vdd} 10n {vdd} 10.1n 0 15n 0 15.1n {vdd} 20n {vdd} 20.1n 0
-+ 25n 0 25.1n {vdd} 30n {vdd} 30.1n 0 35n 0 35.1n {vdd} 40n {vdd} 40.1n 0 45n 0 45.1n {vdd}
-+ 50n {vdd} 50.1n 0 55n 0 55.1n {vdd} 60n {vdd} 60.1n 0 65n 0 65.1n {vdd} 70n {vdd} 70.1n 0
-+ 75n 0 75.1n {vdd})
-Vdc1 dc1 0 pwl(0 0 10n 0 10.1n {vdd} 20n {vdd} 20.1n 0 30n 0 30.1n {vdd} 40n {vdd} 40.1n 0
-+ 50n 0 50.1n {vdd} 60n {vdd} 60.1n 0 70n 0 70.1n {vdd})
-Vdc2 dc2 0 pwl(0 0 20n 0 20.1n {vdd} 40n {vdd} 40.1n 0 60n 0 60.1n {vdd})
-Vdc3 dc3 0 pwl(0 0 40n 0 40.1n {vdd})
+* Code 0 is held for two clock periods and every later code for one and a half, so that
+* the select register holds each code over one or two whole high phases of ck_dl even
+* where a code change lands on a capture edge. Code 15 is held to the end of the run.
+Vdc0 dc0 0 pwl(0 0 5n 0 5.1n {vdd} 8.75n {vdd} 8.85n 0 12.5n 0 12.6n {vdd} 16.25n {vdd}
++ 16.35n 0 20n 0 20.1n {vdd} 23.75n {vdd} 23.85n 0 27.5n 0 27.6n {vdd} 31.25n {vdd} 31.35n 0
++ 35n 0 35.1n {vdd} 38.75n {vdd} 38.85n 0 42.5n 0 42.6n {vdd} 46.25n {vdd} 46.35n 0 50n 0
++ 50.1n {vdd} 53.75n {vdd} 53.85n 0 57.5n 0 57.6n {vdd})
+Vdc1 dc1 0 pwl(0 0 8.75n 0 8.85n {vdd} 16.25n {vdd} 16.35n 0 23.75n 0 23.85n {vdd}
++ 31.25n {vdd} 31.35n 0 38.75n 0 38.85n {vdd} 46.25n {vdd} 46.35n 0 53.75n 0 53.85n {vdd})
+Vdc2 dc2 0 pwl(0 0 16.25n 0 16.35n {vdd} 31.25n {vdd} 31.35n 0 46.25n 0 46.35n {vdd})
+Vdc3 dc3 0 pwl(0 0 31.25n 0 31.35n {vdd})
 Rdc0 dc0 dcode0 50
 Rdc1 dc1 dcode1 50
 Rdc2 dc2 dcode2 50
@@ -66,7 +66,7 @@ set num_threads=1
 save v(ckp) v(ck_dl) v(vdd) v(xdl.reg0) v(xdl.reg1) v(xdl.reg2) v(xdl.reg3)
 * Cap the internal step at 20 ps. With the kit's default tolerance the step control alone
 * let the crossings of the starved ramps wander by up to 20 ps from code to code.
-tran 50p 85n 0 20p
+tran 50p 70n 0 20p
 
 * write the edges and the select register for ulurx.delay
 set wr_singlescale

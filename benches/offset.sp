@@ -64,7 +64,7 @@ set high2 = 0.040
 set high3 = 0.040
 set high4 = 0.040
 set step = 0
-repeat 6
+repeat 5
   let level1 = $vrefop + ($low1 + $high1) / 2
   let level2 = $vrefop + ($low2 + $high2) / 2
   let level3 = $vrefop + ($low3 + $high3) / 2

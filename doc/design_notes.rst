@@ -115,7 +115,7 @@ Simulation cost with the drawn sampler
    Each lever was measured on its own at the cold corner, one thread a run, with other runs on the machine. A 20 ps cap on the ``dstep`` bench's internal step in place of 10 ps took its run from 435 to 291 s, with the shortest pulse 0.7 ps and the setup figure 0.7 ps lower. A 40 ps cap gave 238 s but moved the setup figure by 5.8 ps, so 20 ps was kept. A 40 ps cap on the ``aperture`` bench in place of 20 ps took it from 245 to 184 s and moved the aperture from 44.2 to 45.7 ps, within its 8.8 ps resolution. The ``offset`` bench now bisects +/-40 mV in six steps instead of +/-64 mV in seven, and tests both flip-flops on adjacent bits, eight bit slots a run instead of twelve. Two samples took 102 and 45 s against 162 and 73 s, with thresholds within 0.34 mV of the old bench. Receive runs skip 8 ns of start-up instead of 20 ns and stop at 180 ns instead of 190 ns. On the eight receive runs of the edge-aligned and skewed configurations the shorter skip left every error count and margin as it was (one instant at typical moved by 5 ps) and added 8 to 10 checked bits. With the extracted sampler a receive run at the fast corner took 15.6 minutes beside six other runs.
 
 Sign-off run over 30 minutes
-   The clean run of the drawn sampler took 31 minutes on eight cores. In a 40 ns cut of the skewed receive deck at fast, 11.7 thousand Newton steps at 12 ms each made the time, and 85 % of it was device evaluation, nearly all in the PSP transistors (ideal resistors in place of the 97 rppd units saved 5 %). KLU in place of the default sparse solver took that cut from 227 to 161 s: the operating point took 383 Newton steps instead of 3090 and the factor time fell from 18 to 6 s. With KLU an offset sample took 44.5 s against 57.6 s, an aperture run at fast 224 s against 247 s and a delay run at fast 246 s against 271 s, and every delay and offset figure came out the same to 0.01 ps and 2 uV. The other levers tried on the same cut left the count of Newton steps within 1 %: abstol 1e-10, vntol 1e-5, a 200 ps cap on the step or a 200 ps print step. trtol 10 saved 11 % of the steps by loosening the truncation error, and was not taken. On the delay bench a 40 or 50 ps cap on the step in place of 20 ps saved no time and moved the largest step from 95.4 to 99.3 ps and the duty error from 15.7 to 24.0 ps at fast, so the 20 ps cap stays. Both configurations now use KLU, and ``.ci/run`` runs the tests (one core, two minutes) and the two sign-off runs side by side, each to its own log.
+   The clean run of the drawn sampler took 31 minutes on eight cores. In a 40 ns cut of the skewed receive deck at fast, 11.7 thousand Newton steps at 12 ms each made the time, and 85 % of it was device evaluation, nearly all in the PSP transistors (ideal resistors in place of the 97 rppd units saved 5 %). KLU in place of the default sparse solver took that cut from 227 to 161 s: the operating point took 383 Newton steps instead of 3090 and the factor time fell from 18 to 6 s. With KLU an offset sample took 44.5 s against 57.6 s, an aperture run at fast 224 s against 247 s and a delay run at fast 246 s against 271 s, and every delay and offset figure came out the same to 0.01 ps and 2 uV. The other levers tried on the same cut left the count of Newton steps within 1 %: abstol 1e-10, vntol 1e-5, a 200 ps cap on the step or a 200 ps print step. trtol 10 saved 11 % of the steps by loosening the truncation error, and was not taken. On the delay bench a 40 or 50 ps cap on the step in place of 20 ps saved no time and moved the largest step from 95.4 to 99.3 ps and the duty error from 15.7 to 24.0 ps at fast, so the 20 ps cap stays. Both configurations now use KLU, and ``.ci/run`` runs the tests (one core, two minutes) and the two sign-off runs side by side, each to its own log. In the clean run that followed (1669 s), eight runs at a time each took as long as before, so KLU gained nothing measurable there, and the 190 s saved came from the side-by-side runs. The skewed receive run at fast still started 13 minutes in and ended at 24, and the planted fault's four delay runs added 3.6 minutes after it. Two benches were then cut. The ``offset`` bench bisects in five steps instead of six, which leaves each threshold within 1.25 mV, small against a 3-sigma figure of about 14 mV. The ``delay`` bench holds every code after code 0 for one and a half periods instead of two and stops at 70 ns instead of 85 ns. The select register then holds each code over one or two whole high phases, and the measure takes the last one. Against the two-period schedule the delay per code moved by 2 ps or less at fast and cold and the smallest step by 1.6 ps or less (88.1 against 87.0 ps at fast, 169.6 against 171.2 ps at cold), and a run at fast took 188 s against 214 s.
 
 Kickback on toggling data
    The ``vref`` bench measured the kick at code 31 with din held at 0 V, where the vref-side input device is the weak side of each pair. It now holds code 16 and then code 4 while the sampler clocks on a repeating 1110010 pattern at 800 Mbit/s, and keeps the step from code 0 to code 31, unclocked, for settling. With the 2 pF decoupling the error at the slow corner read 4.3 mV at code 16 and 5.5 mV at code 4, against 5 mV, with 8.9 mV of ripple. Four capacitors (4 pF) on a ladder of half the resistance left 4.95 mV at fast, where the kick is sharpest. The ladder units are now 3 um wide (still all equal, 127 ohm each, 98 uA at typical), the mux switches 24 um and the decoupling 6 pF. With the retuned, drawn sampler the error is 3.35 mV at fast and 2.4 mV or less elsewhere, and settling takes 125 to 183 ns (cold). The peak of each kick falls on the time steps differently from cycle to cycle. In a 300 ns run held at code 4 at fast, 50 ns windows read peaks from 3.35 to 3.9 mV about a steady mean of +0.25 mV, so the bench reads code 4 over 100 ns (40 clock cycles).

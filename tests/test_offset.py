@@ -6,9 +6,9 @@ import deckrun
 
 DECK = "benches/offset.sp"
 
-# Six halvings of the 80 mV search range leave 1.25 mV, and each threshold is
+# Five halvings of the 80 mV search range leave 2.5 mV, and each threshold is
 # the middle of its last bracket.
-RESOLUTION_MV = 80 / 2**6 / 2
+RESOLUTION_MV = 80 / 2**5 / 2
 
 
 @pytest.mark.parametrize("case, rise, fall, hysteresis", [
