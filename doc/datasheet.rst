@@ -89,7 +89,7 @@ The registers of the delay line have no reset. After the clock starts, the first
 Vref
 ----
 
-vref comes from a ladder of 96 rppd units between vss and vdd, so it follows vdd (180 mV at 1.08 V and 220 mV at 1.32 V for code 16). The ladder draws about 98 uA at typical, and 6 pF of cap_cmim hold the sampler's kick within 3.4 mV at codes 16 and 4 on toggling data. After a code change, wait at least 250 ns before you rely on vref. Seven time constants of the full-scale step take at most 183 ns (cold corner, ``vref`` bench with the extracted sampler, clean-clone run of faaca24).
+vref comes from a ladder of 96 rppd units between vss and vdd, so it follows vdd (180 mV at 1.08 V and 220 mV at 1.32 V for code 16). The ladder draws about 98 uA at typical, and 6 pF of cap_cmim hold the sampler's kick within 3.4 mV at codes 16 and 4 on toggling data. After a code change, wait at least 250 ns before you rely on vref. Seven time constants of the full-scale step take at most 183 ns (cold corner, ``vref`` bench with the extracted sampler, clean-clone runs of faaca24 and b8df7da).
 
 Choosing the delay code
 -----------------------

@@ -22,7 +22,7 @@ ULURX is a one-lane, source-synchronous, double-data-rate receiver macro for IHP
 
 ## Results
 
-Every figure below comes from the run `signoff run signoff/ulurx.toml` that `.ci/run` made on a clean clone of commit faaca24. The sampler is drawn, so every bench that contains it simulates its extracted netlist. The run ended SIGNOFF OPEN and `.ci/run` exited 0. The other blocks are schematics with estimated wire loads. The margin is the distance to the limit at the worst corner, as a share of the limit.
+Every figure below comes from the run `signoff run signoff/ulurx.toml` that `.ci/run` made on a clean clone of commit b8df7da. The sampler is drawn, so every bench that contains it simulates its extracted netlist. The run ended SIGNOFF OPEN and `.ci/run` exited 0. The other blocks are schematics with estimated wire loads. The margin is the distance to the limit at the worst corner, as a share of the limit.
 
 | Row | Limit | Figure | Worst corner | Margin | Bench | Source |
 |---|---|---|---|---|---|---|
@@ -33,18 +33,18 @@ Every figure below comes from the run `signoff run signoff/ulurx.toml` that `.ci
 | Total power at 800 Mbit/s | 2 mW | 1.179 mW | tt | 41 % | prbs | extracted sampler |
 | Clock-to-Q at 20 mV overdrive | 900 ps | 688.3 ps | cold | 24 % | c2q | extracted |
 | Setup-plus-hold aperture | 300 ps | 23.7 ps | cold | 92 % | aperture | extracted |
-| Offset of the rising-edge flip-flop, 3 sigma of 30 samples | +/-30 mV | -14.0 to +14.4 mV | tt | 52 % | offset | extracted |
-| Offset of the falling-edge flip-flop, 3 sigma of 30 samples | +/-30 mV | -11.4 to +13.5 mV | tt | 55 % | offset | extracted |
-| Smallest delay step (monotonic) | at least 1 ps | 87.0 ps | fast | | delay | schematic |
-| Delay span | at least 1250 ps | 1386.5 ps | fast | 11 % | delay | schematic |
-| Largest delay step | 200 ps | 178.3 ps | cold | 11 % | delay | schematic |
+| Offset of the rising-edge flip-flop, 3 sigma of 30 samples | +/-30 mV | -14.7 to +14.8 mV | tt | 51 % | offset | extracted |
+| Offset of the falling-edge flip-flop, 3 sigma of 30 samples | +/-30 mV | -11.4 to +13.3 mV | tt | 56 % | offset | extracted |
+| Smallest delay step (monotonic) | at least 1 ps | 88.1 ps | fast | | delay | schematic |
+| Delay span | at least 1250 ps | 1386.6 ps | fast | 11 % | delay | schematic |
+| Largest delay step | 200 ps | 177.5 ps | cold | 11 % | delay | schematic |
 | Bit errors with the clock 585 ps ahead, code 12, every corner | 0 | 0 | all four | | prbs | extracted sampler |
 | Bits checked with the clock 585 ps ahead | at least 128 | 134 | tt, fast | 4.7 % | prbs | extracted sampler |
-| Sampling margin, edge-aligned, code 7 | at least 200 ps | -399.7 ps | cold | missed | prbs | extracted sampler |
-| Sampling margin, clock 585 ps ahead, code 12 | at least 200 ps | -700.1 ps | cold | missed | prbs | extracted sampler |
+| Sampling margin, edge-aligned, code 7 | at least 200 ps | -397.6 ps | cold | missed | prbs | extracted sampler |
+| Sampling margin, clock 585 ps ahead, code 12 | at least 200 ps | -701.5 ps | cold | missed | prbs | extracted sampler |
 | Shortest ck_dl pulse while the code steps | at least 1000 ps | 1084.2 ps | cold | 8.4 % | dstep | schematic |
 | dcode setup against the 1.2 ns contract | at least 300 ps | 464.3 ps | fast | 55 % | dstep | schematic |
-| ck_dl duty-cycle error | 50 ps | 15.7 ps | fast | 69 % | delay | schematic |
+| ck_dl duty-cycle error | 50 ps | 14.7 ps | fast | 71 % | delay | schematic |
 | ck_rx duty-cycle error | 2 % | 1.21 % | cold | 39 % | clkrx | schematic |
 | Vref settling, code 0 to 31, seven time constants | 250 ns | 182.8 ns | cold | 27 % | vref | schematic |
 | Vref error at codes 16 and 4 with the sampler clocking on toggling data | 5 mV | 3.35 mV | fast | 33 % | vref | extracted sampler |
@@ -111,24 +111,24 @@ Each block is one subcircuit in `cells/`, sized from the gm/ID and delay tables 
 
 ## Benches
 
-Each bench is a plain ngspice deck in `benches/`, named in `signoff/ulurx.toml`. Where a reduction is long, a Python post script reads the waveforms that the deck writes (`ulurx/receive.py` for prbs, `ulurx/delay.py` for delay). The CPU minutes below are the wall times of the one-thread runs in the clean-clone run of commit faaca24, in which up to eight runs shared eight cores, summed over the runs of each bench. The sign-off writes no run time, so each is the time between the run's command file and the last write of its log. The budget is the one of the plan.
+Each bench is a plain ngspice deck in `benches/`, named in `signoff/ulurx.toml`. Where a reduction is long, a Python post script reads the waveforms that the deck writes (`ulurx/receive.py` for prbs, `ulurx/delay.py` for delay). The CPU minutes below are the wall times of the one-thread runs in the clean-clone run of commit b8df7da, in which up to eight runs shared eight cores, summed over the runs of each bench. The sign-off writes no run time, so each is the time between the run's command file and the last write of its log. The budget is the one of the plan.
 
 | Bench | What it runs | Runs | CPU minutes | Longest run | Budget |
 |---|---|---|---|---|---|
-| prbs | whole macro, 800 Mbit/s PRBS7 edge-aligned at code 7, 180 ns | 4 corners | 39.2 | 12.1 (fast) | 40 |
-| prbs | the same with the clock 585 ps ahead at code 12 | 4 corners | 34.4 | 12.0 (fast) | none |
-| prbs_fast | whole macro at 1.2 Gbit/s, 124 ns | tt | 7.3 | 7.3 | 8 |
-| c2q | extracted sampler and vrefgen, 20 mV overdrive from the run's own vref | 4 corners | 1.3 | 0.4 | 4 |
-| aperture | extracted sampler, one-bit pulse against a complementary background | 4 corners | 12.9 | 3.6 | 16 |
-| offset | extracted sampler and vrefgen, bisection of each threshold | 30 samples | 26.4 | 1.0 | 30 |
-| delay | bias, clkrx and dline into the sampler, codes stepped from ideal sources | 4 corners | 11.0 | 3.0 | 8 with dstep |
-| dstep | the same, with dcode stepped from ckout by standard cells | 4 corners | 17.1 | 4.8 | |
-| clkrx | bias and clkrx into the delay line | 4 corners | 2.8 | 0.8 | none |
-| vref | vrefgen with the sampler clocking at codes 16 and 4, settling from code 0 to 31 | 4 corners | 10.3 | 2.9 | none |
-| planted fault | delay bench on the faulted line | 4 corners | 16.1 | 4.4 | 20 |
+| prbs | whole macro, 800 Mbit/s PRBS7 edge-aligned at code 7, 180 ns | 4 corners | 35.5 | 11.3 (fast) | 40 |
+| prbs | the same with the clock 585 ps ahead at code 12 | 4 corners | 33.4 | 11.0 (fast) | none |
+| prbs_fast | whole macro at 1.2 Gbit/s, 124 ns | tt | 6.1 | 6.1 | 8 |
+| c2q | extracted sampler and vrefgen, 20 mV overdrive from the run's own vref | 4 corners | 2.9 | 0.8 | 4 |
+| aperture | extracted sampler, one-bit pulse against a complementary background | 4 corners | 13.6 | 3.6 | 16 |
+| offset | extracted sampler and vrefgen, bisection of each threshold in five steps | 30 samples | 21.2 | 0.9 | 30 |
+| delay | bias, clkrx and dline into the sampler, codes stepped from ideal sources | 4 corners | 9.9 | 2.7 | 8 with dstep |
+| dstep | the same, with dcode stepped from ckout by standard cells | 4 corners | 14.8 | 4.1 | |
+| clkrx | bias and clkrx into the delay line | 4 corners | 3.8 | 1.0 | none |
+| vref | vrefgen with the sampler clocking at codes 16 and 4, settling from code 0 to 31 | 4 corners | 11.4 | 2.9 | none |
+| planted fault | delay bench on the faulted line | 4 corners | 12.3 | 3.3 | 20 |
 | sampler configuration | DRC, LVS, extraction and c2q on the drawn sampler, and its planted fault | 1 | under 2 | | 15 |
 
-The whole `.ci/run` took 31 minutes (1859 s) on eight cores, against the 30 minutes that CI aims at, with about 179 CPU minutes of runs, within the 240 that eight cores give in 30 minutes. The sign-off starts the runs of the locked rows first, in the order of the rows, so the skewed receive runs start only once the other benches are under way, and the planted fault runs last. The levers that were measured, one at a time, are in the design notes (Simulation cost, and Simulation cost with the drawn sampler). In an earlier clean run, with two other simulations on the machine, a receive run at the fast corner took 19.2 minutes, over the 15 minutes allowed for a single run.
+The whole `.ci/run` took 25 minutes (1510 s) on eight cores, within the 30 minutes that CI aims at, with about 165 CPU minutes of runs, within the 240 that eight cores give in 30 minutes. The longest single run took 11.3 minutes, under the 15 allowed. The tests and the sampler's configuration run beside the ulurx sign-off, which keeps all eight cores busy for its first 20 minutes. The sign-off starts the runs of the locked rows first, in the order of the rows, so the skewed receive runs start about 9 minutes in, and the planted fault's runs take the last 3.3 minutes. The levers that were measured, one at a time, are in the design notes (Simulation cost, Simulation cost with the drawn sampler, and Sign-off run over 30 minutes). The model, the test logic and its flow are still to come, with 25 CPU minutes in the plan, and two more planted faults.
 
 The tests (`make test`) check every measure that a deck or a post script writes. `tests/deckrun.py` runs a deck's control block on a synthetic circuit from `tests/cases/` whose answer is known (ideal edges, or a stand-in flip-flop built from XSPICE code models), and the post scripts are tested on synthetic waveforms. A missing edge, a run cut short and a garbled waveform must each make the bench fail.
 
