@@ -128,7 +128,7 @@ Each bench is a plain ngspice deck in `benches/`, named in `signoff/ulurx.toml`.
 | planted fault | delay bench on the faulted line | 4 corners | 12.3 | 3.3 | 20 |
 | sampler configuration | DRC, LVS, extraction and c2q on the drawn sampler, and its planted fault | 1 | under 2 | | 15 |
 
-The whole `.ci/run` took 25 minutes (1510 s) on eight cores, within the 30 minutes that CI aims at, with about 165 CPU minutes of runs, within the 240 that eight cores give in 30 minutes. The longest single run took 11.3 minutes, under the 15 allowed. The tests and the sampler's configuration run beside the ulurx sign-off, which keeps all eight cores busy for its first 20 minutes. The sign-off starts the runs of the locked rows first, in the order of the rows, so the skewed receive runs start about 9 minutes in, and the planted fault's runs take the last 3.3 minutes. The levers that were measured, one at a time, are in the design notes (Simulation cost, Simulation cost with the drawn sampler, and Sign-off run over 30 minutes). The model, the test logic and its flow are still to come, with 25 CPU minutes in the plan, and two more planted faults.
+The whole `.ci/run` took 25 minutes (1510 s) on eight cores, within the 30 minutes that CI aims at, with about 165 CPU minutes of runs, within the 240 that eight cores give in 30 minutes. The longest single run took 11.3 minutes, under the 15 allowed. A second clean run, of commit af992cc, took 27 minutes (1610 s), with its longest run at 12.3 minutes (edge-aligned receive at fast), so the whole run varies by about 7 % from one run to the next on this machine and leaves about 3 minutes to the 30-minute aim. The tests and the sampler's configuration run beside the ulurx sign-off, which keeps all eight cores busy for its first 20 minutes. The sign-off starts the runs of the locked rows first, in the order of the rows, so the skewed receive runs start about 9 minutes in, and the planted fault's runs take the last 3.3 minutes. The levers that were measured, one at a time, are in the design notes (Simulation cost, Simulation cost with the drawn sampler, and Sign-off run over 30 minutes). The model, the test logic and its flow are still to come, with 25 CPU minutes in the plan, and two more planted faults.
 
 The tests (`make test`) check every measure that a deck or a post script writes. `tests/deckrun.py` runs a deck's control block on a synthetic circuit from `tests/cases/` whose answer is known (ideal edges, or a stand-in flip-flop built from XSPICE code models), and the post scripts are tested on synthetic waveforms. A missing edge, a run cut short and a garbled waveform must each make the bench fail.
 
