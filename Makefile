@@ -6,7 +6,7 @@ CONFIG := signoff/ulurx.toml
 PDK_ROOT ?= /opt/pdk
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all tables stimulus receive test signoff plots crossed layout layout-png clean
+.PHONY: all tables stimulus receive test signoff plots crossed layout layout-png clean noise drift
 
 all: tables
 
@@ -55,3 +55,18 @@ crossed:
 # Delay per code from the last full sign-off run
 plots:
 	$(PYTHON) -m ulurx.plots --run build/signoff/ulurx/spec --out doc/delay_per_code.png
+
+# Noise and jitter estimates from .noise at the four corners, outside CI
+noise:
+	$(PYTHON) -m ulurx.noise --out build/noise
+
+# Delay per code at typical process against supply and temperature, outside CI
+DRIFT_SUPPLIES := 1.08,1.14,1.2,1.26,1.32
+DRIFT_TEMPERATURES := -40,25,85,125
+drift:
+	mkdir -p build/drift
+	$(SIGNOFF) sim $(CONFIG) delay --corner tt --at vdd=$(DRIFT_SUPPLIES) -j 4 \
+	  --out build/drift/vdd > build/drift/vdd.log 2>&1
+	$(SIGNOFF) sim $(CONFIG) delay --corner tt --at temp=$(DRIFT_TEMPERATURES) -j 4 \
+	  --out build/drift/temp > build/drift/temp.log 2>&1
+	$(PYTHON) -m ulurx.drift --supply build/drift/vdd/spec --temperature build/drift/temp/spec
