@@ -6,7 +6,7 @@ CONFIG := signoff/ulurx.toml
 PDK_ROOT ?= /opt/pdk
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all tables stimulus receive test signoff plots crossed layout layout-png clean noise drift
+.PHONY: all tables stimulus receive test signoff plots crossed layout layout-png clean noise drift area
 
 all: tables
 
@@ -55,6 +55,11 @@ crossed:
 # Delay per code from the last full sign-off run
 plots:
 	$(PYTHON) -m ulurx.plots --run build/signoff/ulurx/spec --out doc/delay_per_code.png
+
+# Area of the drawn sampler and estimates of the other blocks
+PYTHON_EXE ?= python3
+area: layout
+	$(PYTHON_EXE) -m ulurx.area --gds build/gds/sampler.gds
 
 # Noise and jitter estimates from .noise at the four corners, outside CI
 noise:

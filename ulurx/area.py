@@ -111,13 +111,24 @@ def estimate(drawn_um2):
     return factor, devices, areas
 
 
+def drawn_area(gds):
+    """Bounding box of the top cell, um2, through KLayout's Python module."""
+    import klayout.db
+
+    layout = klayout.db.Layout()
+    layout.read(str(gds))
+    return layout.top_cell().dbbox().area()
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Area estimate of the blocks.")
-    parser.add_argument("--drawn", type=float, required=True, help="area of the drawn sampler, um2")
+    parser.add_argument("--gds", default="build/gds/sampler.gds", help="layout of the drawn sampler")
     args = parser.parse_args(argv)
     try:
-        factor, devices, areas = estimate(args.drawn)
-    except (OSError, ValueError, KeyError) as error:
+        drawn = drawn_area(args.gds)
+        print(f"area: drawn sampler {drawn:.1f} um2 ({args.gds})")
+        factor, devices, areas = estimate(drawn)
+    except (OSError, ValueError, KeyError, ImportError, RuntimeError) as error:
         print(f"area: {error}", file=sys.stderr)
         return 1
     print(f"area: drawn to device outline ratio of the sampler {factor:.2f}")
