@@ -19,7 +19,7 @@ Findings of the first review
      - The model bench compared the model with the very points that filled its table, so its error was zero by construction. Between grid points near the setup edge a 75 ps miss would have passed.
      - serious
      - Compare at skews off the grid, some 80 ps or more above the optimum.
-     - Model bench (``model.c2q_error_ps``), not built yet and listed in ``signoff/pending``.
+     - ``model`` bench, row ``model_agreement``. The comparison points lie between the grid points of the skew table, on both sides of the closed region, and some 80 ps or more above the optimum.
    * - R2
      - A ramp on the interleaved stream reported ramp thresholds, not the offsets of the two flip-flops. A sample with q1 at +12 mV and q2 at -12 mV read -10 and +10 mV.
      - serious
@@ -39,17 +39,17 @@ Findings of the first review
      - A checker that locks on the first seven bits locks on all zeros, so a receiver stuck low passed.
      - serious
      - The receive measurement compares with the sequence that was sent. The logic checker locks only on a non-zero seed.
-     - ``tests/test_receive.py`` (stuck low, stuck high, inverted, swapped). The logic checker is not built yet.
+     - ``tests/test_receive.py`` (stuck low, stuck high, inverted, swapped). The ``logic`` bench cases ``all_zero`` and ``stuck``, row ``logic_bench``, and ``tests/test_logic.py``.
    * - R6
      - The first and last passing codes do not bound the eye once the line spans more than one unit interval, so a scan reported 1.5 ns for a 1250 ps unit interval.
      - serious
      - Bound the run of failing codes with passing codes on both sides. The width is one unit interval less that closed region.
-     - Logic bench case with two passing runs, not built yet.
+     - ``logic`` bench, case ``straddle`` (closed regions at code 0, at code 15, and on codes 0 and 11), row ``logic_bench``.
    * - R7
      - A delay-code change glitched ckout, which clocks the logic that changed it (a 1.0 ns cycle from 15 to 0, a runt pulse from 7 to 8 in binary).
      - serious
      - A select register in Gray code, a tree wired in Gray order, and a code that moves one step a cycle. The select register is clocked from the root of the tree as the selected tap falls there, so the select change reaches the taps within their low phase at every corner (see C1 for the capture of dcode).
-     - ``dstep`` bench, row ``dstep_min_pulse``. The logic bench's code walk is not built yet.
+     - ``dstep`` bench, row ``dstep_min_pulse``. ``logic`` bench, case ``code_walk``, which checks dcode at every ckout edge.
    * - R8
      - On the hold side q never moved, a failed measure kept its old value, and the aperture read a few tens of ps.
      - serious
@@ -64,7 +64,7 @@ Findings of the first review
      - A 1.5 ns span holds a whole 1100 ps window for only a third of trace skews, so the scanned width fell below 850 ps on most parts.
      - serious
      - Measure the closed region and derive the width. Scan the height with a smaller pattern, since the top of a 400 mV eye lies above code 31.
-     - Model bench (``model.window_ps``, ``model.height_mv``), not built yet.
+     - ``model`` bench, figures ``window_ps`` and ``height_mv``, stretch row ``scan_window``.
    * - R11
      - The offset run as a slow ramp took about 195 CPU minutes, more than CI has.
      - serious
@@ -94,7 +94,7 @@ A second reading of the plan worked five more cases through it. Each held for th
      - dcode had no timing contract. A controller on ckout stepping from 7 to 8 at the slow corner could land its four bit changes on the capture edge, so the register took 0000 or 1111 and ck_dl carried a runt pulse.
      - serious
      - dcode must settle within 1.2 ns of ckout's rising edge and may change from that edge on. A capture register takes it in ck_dl's low phase and feeds the select register, so a code takes effect two cycles after its launch edge.
-     - ``dstep`` bench at every corner, with dcode launched from ckout through a chain of standard cells, rows ``dcode_setup`` and ``dstep_min_pulse``. The output constraint on dcode in the flow comes with the flow.
+     - ``dstep`` bench at every corner, with dcode launched from ckout through a chain of standard cells, rows ``dcode_setup`` and ``dstep_min_pulse``. The ``flow`` bench times dcode and vcode with an output constraint of 1.2 ns after ckout rises, row ``flow_setup_slack``.
    * - C2
      - The receive bench used one clock skew, centred near a low code, where the line drifts little. A link that needs code 12 sees the step drift of twelve cells over corners.
      - serious
@@ -104,17 +104,17 @@ A second reading of the plan worked five more cases through it. Each held for th
      - The controller on ckout sees a cycle one step shorter at each downward code step (about 2320 ps at the cold corner), while the flow times it at 2.5 ns.
      - serious
      - Time the test logic at the shortest cycle, less jitter, with a 1000 ps low phase for half-cycle paths.
-     - The flow, not built yet. The rule is in ``signoff/pending``.
+     - ``flow`` bench, 2.25 ns period with a 950 ps low phase, rows ``flow_setup_slack`` and ``flow_hold_slack``.
    * - C4
      - The width scan needs a failing run with passing codes on both sides. When the closed region straddles the ends of the code range, it flags both edges as not found although the whole passing window was seen.
      - serious
      - Also accept a passing run with failing codes on both sides, and take the width from the delay between its edges.
-     - Logic bench and model scan, not built yet. The rule is in ``signoff/pending``.
+     - ``logic`` bench, case ``straddle``, and the scan of the ``model`` bench.
    * - C5
      - The height scan starts at 0 mV. A part whose two flip-flops both have a positive offset passes at code 0, so the lower edge is never found.
      - serious
      - Scan the height with a pattern whose low level lies above the largest offset (50 to 300 mV).
-     - Model scan, not built yet. The rule is in ``signoff/pending``.
+     - ``logic`` bench, case ``offset``, and the height scan of the ``model`` bench, whose pattern runs from 56.25 to 293.75 mV.
 
 Timing over corners
 -------------------
@@ -205,3 +205,53 @@ A second reader, given the netlists, benches and sign-off files of the first rec
      - minor
      - A bits row for the skewed run.
      - Row ``receive_skewed_bits``.
+
+Review of the test mode plan
+----------------------------
+
+Before the model and the test logic were built, their plan was read by a reviewer who had no part in it, with the measured receiver and the sign-off's rules for command benches, faults and flows. The plan was amended for each finding below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - A fault that moves the model could not be caught. A swap of vcode bits 0 and 1 at the first tree level leaves codes 0, 4, 16 and 31, the only ones measured, as they were, and a stretch row catches no fault.
+     - serious
+     - A short command bench writes the model's vref table from 32 operating points of vrefgen and holds every tap within 5 mV of k x vdd/96. The model bench builds its table with the same code, and the planted fault is the tree-bit swap.
+     - ``vref_table`` bench, row ``vref_table``, at every corner. Planted fault ``tests/faults/vrefgen_tree_swap.patch``.
+   * - D2
+     - The model decided from din at the tail turn-on, so a crossing inside the aperture was taken as the old level at full overdrive and optimum clock-to-Q, 80 ps or more from the transistors near the closed region.
+     - serious
+     - Each sample is decided after the aperture, from the signed skew to the nearest crossing, through a table that gives the bit and the clock-to-Q against skew from the tail turn-on.
+     - ``model`` bench, row ``model_agreement``, with comparison points on the setup and the hold side.
+   * - D3
+     - A delay step (88 to 178 ps) is coarser than the closed region, so most trace skews put no code in it, and the height levels of 50 and 300 mV fell on codes 4 and 24 at 1.2 V.
+     - serious
+     - The tester steps the data phase against the clock in fractions of a step, and the height pattern runs from 56.25 to 293.75 mV, between codes. Both figures carry their resolution.
+     - ``model`` bench scan, ``logic`` bench case ``narrow``.
+   * - D4
+     - With three faults each rerun gets two cores, and the delay-line fault's four runs of the delay bench landed at the end of a run of 30 to 32 minutes.
+     - serious
+     - The delay-line fault names ``delay_step`` (slow and cold, two runs) and the model fault the short ``vref_table`` row.
+     - CPU table in the README, and the time of the whole ``.ci/run``.
+   * - D5
+     - Benches share no results, so a logic bench that read the model bench's tables had none, in a clean run and in the logic fault's rerun.
+     - serious
+     - The logic bench reads tables of its own from ``tests/cases/model_tt``, written from a typical run of the model bench.
+     - ``logic`` bench, row ``logic_bench``, and the planted fault ``tests/faults/mask_scan_closed_edge.patch``.
+   * - D6
+     - The flow's clock was still 2.5 ns, and the 950 ps low phase had no jitter taken off.
+     - minor
+     - 2.25 ns with a 950 ps low phase.
+     - ``flow/constraint.sdc``, ``flow`` bench.
+   * - D7
+     - With +8 mV on both flip-flops, a checker that ignores q2 reports the same Vref range as one that checks both.
+     - minor
+     - +8 mV on q1 and -8 mV on q2, so that both together pass a narrower range than either alone.
+     - ``logic`` bench, case ``offset``, which checks the exact Vref codes.
