@@ -1,4 +1,4 @@
-"""Delay figures read for the plots."""
+"""Delay and shmoo figures read for the plots."""
 
 import pytest
 
@@ -19,3 +19,35 @@ def test_missing_code_fails(tmp_path):
     log.write_text("\n".join(f"delay_code_{code}_ps = 1" for code in range(15)) + "\n")
     with pytest.raises(ValueError):
         plots.delay_per_code(log)
+
+
+def shmoo_text(width_rows, height_rows):
+    lines = ["# phase_ps codes_0_to_15"]
+    lines += [f"{phase:9.3f} {row}" for phase, row in width_rows]
+    lines += ["# vcode vref_mv result"]
+    lines += [f"{code:2d} {code * 12.5:8.3f} {mark}" for code, mark in height_rows]
+    return "\n".join(lines) + "\n"
+
+
+def test_shmoo_reads_width_and_height(tmp_path):
+    path = tmp_path / "shmoo.txt"
+    marks = ["F"] * 5 + ["P"] * 19 + ["F"] * 8
+    path.write_text(shmoo_text([(0.0, "P" * 16), (14.75, "PPPF" + "P" * 12)], list(enumerate(marks))))
+    width, height = plots.read_shmoo(path)
+    assert width[1][0] == 14.75 and width[1][1][3] is False and width[1][1][2] is True
+    assert [passed for _, passed in height] == [mark == "P" for mark in marks]
+    assert height[5] == (62.5, True)
+
+
+def test_shmoo_with_a_short_height_scan_fails(tmp_path):
+    path = tmp_path / "shmoo.txt"
+    path.write_text(shmoo_text([(0.0, "P" * 16)], list(enumerate(["P"] * 31))))
+    with pytest.raises(ValueError):
+        plots.read_shmoo(path)
+
+
+def test_shmoo_with_a_garbled_row_fails(tmp_path):
+    path = tmp_path / "shmoo.txt"
+    path.write_text(shmoo_text([(0.0, "P" * 15 + "X")], list(enumerate(["P"] * 32))))
+    with pytest.raises(ValueError):
+        plots.read_shmoo(path)

@@ -42,14 +42,68 @@ def plot_delay(run_folder, output, label):
     print(f"plots: wrote {output}", flush=True)
 
 
+def read_shmoo(path):
+    """Width rows (phase, pass per code) and height rows (vref_mv, pass) of a scan's shmoo."""
+    width, height = [], []
+    for number, line in enumerate(Path(path).read_text().splitlines(), start=1):
+        fields = line.split()
+        if not fields or line.startswith("#"):
+            continue
+        if len(fields) == 2 and set(fields[1]) <= {"P", "F"} and len(fields[1]) == len(CODES):
+            width.append((float(fields[0]), [mark == "P" for mark in fields[1]]))
+        elif len(fields) == 3 and fields[2] in ("P", "F"):
+            height.append((float(fields[1]), fields[2] == "P"))
+        else:
+            raise ValueError(f"{path}:{number}: not a shmoo row")
+    if not width or len(height) != 32:
+        raise ValueError(f"{path}: expected width rows and 32 height rows")
+    return width, height
+
+
+def plot_shmoo(shmoo, output, label):
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    width, height = read_shmoo(shmoo)
+    figure, (left, right) = pyplot.subplots(1, 2, figsize=(6.4, 3.4), dpi=100,
+                                            gridspec_kw={"width_ratios": [3, 1]})
+
+    # delay codes against data phase
+    phases = [phase for phase, _ in width]
+    grid = [[0 if passed else 1 for passed in row] for _, row in width]
+    step = phases[1] - phases[0] if len(phases) > 1 else 1.0
+    left.imshow(grid, aspect="auto", origin="lower", cmap="Greys", vmin=0, vmax=1,
+                extent=(-0.5, len(CODES) - 0.5, phases[0] - step / 2, phases[-1] + step / 2))
+    left.set_xlabel("dcode")
+    left.set_ylabel("data delay (ps)")
+    left.set_title("Width scans, black fails", fontsize=9)
+
+    # Vref codes of the height scan
+    levels = [level for level, _ in height]
+    right.barh(levels, [1] * len(levels), height=12.5, color=["white" if passed else "black" for _, passed in height],
+               edgecolor="grey", linewidth=0.3)
+    right.set_xticks([])
+    right.set_ylabel("vref (mV)")
+    right.set_title("Height scan", fontsize=9)
+    figure.suptitle(f"Mask scan on the model ({label})", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(output)
+    print(f"plots: wrote {output}", flush=True)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Plot delay per code from a sign-off run.")
     parser.add_argument("--run", default="build/signoff/ulurx/spec", help="spec folder of the run")
     parser.add_argument("--label", default="signoff run signoff/ulurx.toml")
     parser.add_argument("--out", default="doc/delay_per_code.png")
+    parser.add_argument("--shmoo", help="shmoo of a mask scan, plotted in place of the delay")
     args = parser.parse_args(argv)
     try:
-        plot_delay(args.run, args.out, args.label)
+        if args.shmoo:
+            plot_shmoo(args.shmoo, args.out, args.label)
+        else:
+            plot_delay(args.run, args.out, args.label)
     except (OSError, ValueError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1
