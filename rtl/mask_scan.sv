@@ -46,6 +46,10 @@ module mask_scan #(
   logic [4:0]  index;
   logic [4:0]  last;
   logic [8:0]  wait_count;
+  logic        dcode_below;
+  logic        dcode_above;
+  logic        vcode_off;
+  logic        compared;
   logic        vref_moved;
   logic        passed;
   logic [31:0] pass_map;
@@ -64,10 +68,19 @@ module mask_scan #(
   logic [FRAME_BITS-1:0] frame;
   logic [5:0]  frame_left;
 
-  // Codes of the current step
-  assign dcode_target = height ? fixed_code[3:0] : index[3:0];
-  assign vcode_target = height ? index : fixed_code;
-  assign last         = height ? 5'd31 : 5'd15;
+  assign last = height ? 5'd31 : 5'd15;
+
+  // Compare the codes a cycle ahead of the step that acts on them
+  always_ff @(posedge ckout or negedge rst_n)
+    if (!rst_n) begin
+      dcode_below <= 1'b0;
+      dcode_above <= 1'b0;
+      vcode_off   <= 1'b0;
+    end else begin
+      dcode_below <= dcode < dcode_target;
+      dcode_above <= dcode > dcode_target;
+      vcode_off   <= vcode != vcode_target;
+    end
 
   // Hold off after reset until the delay line's registers have been clocked
   always_ff @(posedge ckout or negedge rst_n)
@@ -89,6 +102,9 @@ module mask_scan #(
       height            <= 1'b0;
       fixed_code        <= '0;
       index             <= '0;
+      dcode_target      <= '0;
+      vcode_target      <= '0;
+      compared          <= 1'b0;
       wait_count        <= '0;
       vref_moved        <= 1'b0;
       passed            <= 1'b0;
@@ -124,6 +140,9 @@ module mask_scan #(
             height     <= mode;
             fixed_code <= mode ? {1'b0, scan_dcode} : scan_vcode;
             index      <= '0;
+            dcode_target <= mode ? scan_dcode : 4'd0;
+            vcode_target <= mode ? 5'd0 : scan_vcode;
+            compared   <= 1'b0;
             pass_map   <= '0;
             vref_moved <= 1'b0;
             busy       <= 1'b1;
@@ -131,19 +150,23 @@ module mask_scan #(
           end
         end
 
-        // Walk dcode one code a cycle, then set vcode
+        // Walk dcode one code every second cycle, once the comparison has seen
+        // the last step, then set vcode
         APPLY: begin
-          if (dcode < dcode_target)
-            dcode <= dcode + 4'd1;
-          else if (dcode > dcode_target)
-            dcode <= dcode - 4'd1;
-          else if (vcode != vcode_target) begin
-            vcode      <= vcode_target;
-            vref_moved <= 1'b1;
-          end else begin
-            wait_count <= vref_moved ? 9'(VREF_WAIT - 1) : 9'(DELAY_WAIT - 1);
-            vref_moved <= 1'b0;
-            phase      <= SETTLE;
+          compared <= !compared;
+          if (compared) begin
+            if (dcode_below)
+              dcode <= dcode + 4'd1;
+            else if (dcode_above)
+              dcode <= dcode - 4'd1;
+            else if (vcode_off) begin
+              vcode      <= vcode_target;
+              vref_moved <= 1'b1;
+            end else begin
+              wait_count <= vref_moved ? 9'(VREF_WAIT - 1) : 9'(DELAY_WAIT - 1);
+              vref_moved <= 1'b0;
+              phase      <= SETTLE;
+            end
           end
         end
 
@@ -196,6 +219,11 @@ module mask_scan #(
             phase             <= ANALYSE;
           end else begin
             index <= index + 5'd1;
+            if (height)
+              vcode_target <= index + 5'd1;
+            else
+              dcode_target <= index[3:0] + 4'd1;
+            compared <= 1'b0;
             phase <= APPLY;
           end
         end
