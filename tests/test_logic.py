@@ -8,7 +8,7 @@ import pytest
 from ulurx import logic, scan
 from ulurx.scan import ROOT, ScanError
 
-TABLES = ROOT / "tests" / "cases" / "model_tt"
+TABLES = ROOT / "tests" / "cases" / "logic_typed"
 CHECK_BITS = 256
 
 

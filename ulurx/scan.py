@@ -408,16 +408,17 @@ def mask(program, tables_dir, out_dir, offsets=(0.0, 0.0)):
 FIGURES = ("window_ps", "window_resolution_ps", "height_mv", "height_resolution_mv")
 
 
-def run(tables_dir, out_dir, model=None, standin=False):
+def run(tables_dir, out_dir, model=None, standin=False, offsets_mv=(0.0, 0.0)):
     """Mask scan on the model; a figure that the scan could not find is None."""
     out_dir = Path(out_dir)
     program = compile_bench(out_dir, model=model, standin=standin)
-    result = mask(program, tables_dir, out_dir)
+    result = mask(program, tables_dir, out_dir, offsets=tuple(offsets_mv))
     for name in FIGURES:
         if result[name] is None:
             print(f"scan: {name} not found", flush=True)
         else:
-            print(f"{name} = {result[name]:.2f}", flush=True)
+            # print a zero without its sign
+            print(f"{name} = {result[name] + 0.0:.2f}".replace("-0.00", "0.00"), flush=True)
     return result
 
 
