@@ -199,3 +199,35 @@ Clock path, third attempt: gate caps that follow the threshold
 
 Where the clock path stands
    None of the three lines held the delay rows at every corner, so the clock path of the first receiver is kept, and the margin rows are missed (see Margin at a fixed code). A line that meets them needs a step within a few percent of constant up to code 15 with each ramp settled inside half a period, and a fixed part of about 560 ps at typical. The measurements above point at three pieces of work: a clock receiver at its 150 ps budget (it takes about 280 ps at typical and moves by 170 ps over the corners), a restorer whose lag does not grow with the ramp time at 1.08 V and -40 C, and a vbp whose NMOS leg sees the same drain voltage at every corner.
+
+Model and test mode
+-------------------
+
+Figures in this section are from the ``model`` bench at tt (extracted sampler, schematic clock path), the ``logic`` bench in Icarus and the ``flow`` bench, each run alone with ``signoff sim``.
+
+Crossings placed in a hold
+   The model first took the crossing of vref by din from the last two changes of din. After a held level, that put the crossing hundreds of ps before the edge, and Vref codes 5 and 23 failed in height scans near a data edge. The model now interpolates only between changes at most 10 ps apart and treats din as a step otherwise, and the benches drive din on a 1 ps grid along each edge.
+
+Offset of the extracted sampler
+   Both flip-flops of the extracted sampler decide at about +3.2 mV above vref, and a falling din edge flips the decision 3 to 5 ps later than a rising one. With one signed column per q edge, no sign was right in the gap between the two flips, and the 5 mV overdrive point decided the wrong way against vref. Overdrive and skew are now taken from each flip-flop's own threshold, the model runs with those offsets, and the positive and negative entries of a column are read as two curves, with zero where the flip-flop makes no such q edge.
+
+Late din edges in the skew runs
+   A din edge through 50 ohm crossed vref 1 to 6 ps later than planned, by an amount that depended on the data before it, so bisections of the flip point stalled at about 4 ps. Each edge is now placed with the lag measured on the nearest edge of its own kind, after two settled periods and a lead-in edge, and an edge within 3 ps of a flip stands behind a settled preset, so an unexpected decision cannot change the state that the next edge starts from.
+
+Clock path delay under step control
+   With the time step left to truncation control (40 to 100 ps), the delay per code came out 21 to 67 ps long, growing with the code, because the starved ramps were integrated too coarsely. A 20 ps step limit agrees with ``trtol=1`` within 6 to 16 ps at 55 % of its cost, and the model bench keeps it. The sampler runs keep ``trtol=1``, whose clock-to-Q scatter is 2.5 ps.
+
+Stale lock status
+   The controller cleared the checker and read its lock in the same cycle, so it saw the previous code's lock. At Vref code 24 it then waited for a stream that never locks, and the bench ran into its cycle bound. The status is now ignored in the cycle of the clear, and a code whose checker loses lock while it counts fails.
+
+Setup at the slow corner
+   On the first controller the flow missed setup by 0.109 ns at the slow corner (2.25 ns, 5 % derate). The path ran from the scan mode through the code target mux and the dcode comparison of the APPLY step into the wait counter, seven gate levels. Synthesis against the slow library, a shorter target period for ABC and a larger setup margin did not close it. The code targets are now registers, the comparisons are registered a cycle ahead of the step that acts on them, and dcode moves every second cycle, which gives +0.086 ns.
+
+Clock low phase after global routing
+   The stock global-route step writes its SDC from the clock period alone, so from routing on the 950 ps low phase became 1.125 ns. The flow reads the constraints again in its post-global-route hook, and every later SDC keeps the waveform.
+
+Errors in the timing script
+   OpenROAD fed a Tcl script on its standard input carries on after an error and exits 0. The flow writes the timing script to a file and runs it, which exits 1 on an error.
+
+Input noise at the latch's balance point
+   The first ``.noise`` estimate of the sampler used the operating point with din equal to vref and the tail on. The latch then sits at its balance with r and s at 0.53 V, which leaves the input pair with 30 mV across it in triode, and the estimate read 7 mV rms. Holding r and s at 0.2 V through noiseless senses, as they are while the pair integrates, gives 1.2 mV rms at tt.
