@@ -1,7 +1,9 @@
 ULURX datasheet
 ===============
 
-ULURX receives one lane of source-synchronous DDR data at 800 Mbit/s. The data pin carries a ground-referenced signal of 400 mV swing, and the forwarded clock arrives on ckp and ckn as a differential signal of the same swing near ground. The clock is received, delayed by one of 16 codes, and buffered to two StrongARM flip-flops that slice din against vref on the rising and the falling edge. Measured figures are in the results table of the README. The sampler is drawn (1125 um2) and its figures come from its extracted netlist. The other blocks are schematics with estimated wire loads.
+ULURX receives one lane of source-synchronous DDR data at 800 Mbit/s. The data pin carries a ground-referenced signal of 400 mV swing, and the forwarded clock arrives on ckp and ckn as a differential signal of the same swing near ground. The clock is received, delayed by one of 16 codes, and buffered to two PMOS-input StrongARM flip-flops that slice din against vref on the rising and the falling edge. vref comes from an rppd ladder through a 32-way transmission-gate mux. A production test mode steps the delay and Vref codes, checks the received PRBS7 stream on chip, and shifts out the edges of the passing window.
+
+Every figure below names the run that made it and whether it comes from the schematic, the extracted sampler or the real-number model. The sampler is drawn, and every bench that contains it simulates its extracted netlist. The other blocks are schematics with estimated wire loads.
 
 Ports
 -----
@@ -43,7 +45,7 @@ Ports
 Operating conditions
 --------------------
 
-The macro uses sg13_lv devices only and is specified from -40 to 125 C. It is verified at four corners.
+The macro uses sg13_lv devices only and is specified from -40 to 125 C and 1.08 to 1.32 V. It is signed off at four corners.
 
 .. list-table::
    :header-rows: 1
@@ -74,47 +76,335 @@ The macro uses sg13_lv devices only and is specified from -40 to 125 C. It is ve
      - -40 C
      - wcs
 
+Performance
+-----------
+
+The figures below come from ``signoff run signoff/ulurx.toml`` in the clean-clone CI run of commit f652d76, worst over the four corners unless a corner is named. Clock-to-Q, aperture and offset are from the extracted sampler, and every run that contains the sampler simulates it extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Limit
+     - Measured
+     - Worst corner
+     - Source
+   * - Bit errors, 800 Mbit/s PRBS7, 400 mV, Vref code 16, 134 bits
+     - 0
+     - 0
+     - all four
+     - transistors, extracted sampler
+   * - Bit errors at 1.2 Gbit/s (stretch)
+     - 0
+     - 0
+     - tt
+     - transistors, extracted sampler
+   * - Clock-to-Q at 20 mV overdrive, clock pin to q
+     - 900 ps
+     - 688 ps
+     - cold
+     - extracted
+   * - Setup-plus-hold aperture
+     - 300 ps
+     - 23.7 ps
+     - cold
+     - extracted
+   * - Input-referred offset, 3 sigma of 30 samples, q1 and q2
+     - +/-30 mV
+     - -14.7 to +14.8 mV, -11.4 to +13.3 mV
+     - tt
+     - extracted
+   * - Delay span over 16 codes
+     - at least 1250 ps
+     - 1387 ps
+     - fast
+     - schematic
+   * - Smallest and largest delay step
+     - above 0, at most 200 ps
+     - 88.1 ps, 177.5 ps
+     - fast, cold
+     - schematic
+   * - Power at 800 Mbit/s, without test logic and load flip-flops
+     - 2 mW at tt
+     - 1.18 mW (0.89 at cold, 0.94 at slow, 1.49 at fast)
+     - tt
+     - transistors, extracted sampler
+   * - Model's clock-to-Q against the transistors
+     - 50 ps
+     - 13.0 ps
+     - tt
+     - model against extracted sampler
+   * - Scanned passing window (stretch)
+     - at least 850 ps
+     - 1243 ps
+     - tt
+     - model
+
+The sampling instant at a fixed code does not yet hold 200 ps from the data edges at every corner (see Choosing the delay code). The receive benches pass at every corner because each run finds its own bit latency.
+
+Area
+----
+
+The sampler is drawn and takes 1125 um2 (33.3 by 33.8 um, bounding box of ``build/gds/sampler.gds``). The other blocks are not drawn, so their areas are estimates from their schematics by ``make area`` (``ulurx/area.py``): each transistor's outline (width plus 0.6 um a finger, by length plus 0.6 um) is scaled by the ratio of the drawn sampler to its own outlines (1.29), the rppd units and cap_cmim plates are counted with their heads and edges, and standard cells at their LEF size.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Area
+     - Source
+   * - sampler
+     - 1125 um2
+     - drawn
+   * - vrefgen
+     - 7010 um2, of which 4440 um2 is the 6 pF of cap_cmim
+     - estimate
+   * - dline
+     - 4480 um2, of which 540 um2 is standard cells
+     - estimate
+   * - clkrx
+     - 420 um2
+     - estimate
+   * - bias
+     - 30 um2
+     - estimate
+   * - total
+     - about 13100 um2 before the blocks are placed and wired together
+     - estimate
+
 Capturing q1 and q2
 -------------------
 
-Capture q1 on the falling edge of ckout and q2 on the rising edge. Each is then taken half a period after it was sampled, which leaves the flip-flops 1250 ps of clock-to-Q at 800 Mbit/s. The receive benches load q1, q2 and ckout with sg13g2_dfrbp_1 flip-flops in exactly this way.
+Capture q1 on the falling edge of ckout and q2 on the rising edge. Each is then taken half a period after it was sampled, which leaves the flip-flops 1250 ps of clock-to-Q at 800 Mbit/s. The receive benches load q1, q2 and ckout with sg13g2_dfrbp_1 flip-flops in exactly this way, and the test logic captures them so.
 
 Setting the delay code
 ----------------------
 
 Launch dcode from ckout's rising edge. It must be settled within 1.2 ns of that edge, and it may change from the edge on. The delay line takes the code into a capture register in the low phase of ck_dl and passes it to the select register one cycle later, so a new code takes effect two cycles after the edge that launched it. Step the code by one a cycle at most. The select register is in Gray code and the tap tree is wired in Gray order, so a one-code step moves one select bit while both taps are low, and ck_dl carries no runt pulse.
 
-The registers of the delay line have no reset. After the clock starts, the first code transfer can move the select by more than one code, so hold the logic on ckout in reset for the first four cycles.
+The registers of the delay line have no reset. After the clock starts, the first code transfer can move the select by more than one code, so hold the logic on ckout in reset for the first four cycles. Logic on ckout must be timed at 2.25 ns, because a downward code step shortens one ckout cycle by a step (177.5 ps at the cold corner), less 50 ps of jitter.
 
 Vref
 ----
 
-vref comes from a ladder of 96 rppd units between vss and vdd, so it follows vdd (180 mV at 1.08 V and 220 mV at 1.32 V for code 16). The ladder draws about 98 uA at typical, and 6 pF of cap_cmim hold the sampler's kick within 3.4 mV at codes 16 and 4 on toggling data. After a code change, wait at least 250 ns before you rely on vref. Seven time constants of the full-scale step take at most 183 ns (cold corner, ``vref`` bench with the extracted sampler, clean-clone runs of faaca24 and b8df7da).
+vref comes from a ladder of 96 rppd units between vss and vdd, so it follows vdd (180 mV at 1.08 V and 220 mV at 1.32 V for code 16). The ladder draws about 98 uA at typical, and 6 pF of cap_cmim hold the sampler's kick within a few mV on toggling data. After a code change, wait at least 250 ns before you rely on vref.
+
+The taps lie within 0.05 mV of k x vdd/96 at every code and corner (``vref_table`` bench, 32 operating points, schematic). With the sampler clocking on toggling data, vref stays within 3.35 mV of its tap at codes 16 and 4 (fast corner), and seven time constants of the step from code 0 to code 31 take at most 183 ns (cold corner), both from the ``vref`` bench with the extracted sampler.
 
 Choosing the delay code
 -----------------------
 
-The delay from the clock pins to ck_dl rises by about 118 ps a code at typical (87 to 95 ps at fast, 162 to 179 ps at the slow corners), on top of 917 ps at code 0, which includes the clock receiver (about 280 ps). The receive benches send the clock edge-aligned with the data and use code 7, which places q1's sampling instant near the middle of its bit at typical. Codes and delays of the runs named in the README are plotted in ``doc/delay_per_code.png``.
+The delay from the clock pins to ck_dl rises by about 118 ps a code at typical (87 to 95 ps at fast, 162 to 179 ps at the slow corners), on top of 917 ps at code 0, which includes the clock receiver (about 280 ps). Codes and delays of the four corners are plotted below (``make plots``, from the ``delay`` bench of the clean-clone run of commit f652d76, schematic).
 
-At a fixed code the insertion delay drifts far more over corners than the plan's budget of +/-200 ps. Measured in the ``delay`` bench (schematic):
+.. image:: delay_per_code.png
+
+At a fixed code the sampling instant moves with the supply far more than with temperature. At typical process, the ``delay`` bench at five supplies and four temperatures (``make drift``, schematic) gives these delays from ckp to ck_dl:
 
 .. list-table::
    :header-rows: 1
 
-   * - Code
-     - fast
-     - tt
-     - slow
-     - cold
-   * - 7
-     - 1299 ps
-     - 1743 ps
-     - 2532 ps
-     - 2657 ps
-   * - 12
-     - 1758 ps
-     - 2336 ps
-     - 3360 ps
-     - 3534 ps
+   * - Condition
+     - Code 7
+     - Code 12
+   * - 1.08 V, 25 C
+     - 2099 ps
+     - 2796 ps
+   * - 1.14 V, 25 C
+     - 1899 ps
+     - 2537 ps
+   * - 1.2 V, 25 C
+     - 1744 ps
+     - 2337 ps
+   * - 1.26 V, 25 C
+     - 1622 ps
+     - 2179 ps
+   * - 1.32 V, 25 C
+     - 1519 ps
+     - 2044 ps
+   * - 1.2 V, -40 C
+     - 1770 ps
+     - 2379 ps
+   * - 1.2 V, 85 C
+     - 1730 ps
+     - 2313 ps
+   * - 1.2 V, 125 C
+     - 1724 ps
+     - 2301 ps
 
-The receive rows still hold at every corner, because each run starts at its own corner and finds its own bit latency, and the sampling instant moves by close to a whole unit interval. The receive bench's ``margin_ps`` shows it: at code 7 the flip-flops' tails turn on at least 609 ps inside their bit at typical and up to 400 ps outside it at cold. A link that is trained at one temperature and then drifts to another will pass through the edge of the eye. The replica-biased delay line of the later work is meant to hold the step over supply and temperature, and this item stays open in ``signoff/pending`` until then.
+The delay falls by 2.4 ps/mV at code 7 and 3.1 ps/mV at code 12 on average, and by up to 3.3 and 4.3 ps/mV between 1.08 and 1.14 V. Over the whole temperature range it moves by 46 ps at code 7 and 78 ps at code 12. The sampler's own clock chain adds a few percent to these figures.
+
+A link that is trained at its own supply places the instant within half a step of the middle of its bit. It keeps 200 ps to both data edges as long as the instant moves by less than half a bit less 200 ps less half a step, about 355 ps at typical. Train the link again whenever its supply has moved by more than 80 mV from the supply at which it was trained (the steepest slope at code 12), or after a change of process corner. Temperature alone needs no new training at typical process. At the locked corners the instant at a fixed code moves far more (see the margin rows in the README), and this item stays open in ``signoff/pending`` until the replica-biased delay line of the later work.
+
+Noise and jitter
+----------------
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so both figures are estimates from ``.noise`` at operating points (``make noise``, ``ulurx/noise.py``, schematic). The rppd resistor makes thermal noise in ngspice (15.6 kohm gave 16 nV/sqrt(Hz), as 4kTR does), so the ladder is counted.
+
+The sampler's input-referred noise is taken with the tail on and the latch nodes r and s held at 0.2 V below the NMOS latch threshold, as they are while the input pair integrates. The differential current into r and s, referred to din, is integrated from 10 MHz to 1/(2 T), where T is the time from the tail turn-on to r reaching 0.35 V. The ladder's noise on vref is added in full, since its 6 pF leave it far below that band.
+
+The clock path's jitter is summed over its stages as independent sources. Each stage is a node charged by a constant current I for its delay t, and its current noise density S (from ``.noise``, with the node held at vdd/2 through a noiseless sense) gives a jitter of sqrt(S t / 2) / I. The path at code 7 has the clock receiver's first stage, 16 starved stages and 12 plain inverters. Transmission gates are not counted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Integration time
+     - Sampler noise
+     - vref noise
+     - Clock receiver
+     - Starved stage
+     - Clock path at code 7
+   * - tt
+     - 114 ps
+     - 1.19 mV rms
+     - 0.03 mV rms
+     - 0.56 ps rms
+     - 0.26 ps rms
+     - 1.23 ps rms
+   * - slow
+     - 189 ps
+     - 1.56 mV rms
+     - 0.03 mV rms
+     - 0.70 ps rms
+     - 0.33 ps rms
+     - 1.61 ps rms
+   * - fast
+     - 72 ps
+     - 1.02 mV rms
+     - 0.02 mV rms
+     - 0.47 ps rms
+     - 0.21 ps rms
+     - 0.96 ps rms
+   * - cold
+     - 197 ps
+     - 1.25 mV rms
+     - 0.02 mV rms
+     - 0.58 ps rms
+     - 0.33 ps rms
+     - 1.51 ps rms
+
+At 14 sigma the input noise is 22 mV at the slow corner, against 14 mV in the voltage budget of the plan, which the budget's 96 mV of margin covers. The clock path's 14 sigma is 23 ps at the slow corner, within the 30 ps of the timing budget.
+
+Production test mode
+--------------------
+
+The test logic (``rtl/``, top module ``ulurx_test``) runs on ckout with an asynchronous reset. A PRBS7 checker (x^7 + x^6 + 1) takes q1 and q2 as one stream, two bits a cycle, seeds itself from the received bits and locks only on a non-zero seed. The mask-scan controller steps the delay or the Vref code, waits, re-locks the checker, counts errors over 256 bits, and records pass or fail for each code. It then shifts out the edges of the passing window.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - ckout
+     - input
+     - The only clock, from the macro's ckout
+   * - rst_n
+     - input
+     - Asynchronous reset, active low
+   * - q1, q2
+     - input
+     - From the macro, q1 captured on ckout falling and q2 on ckout rising
+   * - start
+     - input
+     - A scan starts when it rises (two-flop synchroniser), and done stays high until it falls
+   * - mode
+     - input
+     - 0 for a width scan, 1 for a height scan, static while a scan runs
+   * - scan_vcode[4:0]
+     - input
+     - Vref code of a width scan
+   * - scan_dcode[3:0]
+     - input
+     - Delay code of a height scan
+   * - dcode[3:0], vcode[4:0]
+     - output
+     - To the macro, launched from ckout's rising edge, dcode one code a cycle at most
+   * - sout, sframe
+     - output
+     - Serial result, one bit a cycle, changing on ckout's rising edge, sframe high for each of the 62 bits
+   * - busy, done
+     - output
+     - Scan running, frame sent
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Value
+   * - Hold-off after reset
+     - 4 cycles
+   * - Wait after a delay step
+     - 16 cycles
+   * - Wait after a Vref step
+     - 256 cycles
+   * - Bits checked per code
+     - 256
+   * - Width scan
+     - about 2800 cycles
+   * - Height scan
+     - about 11700 cycles
+
+The frame is sent bit 0 first, and each field least significant bit first. An edge that was not found has its flag at 0, and its code must not be used.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bits
+     - Field
+   * - 0
+     - Mode (1 for height)
+   * - 1 to 5
+     - The fixed code (vcode of a width scan, dcode of a height scan)
+   * - 6, 7
+     - Failing run found: low edge, high edge
+   * - 8 to 12
+     - First failing code of the first failing run that follows a passing code
+   * - 13 to 17
+     - Last failing code of that run
+   * - 18, 19
+     - Passing run found: low edge, high edge
+   * - 20 to 24
+     - First passing code of the first passing run that follows a failing code
+   * - 25 to 29
+     - Last passing code of that run
+   * - 30 to 61
+     - Pass map, code 0 first (a width scan sends 0 above code 15)
+
+A width scan is run at each data phase that the tester sets. A failing run bounded by passing codes is a closed region, and the mask width is the closed region's width in time, found by stepping the data phase against the clock in fractions of a step. Where the closed region straddles the ends of the code range, the passing run bounded by failing codes gives the window from the delay between its edges. A height scan is run at the delay code farthest from the closed region with a pattern of 56.25 to 293.75 mV, whose levels lie between Vref codes. The mask height is the pattern's swing less the passing Vref range.
+
+Mask
+----
+
+The mask scan runs on the model in the ``model`` bench at typical, on tables built in that run from the extracted sampler and the clock path (clean-clone run of commit f652d76). The model carries the +3.19 mV offset that the bench measured on both flip-flops. The tester steps the data phase by an eighth of a step and then by a 32nd (3.7 ps) when no code fails.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Resolution
+   * - Passing window at 800 Mbit/s
+     - 1243.1 ps
+     - 6.9 ps
+   * - Mask width (unit interval less the passing window)
+     - 6.9 ps
+     - 6.9 ps
+   * - Passing Vref codes at dcode 7, 56.25 to 293.75 mV pattern
+     - 5 to 23
+     -
+   * - Mask height (pattern swing less the passing Vref range)
+     - 0 mV
+     - 12.5 mV
+
+The model has no noise or jitter, so its mask is the closed region of the decision alone. On silicon the mask grows by the noise and jitter of the estimates above (14 sigma: 17 mV and 17 ps at typical) and by the offsets of the part, which the height scan reads directly. The shmoo below shows every delay code at every data phase (black fails) and the height scan.
+
+.. image:: shmoo.png
+
+The clock-to-Q tables of the model come from the extracted sampler, measured from the flip-flop's tail turn-on. Against overdrive, with data settled:
+
+.. image:: c2q_overdrive.png
+
+Against the skew of a full-swing din edge, with the model's tables as lines, the transistor points that filled them, and the 15 comparison points off the grid (crosses for the transistors, plus signs for the model):
+
+.. image:: c2q_skew.png
