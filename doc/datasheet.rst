@@ -182,7 +182,7 @@ Setting the delay code
 
 Launch dcode from ckout's rising edge. It must be settled within 1.2 ns of that edge, and it may change from the edge on. The delay line takes the code into a capture register in the low phase of ck_dl and passes it to the select register one cycle later, so a new code takes effect two cycles after the edge that launched it. Step the code by one a cycle at most. The select register is in Gray code and the tap tree is wired in Gray order, so a one-code step moves one select bit while both taps are low, and ck_dl carries no runt pulse.
 
-The registers of the delay line have no reset. After the clock starts, the first code transfer can move the select by more than one code, so hold the logic on ckout in reset for the first four cycles. Logic on ckout must be timed at 2.25 ns, because a downward code step shortens one ckout cycle by a step (177.5 ps at the cold corner), less 50 ps of jitter.
+The registers of the delay line have no reset. After the clock starts, the first code transfer can move the select by more than one code, so hold the logic on ckout in reset for the first four cycles. A downward code step shortens one ckout cycle by a step (177.5 ps at the cold corner), so time logic on ckout at 2.25 ns, which also leaves 50 ps for jitter.
 
 Vref
 ----
