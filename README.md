@@ -167,7 +167,7 @@ Each bench is a plain ngspice deck in `benches/`, named in `signoff/ulurx.toml`,
 | planted faults | delay_step at slow and cold, vref_table at four corners, logic_bench, each on 2 cores | 7 | about 8.5 | 2.9 wall (delay line) | 8 |
 | sampler configuration | DRC, LVS, extraction and c2q on the drawn sampler, and its planted fault | 1 | under 2 | | 2 |
 
-The whole `.ci/run` took 25 minutes (1493 s) on eight cores, within the 30 minutes that CI aims at, with about 180 CPU minutes of runs, within the 240 that eight cores give in 30 minutes. The longest single run took 11.2 minutes (edge-aligned receive at fast), under the 15 allowed. Earlier clean runs of the receiver alone took 25 to 27 minutes, so the whole run varies by about 7 % from one run to the next on this machine. The tests and the sampler's configuration run beside the ulurx sign-off, which keeps all eight cores busy for its first 21 minutes. The sign-off starts the runs of the locked rows first, in the order of the rows, so the model, logic and flow benches start about 9 minutes in, the skewed receive runs after them, and the three planted faults take the last 2.9 minutes on two cores each. The model bench and the flow each take more than the plan gave them (7.8 against 6, and 11.2 against 10 CPU minutes), and prbs_fast more than its 6, which the run absorbs because they start early and end before the skewed receive runs. The levers that were measured, one at a time, are in the design notes (Simulation cost, Simulation cost with the drawn sampler, Sign-off run over 30 minutes, and Model and test mode).
+The whole `.ci/run` took 25 minutes (1493 s) on eight cores, within the 30 minutes that CI aims at, with about 180 CPU minutes of runs, within the 240 that eight cores give in 30 minutes. The longest single run took 11.2 minutes (edge-aligned receive at fast), under the 15 allowed. A second clean run, of commit 668cdc4 (documents only since f652d76), took 26 minutes (1554 s) with the same verdicts and figures. Earlier clean runs of the receiver alone took 25 to 27 minutes, so the whole run varies by about 7 % from one run to the next on this machine and leaves about 4 minutes to the 30-minute aim. The tests and the sampler's configuration run beside the ulurx sign-off, which keeps all eight cores busy for its first 21 minutes. The sign-off starts the runs of the locked rows first, in the order of the rows, so the model, logic and flow benches start about 9 minutes in, the skewed receive runs after them, and the three planted faults take the last 2.9 minutes on two cores each. The model bench and the flow each take more than the plan gave them (7.8 against 6, and 11.2 against 10 CPU minutes), and prbs_fast more than its 6, which the run absorbs because they start early and end before the skewed receive runs. The levers that were measured, one at a time, are in the design notes (Simulation cost, Simulation cost with the drawn sampler, Sign-off run over 30 minutes, and Model and test mode).
 
 The tests (`make test`, 296 tests) check every measure that a deck or a script writes. `tests/deckrun.py` runs a deck's control block on a synthetic circuit from `tests/cases/` whose answer is known (ideal edges, or a stand-in flip-flop built from XSPICE code models), and the post scripts are tested on synthetic waveforms. The model is tested on small hand-written tables (`tests/cases/model_small`), the checker on known PRBS7 streams with flipped bits, the scan scripts on tables typed from the typical figures (`tests/cases/logic_typed`), and the flow's report reading on short report files. A missing edge, a run cut short, a garbled waveform, table or report must each make the bench fail.
 
