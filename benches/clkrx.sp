@@ -27,9 +27,14 @@ Rckn ckn_source ckn 50
 
 Xdut ckp ckn vbp ck_rx vdd vss clkrx
 
-* next stage on its own supply, delay code 0, and the top cell's wire load
+* next stages on their own supply, delay code 0, and the top cell's wire load
 Xwire ck_rx vss cparasitic c=8f
 Xnext ck_rx vss vss vss vss vbn vbp ck_dl vddl vss dline
+
+* first cell of the loop's replica line, loaded as its next cell and tap buffer load it
+Xreplica ck_rx replica_tap vbn vbp vddl vss dline_cell
+Xreplica_next replica_tap replica_mid vbn vbp vddl vss dline_starved
+Xreplica_buffer replica_tap replica_leaf vddl vss dline_tap
 
 * The operating point fails to converge with the delay line attached unless ck_rx starts
 * at the level that the clock inputs set at time zero.

@@ -26,22 +26,41 @@ XMDP dummy mid vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; twice the NMOS
 .ends dline_cell
 
 * tap buffer
+* A single inverter. The mux after it restores the polarity, and a second stage here
+* would load the input stage more than the mux input does.
 .subckt dline_tap in out vdd vss
-XMN1 mid in vss vss sg13_lv_nmos w=0.2u l=0.13u ; small load on the tap, 1 fF
-XMP1 mid in vdd vdd sg13_lv_pmos w=0.4u l=0.13u ; twice the NMOS
-XMN2 out mid vss vss sg13_lv_nmos w=0.5u l=0.13u ; drives one leaf, about 3 fF
-XMP2 out mid vdd vdd sg13_lv_pmos w=1u l=0.13u ; twice the NMOS
+XMN1 out in vss vss sg13_lv_nmos w=0.2u l=0.13u ; small load on the tap, 1 fF
+XMP1 out in vdd vdd sg13_lv_pmos w=0.4u l=0.13u ; twice the NMOS
 XCout out vss cparasitic c=0.5f
 .ends dline_tap
 
-* 2:1 transmission-gate mux, in1 when sel is high
-.subckt dline_mux in0 in1 sel sel_b out vdd vss
-XMN0 in0 sel_b out vss sg13_lv_nmos w=0.5u l=0.13u ; wider gates add as much diffusion as they save resistance
-XMP0 in0 sel out vdd sg13_lv_pmos w=1u l=0.13u ; twice the NMOS
-XMN1 in1 sel out vss sg13_lv_nmos w=0.5u l=0.13u ; as XMN0
-XMP1 in1 sel_b out vdd sg13_lv_pmos w=1u l=0.13u ; as XMP0
-XCout out vss cparasitic c=1f
-.ends dline_mux
+* tristate inverter of the first level, enable next to the group wire
+.subckt dline_tri in out en en_b vdd vss
+XMP p in vdd vdd sg13_lv_pmos w=1.4u l=0.13u ; rising group edge within 10 ps of the falling one
+XMPE out en_b p vdd sg13_lv_pmos w=1.4u l=0.13u ; as XMP
+XMNE out en n vss sg13_lv_nmos w=0.8u l=0.13u ; as XMN
+XMN n in vss vss sg13_lv_nmos w=0.8u l=0.13u ; 2.2 um on the tap buffer, fan-out 3.7
+.ends dline_tri
+
+* gate of the second level
+.subckt dline_nand2 a b out vdd vss
+XMNA out a n vss sg13_lv_nmos w=1.6u l=0.13u ; group input next to the output
+XMNB n b vss vss sg13_lv_nmos w=1.6u l=0.13u ; enable, static while the clock runs
+XMPA out a vdd vdd sg13_lv_pmos w=1.6u l=0.13u ; one PMOS pulls up, so equal to the stacked NMOS
+XMPB out b vdd vdd sg13_lv_pmos w=1.6u l=0.13u ; as XMPA
+.ends dline_nand2
+
+* root gate, drives ck_dl
+.subckt dline_nand4 a b c d out vdd vss
+XMNA out a n1 vss sg13_lv_nmos w=5u l=0.13u ; four in series, 1.25 um effective into about 25 fF
+XMNB n1 b n2 vss sg13_lv_nmos w=5u l=0.13u ; as XMNA
+XMNC n2 c n3 vss sg13_lv_nmos w=5u l=0.13u ; as XMNA
+XMND n3 d vss vss sg13_lv_nmos w=5u l=0.13u ; as XMNA
+XMPA out a vdd vdd sg13_lv_pmos w=3.5u l=0.13u ; balances the rising and falling ck_dl edges
+XMPB out b vdd vdd sg13_lv_pmos w=3.5u l=0.13u ; as XMPA
+XMPC out c vdd vdd sg13_lv_pmos w=3.5u l=0.13u ; as XMPA
+XMPD out d vdd vdd sg13_lv_pmos w=3.5u l=0.13u ; as XMPA
+.ends dline_nand4
 
 .subckt dline ck_rx dcode0 dcode1 dcode2 dcode3 vbn vbp ck_dl vdd vss
 
@@ -86,48 +105,41 @@ Xtap13 tap13 leaf11 vdd vss dline_tap
 Xtap14 tap14 leaf9 vdd vss dline_tap
 Xtap15 tap15 leaf8 vdd vss dline_tap
 
-* select in the lower half of the tree
-Xmux1_0 leaf0 leaf1 sel0 sel0_b node1_0 vdd vss dline_mux
-Xmux1_1 leaf2 leaf3 sel0 sel0_b node1_1 vdd vss dline_mux
-Xmux1_2 leaf4 leaf5 sel0 sel0_b node1_2 vdd vss dline_mux
-Xmux1_3 leaf6 leaf7 sel0 sel0_b node1_3 vdd vss dline_mux
-Xmux1_4 leaf8 leaf9 sel0 sel0_b node1_4 vdd vss dline_mux
-Xmux1_5 leaf10 leaf11 sel0 sel0_b node1_5 vdd vss dline_mux
-Xmux1_6 leaf12 leaf13 sel0 sel0_b node1_6 vdd vss dline_mux
-Xmux1_7 leaf14 leaf15 sel0 sel0_b node1_7 vdd vss dline_mux
-Xmux2_0 node1_0 node1_1 sel1 sel1_b node2_0 vdd vss dline_mux
-Xmux2_1 node1_2 node1_3 sel1 sel1_b node2_1 vdd vss dline_mux
-Xmux2_2 node1_4 node1_5 sel1 sel1_b node2_2 vdd vss dline_mux
-Xmux2_3 node1_6 node1_7 sel1 sel1_b node2_3 vdd vss dline_mux
+* select four taps onto each group wire
+* The first level takes tap buffer k on leaf Gray(k) through a tristate inverter, enabled
+* by the low two select bits. A select change moves between two taps that are both low,
+* so the old and the new driver both hold the group wire low and no runt can form.
+Xfirst0 leaf0 group0 first_en0 first_en0_b vdd vss dline_tri
+Xfirst1 leaf1 group0 first_en1 first_en1_b vdd vss dline_tri
+Xfirst2 leaf2 group0 first_en2 first_en2_b vdd vss dline_tri
+Xfirst3 leaf3 group0 first_en3 first_en3_b vdd vss dline_tri
+Xfirst4 leaf4 group1 first_en0 first_en0_b vdd vss dline_tri
+Xfirst5 leaf5 group1 first_en1 first_en1_b vdd vss dline_tri
+Xfirst6 leaf6 group1 first_en2 first_en2_b vdd vss dline_tri
+Xfirst7 leaf7 group1 first_en3 first_en3_b vdd vss dline_tri
+Xfirst8 leaf8 group2 first_en0 first_en0_b vdd vss dline_tri
+Xfirst9 leaf9 group2 first_en1 first_en1_b vdd vss dline_tri
+Xfirst10 leaf10 group2 first_en2 first_en2_b vdd vss dline_tri
+Xfirst11 leaf11 group2 first_en3 first_en3_b vdd vss dline_tri
+Xfirst12 leaf12 group3 first_en0 first_en0_b vdd vss dline_tri
+Xfirst13 leaf13 group3 first_en1 first_en1_b vdd vss dline_tri
+Xfirst14 leaf14 group3 first_en2 first_en2_b vdd vss dline_tri
+Xfirst15 leaf15 group3 first_en3 first_en3_b vdd vss dline_tri
 
-* repeat between the halves
-XMR0N1 rep0_b node2_0 vss vss sg13_lv_nmos w=0.5u l=0.13u ; light load on the tree node
-XMR0P1 rep0_b node2_0 vdd vdd sg13_lv_pmos w=1u l=0.13u ; twice the NMOS
-XMR0N2 rep0 rep0_b vss vss sg13_lv_nmos w=1u l=0.13u ; fan-out 2
-XMR0P2 rep0 rep0_b vdd vdd sg13_lv_pmos w=2u l=0.13u ; twice the NMOS
-XMR1N1 rep1_b node2_1 vss vss sg13_lv_nmos w=0.5u l=0.13u ; as XMR0N1
-XMR1P1 rep1_b node2_1 vdd vdd sg13_lv_pmos w=1u l=0.13u ; as XMR0P1
-XMR1N2 rep1 rep1_b vss vss sg13_lv_nmos w=1u l=0.13u ; as XMR0N2
-XMR1P2 rep1 rep1_b vdd vdd sg13_lv_pmos w=2u l=0.13u ; as XMR0P2
-XMR2N1 rep2_b node2_2 vss vss sg13_lv_nmos w=0.5u l=0.13u ; as XMR0N1
-XMR2P1 rep2_b node2_2 vdd vdd sg13_lv_pmos w=1u l=0.13u ; as XMR0P1
-XMR2N2 rep2 rep2_b vss vss sg13_lv_nmos w=1u l=0.13u ; as XMR0N2
-XMR2P2 rep2 rep2_b vdd vdd sg13_lv_pmos w=2u l=0.13u ; as XMR0P2
-XMR3N1 rep3_b node2_3 vss vss sg13_lv_nmos w=0.5u l=0.13u ; as XMR0N1
-XMR3P1 rep3_b node2_3 vdd vdd sg13_lv_pmos w=1u l=0.13u ; as XMR0P1
-XMR3N2 rep3 rep3_b vss vss sg13_lv_nmos w=1u l=0.13u ; as XMR0N2
-XMR3P2 rep3 rep3_b vdd vdd sg13_lv_pmos w=2u l=0.13u ; as XMR0P2
+* estimate the group wires by their span of four cells
+XCgroup0 group0 vss cparasitic c=1.5f
+XCgroup1 group1 vss cparasitic c=1.5f
+XCgroup2 group2 vss cparasitic c=1.5f
+XCgroup3 group3 vss cparasitic c=1.5f
 
-* select in the upper half
-Xmux3_0 rep0 rep1 sel2 sel2_b node3_0 vdd vss dline_mux
-Xmux3_1 rep2 rep3 sel2 sel2_b node3_1 vdd vss dline_mux
-Xmux4 node3_0 node3_1 sel3 sel3_b root vdd vss dline_mux
-
-* drive ck_dl
-XMON1 out_b root vss vss sg13_lv_nmos w=0.7u l=0.13u ; light load on the root
-XMOP1 out_b root vdd vdd sg13_lv_pmos w=1.4u l=0.13u ; twice the NMOS
-XMON2 ck_dl out_b vss vss sg13_lv_nmos w=2u l=0.13u ; drives the sampler and 12 fF of wire, about 20 fF
-XMOP2 ck_dl out_b vdd vdd sg13_lv_pmos w=4u l=0.13u ; twice the NMOS
+* pick one group and drive ck_dl
+* The second level is an AND-OR gate (NAND into NAND), with the group wires low while a
+* high select bit changes, so it passes no runt either. The root gate drives ck_dl itself.
+Xsecond0 group0 second_en0 pick0 vdd vss dline_nand2
+Xsecond1 group1 second_en1 pick1 vdd vss dline_nand2
+Xsecond2 group2 second_en2 pick2 vdd vss dline_nand2
+Xsecond3 group3 second_en3 pick3 vdd vss dline_nand2
+Xroot pick0 pick1 pick2 pick3 ck_dl vdd vss dline_nand4
 
 * convert the code to Gray
 Xgray0 gray0 dcode0 dcode1 vdd vss sg13g2_xor2_1
@@ -147,15 +159,14 @@ Xcap1 cap1 ck_cap gray1 vdd vdd vss sg13g2_dfrbpq_1
 Xcap2 cap2 ck_cap gray2 vdd vdd vss sg13g2_dfrbpq_1
 Xcap3 cap3 ck_cap gray3 vdd vdd vss sg13g2_dfrbpq_1
 
-* load the select register as the selected tap falls at the root
-* The leaves fall 0.25 ns (tt) to 0.45 ns (slow) before the root, so clocking from the
-* root instead of ck_dl lands the select change near the middle of the low phase of the
-* taps. A one-code step then moves one select bit while the old and new taps are low.
-Xselinv ck_sel root vdd vss sg13g2_inv_1
-Xreg0 reg0 ck_sel cap0 vdd vdd vss sg13g2_dfrbpq_1
-Xreg1 reg1 ck_sel cap1 vdd vdd vss sg13g2_dfrbpq_1
-Xreg2 reg2 ck_sel cap2 vdd vdd vss sg13g2_dfrbpq_1
-Xreg3 reg3 ck_sel cap3 vdd vdd vss sg13g2_dfrbpq_1
+* load the select register as ck_dl falls
+* The taps fall about 0.3 ns (tt) before ck_dl, and the register and decoder take as long
+* again, so a select change lands about 0.6 ns into the low phase of the taps. A one-code
+* step then moves one select bit while the old and new taps are low.
+Xreg0 reg0 ck_dl_b cap0 vdd vdd vss sg13g2_dfrbpq_1
+Xreg1 reg1 ck_dl_b cap1 vdd vdd vss sg13g2_dfrbpq_1
+Xreg2 reg2 ck_dl_b cap2 vdd vdd vss sg13g2_dfrbpq_1
+Xreg3 reg3 ck_dl_b cap3 vdd vdd vss sg13g2_dfrbpq_1
 
 * drive the select lines
 Xsel0b sel0_b reg0 vdd vss sg13g2_inv_2
@@ -167,14 +178,33 @@ Xsel2 sel2 sel2_b vdd vss sg13g2_inv_2
 Xsel3b sel3_b reg3 vdd vss sg13g2_inv_2
 Xsel3 sel3 sel3_b vdd vss sg13g2_inv_2
 
-* estimate the select wires by their mux count
-XCsel0 sel0 vss cparasitic c=8f
-XCsel0b sel0_b vss cparasitic c=8f
-XCsel1 sel1 vss cparasitic c=4f
-XCsel1b sel1_b vss cparasitic c=4f
-XCsel2 sel2 vss cparasitic c=2f
-XCsel2b sel2_b vss cparasitic c=2f
-XCsel3 sel3 vss cparasitic c=1f
-XCsel3b sel3_b vss cparasitic c=1f
+* decode the enables
+* The enables change one at a time, since the register holds a Gray code.
+Xfirst_en0 first_en0 sel0 sel1 vdd vss sg13g2_nor2_1
+Xfirst_en1 first_en1 sel0_b sel1 vdd vss sg13g2_nor2_1
+Xfirst_en2 first_en2 sel0 sel1_b vdd vss sg13g2_nor2_1
+Xfirst_en3 first_en3 sel0_b sel1_b vdd vss sg13g2_nor2_1
+Xfirst_en0b first_en0_b sel0_b sel1_b vdd vss sg13g2_nand2_1
+Xfirst_en1b first_en1_b sel0 sel1_b vdd vss sg13g2_nand2_1
+Xfirst_en2b first_en2_b sel0_b sel1 vdd vss sg13g2_nand2_1
+Xfirst_en3b first_en3_b sel0 sel1 vdd vss sg13g2_nand2_1
+Xsecond_en0 second_en0 sel2 sel3 vdd vss sg13g2_nor2_1
+Xsecond_en1 second_en1 sel2_b sel3 vdd vss sg13g2_nor2_1
+Xsecond_en2 second_en2 sel2 sel3_b vdd vss sg13g2_nor2_1
+Xsecond_en3 second_en3 sel2_b sel3_b vdd vss sg13g2_nor2_1
+
+* estimate the enable wires, the first level's along the whole row
+XCfirst_en0 first_en0 vss cparasitic c=6f
+XCfirst_en0b first_en0_b vss cparasitic c=6f
+XCfirst_en1 first_en1 vss cparasitic c=6f
+XCfirst_en1b first_en1_b vss cparasitic c=6f
+XCfirst_en2 first_en2 vss cparasitic c=6f
+XCfirst_en2b first_en2_b vss cparasitic c=6f
+XCfirst_en3 first_en3 vss cparasitic c=6f
+XCfirst_en3b first_en3_b vss cparasitic c=6f
+XCsecond_en0 second_en0 vss cparasitic c=2f
+XCsecond_en1 second_en1 vss cparasitic c=2f
+XCsecond_en2 second_en2 vss cparasitic c=2f
+XCsecond_en3 second_en3 vss cparasitic c=2f
 
 .ends dline

@@ -135,7 +135,7 @@ make test
 |---|---|---|
 | `bias` | NMOS diode on ibias, mirror gates vbn and vbp | 20 uA in, 0.1 mW |
 | `clkrx` | PMOS-input differential pair with NMOS loads, two mirror-image output stages and an inverter chain | 0.35 mW, 150 ps |
-| `dline` | 16 cells of two current-starved inverters, a buffer on every tap, a 16:1 transmission-gate tree in Gray order, capture and select registers | 100 ps step, 0.3 mW |
+| `dline` | 16 cells of two current-starved inverters, a buffer on every tap, a 16:1 tap selection in Gray order (tristate inverters onto four group wires, then a NAND-NAND gate), capture and select registers | 100 ps step, 0.3 mW |
 | `vrefgen` | 96 equal rppd units (3 by 1.2 um) from vss to vdd, taps at k x vdd/96 for k = 0 to 31, a 5-level transmission-gate tree, 6 pF of cap_cmim | 25 uA |
 | `sampler` | odd and even local clock chains and two StrongARM flip-flops (`saff`), each closed by a NAND latch, drawn in `layout/sampler.py` | 300 ps clock-to-Q, 0.15 mW |
 | `ulurx` | top cell, connects the blocks with estimated wire loads | 2 mW in all |
