@@ -200,6 +200,26 @@ Clock path, third attempt: gate caps that follow the threshold
 Where the clock path stands
    None of the three lines held the delay rows at every corner, so the clock path of the first receiver is kept, and the margin rows are missed (see Margin at a fixed code). A line that meets them needs a step within a few percent of constant up to code 15 with each ramp settled inside half a period, and a fixed part of about 560 ps at typical. The measurements above point at three pieces of work: a clock receiver at its 150 ps budget (it takes about 280 ps at typical and moves by 170 ps over the corners), a restorer whose lag does not grow with the ramp time at 1.08 V and -40 C, and a vbp whose NMOS leg sees the same drain voltage at every corner.
 
+Fixed part of the clock path
+----------------------------
+
+The loop holds the cells, so the sampling instant moves over the corners with the rest of the path: clkrx, the tap buffer, the tap selection and the sampler's odd chain. Figures in this section are segment delays at code 0 from the forwarded clock's crossing to the q1 flip-flop's local clock falling through vdd/2 (a copy of the ``delay`` bench with the code held and the internal nodes saved, extracted sampler, schematic clock path, ck_rx also loading the replica's first cell).
+
+Transmission-gate tree
+   The first line selected its tap through a tree of transmission gates, buffered after the second level by a repeater and at the root by two inverters. The tap buffer took 105 ps at typical, the tree 172 ps, the repeater 113 ps and the output driver 150 ps, because each inverter after a pair of gates started from the slow RC edge of the tree. The tap buffer, the tree and the driver together (540 ps) grew to 875 ps at the cold corner. Wider gates and inverters (0.8/1.6 um tap stage, 2/4 um repeater, 3/6 um driver) saved 23 ps, and the same tree without its repeaters lost 33 ps, so the gates were replaced.
+
+Static mux levels
+   Four levels of inverting 2:1 mux gates (OAI and AOI by turns, so that a level whose inputs rest at the same level during a select change passes no runt) took 86 to 107 ps a level at typical, because every path has two devices in series and each level drove the next one and its wire. From the tap to ck_dl they took 476 ps, 64 ps less than the transmission gates and 134 ps more than the selection that was kept.
+
+Tristate group wires
+   Sixteen tristate inverters, four on each group wire, followed by a second level of four tristates onto a root wire and an inverter to ck_dl, took 123 ps on the group wire and 140 to 154 ps on the root wire. Each wire carries the drains of four drivers, which limits the speed of every size. The second level is now a NAND-NAND gate, which has no shared wire, and its root gate drives ck_dl without an inverter. From the tap to ck_dl the path takes 342 ps at typical, where the first line took 540 ps.
+
+Edge balance
+   The single-inverter tap buffer is faster on its falling output than on its rising one (70 and 83 ps), and with equal tristate and gate ratios the ck_dl edges from the two ckp edges parted by 31 ps, which put the q2 instant 30 ps late. The first-level NMOS and the root PMOS were widened until the two instants lay within 10 ps of half a period at typical. In the version with a tristate second level, 0.9 um first-level NMOS and 3.4 um second-level PMOS overcorrected and put q2 39 ps early.
+
+Select timing
+   The select register was clocked from the tree root, which fell 0.25 to 0.45 ns after the leaves. With the shorter tap selection ck_dl follows the taps by about 0.35 ns at typical, so the register is clocked from ck_dl through the capture register's clock inverter, and the select change still lands inside the low phase of both taps.
+
 Model and test mode
 -------------------
 
