@@ -17,40 +17,36 @@ XMload2 d2 d2 vss vss sg13_lv_nmos w=2u l=0.13u ng=2 ; 60 uA/um at full tail, gm
 
 * output stage a, in phase with ckp
 XMdowna ampa d1 vss vss sg13_lv_nmos w=2u l=0.13u ng=2 ; 1:1 mirror, 120 uA pull-down
-XMturna pga d2 vss vss sg13_lv_nmos w=1u l=0.13u ng=2 ; 1:2 mirror, 60 uA into the PMOS diode
-XMpdioa pga pga vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 ; 30 uA/um, gm/ID 6.6, |vgs| 0.7 V
-XMupa ampa pga vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ; 2:1 mirror, 120 uA pull-up
+XMturna pga d2 vss vss sg13_lv_nmos w=2u l=0.13u ng=2 ; 1:1 mirror, 120 uA into the PMOS diode, about 20 ps faster than 1:2
+XMpdioa pga pga vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ; 30 uA/um, gm/ID 6.6, |vgs| 0.7 V
+XMupa ampa pga vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ; 1:1 mirror, 120 uA pull-up
 
 * output stage b, the mirror image of a
 XMdownb ampb d2 vss vss sg13_lv_nmos w=2u l=0.13u ng=2 ; as XMdowna
-XMturnb pgb d1 vss vss sg13_lv_nmos w=1u l=0.13u ng=2 ; as XMturna
-XMpdiob pgb pgb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 ; as XMpdioa
+XMturnb pgb d1 vss vss sg13_lv_nmos w=2u l=0.13u ng=2 ; as XMturna
+XMpdiob pgb pgb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ; as XMpdioa
 XMupb ampb pgb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ; as XMupa
 
-* inverter chains
-XMa1n na ampa vss vss sg13_lv_nmos w=0.7u l=0.13u ; small input load on ampa
-XMa1p na ampa vdd vdd sg13_lv_pmos w=1.4u l=0.13u ; twice the NMOS
-XMb1n nb ampb vss vss sg13_lv_nmos w=0.7u l=0.13u ; as XMa1n
-XMb1p nb ampb vdd vdd sg13_lv_pmos w=1.4u l=0.13u ; as XMa1p
-XMa2n xa na vss vss sg13_lv_nmos w=1u l=0.13u ; fan-out 1.5
-XMa2p xa na vdd vdd sg13_lv_pmos w=2u l=0.13u ; twice the NMOS
-XMb2n xb nb vss vss sg13_lv_nmos w=1u l=0.13u ; as XMa2n
-XMb2p xb nb vdd vdd sg13_lv_pmos w=2u l=0.13u ; as XMa2p
+* first inverters
+XMa1n na ampa vss vss sg13_lv_nmos w=1u l=0.13u ; the slow ampa ramp sets the delay, not this load
+XMa1p na ampa vdd vdd sg13_lv_pmos w=2u l=0.13u ; twice the NMOS
+XMb1n nb ampb vss vss sg13_lv_nmos w=1u l=0.13u ; as XMa1n
+XMb1p nb ampb vdd vdd sg13_lv_pmos w=2u l=0.13u ; as XMa1p
 
 * align the complementary edges
 * Each stage has one fast edge straight from a diode and one slow edge through the PMOS
-* mirror. The weak cross-coupled pair averages xa and xb, so both ck_rx edges see one
+* mirror. The weak cross-coupled pair averages na and nb, so both ck_rx edges see one
 * fast and one slow path and the duty cycle holds over corners.
-XMxan xb xa vss vss sg13_lv_nmos w=0.5u l=0.13u ; half of the chain inverter
-XMxap xb xa vdd vdd sg13_lv_pmos w=1u l=0.13u ; twice the NMOS
-XMxbn xa xb vss vss sg13_lv_nmos w=0.5u l=0.13u ; as XMxan
-XMxbp xa xb vdd vdd sg13_lv_pmos w=1u l=0.13u ; as XMxap
+XMxan nb na vss vss sg13_lv_nmos w=0.35u l=0.13u ; a third of the first inverter, 7 ps faster than a half
+XMxap nb na vdd vdd sg13_lv_pmos w=0.7u l=0.13u ; twice the NMOS
+XMxbn na nb vss vss sg13_lv_nmos w=0.35u l=0.13u ; as XMxan
+XMxbp na nb vdd vdd sg13_lv_pmos w=0.7u l=0.13u ; as XMxap
 
 * output driver and its dummy
-XMon ck_rx xb vss vss sg13_lv_nmos w=2u l=0.13u ; drives the delay line input and wire, about 15 fF
-XMop ck_rx xb vdd vdd sg13_lv_pmos w=4u l=0.13u ; twice the NMOS
-XMdn dummy xa vss vss sg13_lv_nmos w=2u l=0.13u ; loads xa as XMon loads xb
-XMdp dummy xa vdd vdd sg13_lv_pmos w=4u l=0.13u ; loads xa as XMop loads xb
+XMon ck_rx na vss vss sg13_lv_nmos w=1.5u l=0.13u ; fan-out 1.5 from na, about 15 fF of delay line input and wire
+XMop ck_rx na vdd vdd sg13_lv_pmos w=3u l=0.13u ; twice the NMOS
+XMdn dummy nb vss vss sg13_lv_nmos w=1.5u l=0.13u ; loads nb as XMon loads na
+XMdp dummy nb vdd vdd sg13_lv_pmos w=3u l=0.13u ; loads nb as XMop loads na
 
 * wire loads
 XCd1 d1 vss cparasitic c=1f
@@ -59,7 +55,7 @@ XCpga pga vss cparasitic c=1f
 XCpgb pgb vss cparasitic c=1f
 XCampa ampa vss cparasitic c=1f
 XCampb ampb vss cparasitic c=1f
-XCxa xa vss cparasitic c=1f
-XCxb xb vss cparasitic c=1f
+XCna na vss cparasitic c=1f
+XCnb nb vss cparasitic c=1f
 
 .ends clkrx

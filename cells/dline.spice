@@ -51,11 +51,17 @@ XMPB out b vdd vdd sg13_lv_pmos w=1.6u l=0.13u ; as XMPA
 .ends dline_nand2
 
 * root gate, drives ck_dl
+* The pull-down is two stacks in opposite order, so that the four groups sit at the same
+* mean height and the step at a group boundary matches the rest.
 .subckt dline_nand4 a b c d out vdd vss
-XMNA out a n1 vss sg13_lv_nmos w=5u l=0.13u ; four in series, 1.25 um effective into about 25 fF
-XMNB n1 b n2 vss sg13_lv_nmos w=5u l=0.13u ; as XMNA
-XMNC n2 c n3 vss sg13_lv_nmos w=5u l=0.13u ; as XMNA
-XMND n3 d vss vss sg13_lv_nmos w=5u l=0.13u ; as XMNA
+XMNA1 out a n11 vss sg13_lv_nmos w=2.5u l=0.13u ; half of 5 um, four in series, 1.25 um effective into about 25 fF
+XMNB1 n11 b n12 vss sg13_lv_nmos w=2.5u l=0.13u ; as XMNA1
+XMNC1 n12 c n13 vss sg13_lv_nmos w=2.5u l=0.13u ; as XMNA1
+XMND1 n13 d vss vss sg13_lv_nmos w=2.5u l=0.13u ; as XMNA1
+XMND2 out d n21 vss sg13_lv_nmos w=2.5u l=0.13u ; as XMNA1
+XMNC2 n21 c n22 vss sg13_lv_nmos w=2.5u l=0.13u ; as XMNA1
+XMNB2 n22 b n23 vss sg13_lv_nmos w=2.5u l=0.13u ; as XMNA1
+XMNA2 n23 a vss vss sg13_lv_nmos w=2.5u l=0.13u ; as XMNA1
 XMPA out a vdd vdd sg13_lv_pmos w=3.5u l=0.13u ; balances the rising and falling ck_dl edges
 XMPB out b vdd vdd sg13_lv_pmos w=3.5u l=0.13u ; as XMPA
 XMPC out c vdd vdd sg13_lv_pmos w=3.5u l=0.13u ; as XMPA
