@@ -28,16 +28,16 @@ XMpdiob pgb pgb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ; as XMpdioa
 XMupb ampb pgb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ; as XMupa
 
 * first inverters
-XMa1n na ampa vss vss sg13_lv_nmos w=1u l=0.13u ; the slow ampa ramp sets the delay, not this load
-XMa1p na ampa vdd vdd sg13_lv_pmos w=2u l=0.13u ; twice the NMOS
-XMb1n nb ampb vss vss sg13_lv_nmos w=1u l=0.13u ; as XMa1n
-XMb1p nb ampb vdd vdd sg13_lv_pmos w=2u l=0.13u ; as XMa1p
+XMa1n na ampa vss vss sg13_lv_nmos w=2u l=0.13u ; low threshold meets the slow rising ampa early, ck_rx rises 20 ps before it falls as the line expects
+XMa1p na ampa vdd vdd sg13_lv_pmos w=1.6u l=0.13u ; 0.8 of the NMOS
+XMb1n nb ampb vss vss sg13_lv_nmos w=2u l=0.13u ; as XMa1n
+XMb1p nb ampb vdd vdd sg13_lv_pmos w=1.6u l=0.13u ; as XMa1p
 
 * align the complementary edges
 * Each stage has one fast edge straight from a diode and one slow edge through the PMOS
 * mirror. The weak cross-coupled pair averages na and nb, so both ck_rx edges see one
 * fast and one slow path and the duty cycle holds over corners.
-XMxan nb na vss vss sg13_lv_nmos w=0.35u l=0.13u ; a third of the first inverter, 7 ps faster than a half
+XMxan nb na vss vss sg13_lv_nmos w=0.35u l=0.13u ; a third of the first inverter, 6 ps faster than a half
 XMxap nb na vdd vdd sg13_lv_pmos w=0.7u l=0.13u ; twice the NMOS
 XMxbn na nb vss vss sg13_lv_nmos w=0.35u l=0.13u ; as XMxan
 XMxbp na nb vdd vdd sg13_lv_pmos w=0.7u l=0.13u ; as XMxap

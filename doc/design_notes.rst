@@ -220,6 +220,15 @@ Edge balance
 Select timing
    The select register was clocked from the tree root, which fell 0.25 to 0.45 ns after the leaves. With the shorter tap selection ck_dl follows the taps by about 0.35 ns at typical, so the register is clocked from ck_dl through the capture register's clock inverter, and the select change still lands inside the low phase of both taps.
 
+Clock receiver after the output stages
+   The clock receiver took 277 ps at typical on its rising edge, 108 ps of it to the output stage nodes and 170 ps in three inverters. The output stage nodes ramp over about 110 ps (20 to 80 %), because each edge fights a mirror whose diode node decays slowly, so the inverters after them are slow whatever their size. Removing one inverter alone gained nothing on the rising edge (283 ps with the cross-coupled pair on the first inverters). The 1:1 PMOS mirror (120 uA into its diode) then gained about 25 ps, a cross-coupled pair at a third of the first inverter rather than a half another 6 ps. In that version the rising edge took 8 ps (typical) to 27 ps (cold) longer than the falling one, the opposite of the first cut, and the line's duty error at the cold corner rose to 49.96 ps against the 50 ps of delay_duty (``delay`` bench). A first inverter of 2 um NMOS and 1.6 um PMOS switches early on the slow rising ampa and restores the first cut's sign (the rising edge 20 ps faster at typical, 15 ps at the cold corner). On its rising edge the clock receiver now takes 233 ps at typical (277 before) and 316 ps at the cold corner (387 before), with a duty-cycle error of 0.82 % at typical, 1.07 % at the slow corner and 0.59 % at the cold corner. The mirror adds 60 uA, so the bench's power rose from 0.38 to 0.45 mW at typical.
+
+Clock receiver changes that did not help
+   Cross-coupled NMOS across the diode loads, or cross-coupled PMOS across the mirror diodes, pulled the idle side below its threshold and added 25 to 90 ps, because each edge then started from a mirror that was fully off. Twice the output stage current (4 um pull-down, 8 um pull-up) gained 10 ps for 0.13 mW. A weak latch across the output stage nodes gained under 10 ps and raised the duty-cycle error at the cold corner to about 2 %. A 25 % larger tail with every device scaled gained another 6 ps for 0.09 mW and was not kept.
+
+Step at the group boundaries
+   With the root gate's four pull-down devices in one stack, the group at the top of the stack reached ck_dl first and each lower group later, so the steps from code 3 to 4 and from 7 to 8 were 131 and 135 ps at typical against 113 to 121 ps elsewhere (``delay`` bench). Four stacks with each input once at each height took 13 to 25 ps longer on group 0, because of their twelve internal nodes. The pull-down is now two stacks in opposite order, so every group sits at the same mean height. The largest step at typical is 123 ps, at code 11 to 12, within the spread of the others (112 to 121 ps). At the cold corner the steps into group 1 and group 3 are 179 and 167 ps against 167 to 178 ps elsewhere, but the step from code 11 (group 3, at the top and the bottom of the stacks) to code 12 (group 2, in the middle of both) is still 191 ps. A middle input is slower than an outer one, so two stacks balance the mean height and not the delay. Group 0 takes 12 ps longer at typical than with one stack and group 3 3 ps less, and the code-0 figures include that cost.
+
 Model and test mode
 -------------------
 
