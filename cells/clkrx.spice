@@ -43,7 +43,7 @@ XMxbn na nb vss vss sg13_lv_nmos w=0.35u l=0.13u ; as XMxan
 XMxbp na nb vdd vdd sg13_lv_pmos w=0.7u l=0.13u ; as XMxap
 
 * output driver and its dummy
-XMon ck_rx na vss vss sg13_lv_nmos w=1.5u l=0.13u ; fan-out 1.5 from na, about 15 fF of delay line input and wire
+XMon ck_rx na vss vss sg13_lv_nmos w=1.5u l=0.13u ; drives about 15 fF of delay line input and wire
 XMop ck_rx na vdd vdd sg13_lv_pmos w=3u l=0.13u ; twice the NMOS
 XMdn dummy nb vss vss sg13_lv_nmos w=1.5u l=0.13u ; loads nb as XMon loads na
 XMdp dummy nb vdd vdd sg13_lv_pmos w=3u l=0.13u ; loads nb as XMop loads na
