@@ -2,7 +2,14 @@
 .include cells/bias.spice
 .include cells/clkrx.spice
 .include cells/dline.spice
+.include cells/dll.spice
 .include cells/sampler.spice
+
+* Wait for the delay-locked loop
+* rst falls at time zero, and the code starts to step only after lock_wait. Set it from
+* the dll bench's lock_ns at its slowest corner.
+.param lock_wait=40n
+.csparam lock_wait={lock_wait}
 
 * supply the macro and the test logic
 Vdd vdd 0 {vdd}
@@ -11,6 +18,10 @@ Vddl vddl 0 {vdd}
 * feed the bias cell
 Ibias vdd ibias 20u
 Xbias ibias vbn vbp vdd 0 bias
+
+* release the loop at time zero
+Vrst rst_src 0 pwl(0 {vdd} 100p 0)
+Rrst rst_src rst 50
 
 * drive the clock at 400 MHz through 50 ohm, high at the start
 Vckp ckp_src 0 pulse(0.4 0 0.2n 100p 100p 1150p 2500p)
@@ -26,14 +37,17 @@ Rvref vref_src vref 50
 
 * connect the receiver path
 Xrx ckp ckn vbp ck_rx vdd 0 clkrx
-Xdl ck_rx dcode0 dcode1 dcode2 dcode3 vbn vbp ck_dl vdd 0 dline
+Xdll ck_rx rst vbn vbp vbn_dl vbp_dl vdd 0 dll
+Xdl ck_rx dcode0 dcode1 dcode2 dcode3 vbn_dl vbp_dl ck_dl vdd 0 dline
 Xsmp din vref ck_dl q1 q2 ckout vdd 0 sampler
 
 * load the wires between blocks
-Xwire_ck_rx ck_rx 0 cparasitic c=8f
+Xwire_ck_rx ck_rx 0 cparasitic c=16f
 Xwire_ck_dl ck_dl 0 cparasitic c=12f
 Xwire_vbn vbn 0 cparasitic c=10f
 Xwire_vbp vbp 0 cparasitic c=10f
+Xwire_vbn_dl vbn_dl 0 cparasitic c=10f
+Xwire_vbp_dl vbp_dl 0 cparasitic c=10f
 
 * reset the test logic at power-on
 Vpor por_b 0 pwl(0 0 0.1n 0 0.15n {vdd})
@@ -42,8 +56,8 @@ Vpor por_b 0 pwl(0 0 0.1n 0 0.15n {vdd})
 Xload1 load1 load1_b ckout q1 por_b vddl 0 sg13g2_dfrbp_1
 Xload2 load2 load2_b ckout q2 por_b vddl 0 sg13g2_dfrbp_1
 
-* start stepping on a falling edge of ckout
-Vstart start 0 pwl(0 0 3n 0 3.05n {vdd})
+* start stepping on a falling edge of ckout after the lock wait
+Vstart start 0 pwl(0 0 3n 0 3.05n {vdd}) td={lock_wait}
 Xckout_b ckout_b ckout vddl 0 sg13g2_inv_1
 Xsync run run_b ckout_b start por_b vddl 0 sg13g2_dfrbp_1
 
@@ -108,7 +122,7 @@ let index = 0
 while index < 3
   let b = bases[index]
   let m = masks[index]
-  let stop = stops[index]
+  let stop = stops[index] + lock_wait
   set base = "$&b"
   set mask = "$&m"
   alterparam base = $base

@@ -1,25 +1,38 @@
 * Receive PRBS7 at 1.2 Gbit/s
 .include cells/ulurx.spice
 .include benches/prbs7_1200.inc
+.include benches/receive_codes.inc
 
 * Operating point
 .param period=1.6666667n
 .param swing=0.4
-.param dcode=7
-.param vcode=16
 .param clock_lead=0
+.param dcode={fast_code}
+.param vcode=16
+
+* Wait for the delay-locked loop
+* rst falls at time zero, and no bit, instant or power before lock_wait is judged.
+* Set it from the dll bench's lock_ns at its slowest corner.
+.param lock_wait=40n
+.csparam lock_wait={lock_wait}
+* The run ends once 128 bits after the lock wait are in at any phase of ckout.
+.csparam run_stop={lock_wait + 112n}
 
 * Name the bit of the sampling instants
 * Each flip-flop's tail must turn on inside this unit interval after the data edge nearest
 * its forwarded clock edge (0 is the bit that edge starts) at every corner. It is the
 * interval of the instants at typical, and a run never searches for it.
-.param interval=2
+.param interval={fast_interval}
 .csparam interval={interval}
 
 * Supplies, macro and loads apart
 Vdd vdd 0 {vdd}
 Vddl vddl 0 {vdd}
 Ibias vdd ibias 20u
+
+* Release the loop at time zero
+Vrst rst_src 0 pwl(0 {vdd} 100p 0)
+Rrst rst_src rst 50
 
 * Edge-aligned data and clock through 50 ohm
 Xdata din_src prbs7_1200
@@ -49,7 +62,7 @@ Rvc2 vc2 vcode2 50
 Rvc3 vc3 vcode3 50
 Rvc4 vc4 vcode4 50
 
-XDUT din ckp ckn ibias dcode0 dcode1 dcode2 dcode3 vcode0 vcode1 vcode2 vcode3 vcode4 q1 q2 ckout vdd 0 ulurx
+XDUT din ckp ckn ibias rst dcode0 dcode1 dcode2 dcode3 vcode0 vcode1 vcode2 vcode3 vcode4 q1 q2 ckout vdd 0 ulurx
 
 * Downstream capture, q1 on ckout falling and q2 on ckout rising
 XCKB ckoutb ckout vddl 0 sg13g2_inv_1
@@ -76,10 +89,11 @@ XLQ2 lq2 lq2b ckout q2 vddl vddl 0 sg13g2_dfrbp_1
 
 .control
 set num_threads=1
-tran 50p 124n
+tran 50p $&run_stop
 set wr_singlescale
 set wr_vecnames
 wrdata receive.txt v(ckout) v(lq1) v(lq2) v(vdd) i(vdd) v(ckp) v(ckn) v(din) v(xdut.vref) v(xdut.xsampler.clk1) v(xdut.xsampler.clk2)
 echo "interval = $&interval" > receive_interval.txt
+echo "lock_s = $&lock_wait" >> receive_interval.txt
 .endc
 .end

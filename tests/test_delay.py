@@ -16,7 +16,8 @@ OUTPUT_RAMP = 40.0
 REGISTER_RAMP = 50.0
 REGISTER_DELAY = 100.0
 SAMPLE = 10.0
-HEADER = "time v(ckp) v(ck_dl) v(vdd) v(xdl.reg0) v(xdl.reg1) v(xdl.reg2) v(xdl.reg3)"
+TAIL_LAG = 120.0
+HEADER = "time v(ckp) v(ck_dl) v(vdd) v(xdl.reg0) v(xdl.reg1) v(xdl.reg2) v(xdl.reg3) v(xsmp.clk1)"
 
 
 def linear(start, step):
@@ -34,23 +35,25 @@ def code_order(skip=(), short=(), ends=3):
 
 
 def line_edges(delays, duty=None, runt=None, swallow=None, skip=(), short=(), stray=None,
-               ends=3):
+               ends=3, approach=()):
     """ck_dl edges (ps, level) and select register changes (ps, value).
 
     High phase n rises after ckp rise n and falls after ckp fall n + 1, each by the delay of
     its code less or plus half its duty error. The register takes the code of a phase
     100 ps after the fall before it, like a register loaded as the tree root falls. A stray
     (code, other) pair gives the first phase of code to the other code, 300 ps late.
+    approach adds phases at code 0 ahead of the others, with these delays, as a loop
+    that is still locking gives them.
     """
     duty = duty or {}
-    order = code_order(skip, short, ends)
-    late = [0.0] * len(order)
+    order = [0] * len(approach) + code_order(skip, short, ends)
+    late = [value - delays[0] for value in approach] + [0.0] * (len(order) - len(approach))
     if stray:
         index = order.index(stray[0])
         order[index] = stray[1]
         late[index] = 300.0
     edges, changes = [], []
-    last_fall = CLOCK_FALL + delays[0] + 0.5 * duty.get(0, 0.0)
+    last_fall = CLOCK_FALL + delays[0] + late[0] + 0.5 * duty.get(0, 0.0)
     edges.append((last_fall, 0))
     swallowed = False
     for index, code in enumerate(order):
@@ -97,12 +100,24 @@ def breakpoints(edges, start, high, ramp, stop):
     return times, values
 
 
-def synthesize(path, delays, drop=None, garble=None, stuck=False, **options):
-    """Write a wrdata-style file of ckp, ck_dl, vdd and the select register."""
+def tail_edges(edges, lag, stop):
+    """The q1 flip-flop's local clock, low for half a period from lag after each ck_dl rise."""
+    result = []
+    for when, level in edges:
+        if level == 1 and when + lag + 0.5 * PERIOD < stop:
+            result += [(when + lag, 0), (when + lag + 0.5 * PERIOD, 1)]
+    return result
+
+
+def synthesize(path, delays, drop=None, garble=None, stuck=False, lock_ps=0.0, tail_lag=TAIL_LAG,
+               **options):
+    """Write a wrdata-style file of ckp, ck_dl, vdd, the select register and the q1 tail,
+    and the lock wait file beside it."""
     edges, changes, stop = line_edges(delays, **options)
     signals = {
         "v(ckp)": breakpoints(clock_edges(stop), SWING, SWING, CLOCK_RAMP, stop),
         "v(ck_dl)": breakpoints([] if stuck else edges, VDD, VDD, OUTPUT_RAMP, stop),
+        "v(xsmp.clk1)": breakpoints(tail_edges(edges, tail_lag, stop), 1, VDD, OUTPUT_RAMP, stop),
     }
     for bit in range(4):
         bit_changes = [(when, (value >> bit) & 1) for when, value in changes]
@@ -125,6 +140,7 @@ def synthesize(path, delays, drop=None, garble=None, stuck=False, **options):
     if garble:
         lines[garble] = lines[garble].rsplit(" ", 1)[0] + " 0.6x"
     path.write_text("\n".join(lines) + "\n")
+    path.with_name(delay.LOCK).write_text(f"lock_s = {lock_ps * 1e-12:.6e}\n")
     return path
 
 
@@ -138,6 +154,11 @@ def assert_delays(found, delays):
         assert found[f"delay_code_{code}_ps"] == pytest.approx(delays[code], abs=1.0)
 
 
+def first_phase_rise(approach):
+    """Rise of the first phase after the approach phases, ps."""
+    return CLOCK_RISE + len(approach) * PERIOD
+
+
 def test_known_delays_are_read_back(tmp_path, capsys):
     delays = linear(600.0, 100.0)
     found = figures(synthesize(tmp_path / "delay.txt", delays), capsys)
@@ -146,6 +167,86 @@ def test_known_delays_are_read_back(tmp_path, capsys):
     assert found["max_step_ps"] == pytest.approx(100.0, abs=1.0)
     assert found["span_ps"] == pytest.approx(1500.0, abs=1.0)
     assert found["duty_error_ps"] == pytest.approx(0.0, abs=1.0)
+    assert found["mean_step_ps"] == pytest.approx(100.0, abs=0.1)
+
+
+@pytest.mark.parametrize("step", [83.5, 167.0])
+def test_mean_step_is_the_span_over_fifteen(tmp_path, capsys, step):
+    delays = linear(700.0, step)
+    delays[7] += 60.0
+    found = figures(synthesize(tmp_path / "delay.txt", delays), capsys)
+    assert found["mean_step_ps"] == pytest.approx(step, abs=0.1)
+    assert found["span_ps"] == pytest.approx(15 * step, abs=1.0)
+
+
+@pytest.mark.parametrize("lag", [60.0, 120.0])
+def test_instant_is_the_q1_tail_turn_on(tmp_path, capsys, lag):
+    delays = linear(600.0, 100.0)
+    found = figures(synthesize(tmp_path / "delay.txt", delays, tail_lag=lag), capsys)
+    for code in delay.CODES:
+        assert found[f"instant_code_{code}_ps"] == pytest.approx(delays[code] + lag, abs=1.0)
+
+
+def test_instant_takes_the_falling_tail_not_the_rising(tmp_path, capsys):
+    # The tail rises half a period after it falls, so a rising crossing would read 1250 ps late.
+    delays = linear(600.0, 100.0)
+    found = figures(synthesize(tmp_path / "delay.txt", delays, tail_lag=TAIL_LAG), capsys)
+    assert found["instant_code_3_ps"] == pytest.approx(delays[3] + TAIL_LAG, abs=1.0)
+    assert found["instant_code_3_ps"] < delays[3] + 0.5 * PERIOD
+
+
+def test_tail_that_never_turns_on_fails(tmp_path, capsys):
+    path = synthesize(tmp_path / "delay.txt", linear(600.0, 100.0), tail_lag=2000.0)
+    assert delay.main(["--waveform", str(path)]) != 0
+    assert "=" not in capsys.readouterr().out
+
+
+# Lock wait
+
+def test_phases_before_the_lock_wait_are_not_measured(tmp_path, capsys):
+    # Code 0 reads 450 ps while the loop locks and 600 ps once it has.
+    approach = [450.0] * 4
+    delays = linear(600.0, 100.0)
+    lock = first_phase_rise(approach) - 100.0
+    found = figures(synthesize(tmp_path / "delay.txt", delays, approach=approach, lock_ps=lock,
+                               ends=1), capsys)
+    assert_delays(found, delays)
+    assert found["span_ps"] == pytest.approx(1500.0, abs=1.0)
+
+
+def test_delay_is_followed_through_a_long_lock(tmp_path, capsys):
+    # The delay at code 0 grows by 1600 ps while the loop locks, more than half a period,
+    # so only following it edge by edge pairs the locked edges with the right ckp edges.
+    approach = [300.0 + 200.0 * cycle for cycle in range(8)]
+    delays = linear(1900.0, 167.0)
+    lock = first_phase_rise(approach) - 100.0
+    found = figures(synthesize(tmp_path / "delay.txt", delays, approach=approach, lock_ps=lock,
+                               ends=1), capsys)
+    assert_delays(found, delays)
+    assert found["instant_code_15_ps"] == pytest.approx(delays[15] + TAIL_LAG, abs=1.0)
+
+
+def test_lock_wait_past_code_0_fails(tmp_path, capsys):
+    path = synthesize(tmp_path / "delay.txt", linear(600.0, 100.0), lock_ps=4 * PERIOD + CLOCK_RISE)
+    assert delay.main(["--waveform", str(path)]) != 0
+    assert "=" not in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("text", ["", "lock_s = \n", "lock_s = soon\n", "lock_ns = 40\n",
+                                  "lock_s = 4e-08\nlock_s = 5e-08\n", "lock_s = -1e-09\n",
+                                  "lock_s = nan\n"])
+def test_bad_lock_file_fails(tmp_path, capsys, text):
+    path = synthesize(tmp_path / "delay.txt", linear(600.0, 100.0))
+    path.with_name(delay.LOCK).write_text(text)
+    assert delay.main(["--waveform", str(path)]) != 0
+    assert "=" not in capsys.readouterr().out
+
+
+def test_missing_lock_file_fails(tmp_path, capsys):
+    path = synthesize(tmp_path / "delay.txt", linear(600.0, 100.0))
+    path.with_name(delay.LOCK).unlink()
+    assert delay.main(["--waveform", str(path)]) != 0
+    assert "=" not in capsys.readouterr().out
 
 
 @pytest.mark.parametrize("large", [2, 12])
@@ -230,7 +331,7 @@ def test_missing_file_fails(tmp_path, capsys):
     assert "=" not in capsys.readouterr().out
 
 
-@pytest.mark.parametrize("drop", ["v(ck_dl)", "v(ckp)", "v(vdd)", "v(xdl.reg2)"])
+@pytest.mark.parametrize("drop", ["v(ck_dl)", "v(ckp)", "v(vdd)", "v(xdl.reg2)", "v(xsmp.clk1)"])
 def test_missing_vector_fails(tmp_path, capsys, drop):
     path = synthesize(tmp_path / "delay.txt", linear(600.0, 100.0), drop=drop)
     assert delay.main(["--waveform", str(path)]) != 0
@@ -276,3 +377,5 @@ def test_deck_writes_what_the_script_reads(tmp_path, capsys):
     found = figures(tmp_path / delay.WAVEFORM, capsys)
     assert_delays(found, linear(800.0, 150.0))
     assert found["span_ps"] == pytest.approx(2250.0, abs=1.0)
+    assert found["mean_step_ps"] == pytest.approx(150.0, abs=0.1)
+    assert found["instant_code_15_ps"] == pytest.approx(3050.0 + 120.0, abs=1.0)

@@ -416,17 +416,21 @@ def sampled(traces, stop):
     return columns
 
 
-def line_stand_in(delays_ps, skew_ps=-4.0, rise_ps=23.0, fall_ps=44.0, skip=None):
-    """Clock path whose select register takes code n - 2 in cycle n, as the counter steps it."""
+def line_stand_in(delays_ps, skew_ps=-4.0, rise_ps=23.0, fall_ps=44.0, skip=None, approach=()):
+    """Clock path whose select register takes code n - 2 in cycle n, as the counter steps it.
+
+    approach adds cycles at code 0 ahead of the others, with these delays, as a loop that
+    is still locking gives them.
+    """
     vdd, period, tail = 1.2, 2.5e-9, 110e-12
     ckp, ck_dl, clk1, clk2, ckout = [], [], [], [], []
     registers = [[] for _ in range(4)]
-    codes = [min(15, max(0, cycle - 2)) for cycle in range(19)]
+    codes = [0] * len(approach) + [min(15, max(0, cycle - 2)) for cycle in range(19)]
     if skip is not None:
         codes = [code if code != skip else skip - 1 for code in codes]
     for cycle, code in enumerate(codes):
         rise, fall = 1.5e-9 + cycle * period, 1.5e-9 + cycle * period + 0.5 * period
-        delay = delays_ps[code] * 1e-12
+        delay = (approach[cycle] if cycle < len(approach) else delays_ps[code]) * 1e-12
         ckp += [(rise, True), (fall, False)]
         ck_dl += [(rise + delay - tail, True), (fall + delay - tail, False)]
         clk1 += [(rise + delay, False), (fall + delay, True)]
@@ -456,6 +460,22 @@ def test_delay_per_code_from_the_stand_in_line():
     assert timing["skew_ps"] == pytest.approx(-4.0, abs=0.05)
     assert timing["ckout_rise_ps"] == pytest.approx(23.0, abs=0.05)
     assert timing["ckout_fall_ps"] == pytest.approx(44.0, abs=0.05)
+
+
+def test_delay_is_followed_through_the_lock_wait():
+    # The delay at code 0 grows by 1400 ps while the loop locks, more than half a period.
+    approach = [600.0 + 200.0 * cycle for cycle in range(8)]
+    delays = [2000.0 + 167.0 * code for code in range(16)]
+    lock = 1.5e-9 + len(approach) * 2.5e-9
+    timing = model_measure.clock_timing(line_stand_in(delays, approach=approach), 1.2, lock)
+    assert timing["delays"] == pytest.approx(delays, abs=0.05)
+    assert timing["skew_ps"] == pytest.approx(-4.0, abs=0.05)
+
+
+def test_lock_wait_past_code_0_fails():
+    delays = [1000.0 + 117.0 * code for code in range(16)]
+    with pytest.raises(MeasureError, match="code 0"):
+        model_measure.clock_timing(line_stand_in(delays), 1.2, 1.5e-9 + 4 * 2.5e-9)
 
 
 def test_delay_run_without_a_code_fails():

@@ -49,14 +49,16 @@ def square(times, high, low, ramp, stop, start_high=True):
 
 def synthesize(tmp_path, flip=None, swap=False, stuck=None, invert=False, supply_ma=1.0,
                tail_ps=None, tail_q2_ps=None, shift_ps=0.0, ckout_ps=0.0, rate=RATE, interval=1,
-               lead_ps=0.0, drop=None, still=None):
+               lead_ps=0.0, drop=None, still=None, lock_ps=0.0, wander=None):
     """Ideal receiver whose flip-flops turn their tails on tail_ps after each clock crossing.
 
     Each flip-flop takes the bit that din holds at its instant. shift_ps moves both
     instants by the same time without telling the named interval, and ckout_ps delays
     ckout and the load flip-flops behind the instants. swap gives q1 the later
     bit of each pair and q2 the earlier one, as a receiver whose flip-flops evaluate on the
-    wrong edges would. still holds one of the columns at its first level.
+    wrong edges would. still holds one of the columns at its first level. wander
+    (until_ps, shift_ps) moves the instants before until_ps, as a loop that is still locking
+    would, and lock_ps is the lock wait that the settings file names.
     """
     ui = unit_interval_ps(rate)
     period = 2 * ui
@@ -85,6 +87,8 @@ def synthesize(tmp_path, flip=None, swap=False, stuck=None, invert=False, supply
     for index, when in enumerate(clock_edges):
         side = index % 2
         instant = when + CLOCK_LAG_PS + (tail_ps if side == 0 else tail_q2_ps) + shift_ps
+        if wander and when < wander[0]:
+            instant += wander[1]
         if instant + period < stop:
             instants[side].append(instant)
     count = min(len(instants[0]), len(instants[1]))
@@ -151,7 +155,7 @@ def synthesize(tmp_path, flip=None, swap=False, stuck=None, invert=False, supply
         handle.write(" ".join(names) + "\n")
         for row in rows:
             handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
-    (tmp_path / receive.SETTINGS).write_text(f"interval = {interval}\n")
+    (tmp_path / receive.SETTINGS).write_text(f"interval = {interval}\nlock_s = {lock_ps * 1e-12:.6e}\n")
     return path
 
 
@@ -247,6 +251,30 @@ def test_leading_clock_names_the_interval_from_the_nearest_data_edge(tmp_path):
     assert result["tail_delay_q1_ps"] == pytest.approx(1.5 * 1250.0 + 585.0 + 1.0 - 100.0, abs=1.0)
 
 
+# Lock wait
+
+@pytest.mark.parametrize("lock_ps, errors", [(40000.0, 0), (0.0, 1)])
+def test_bits_before_the_lock_wait_are_not_judged(tmp_path, lock_ps, errors):
+    # Pair 8 is received about 22 ns into the run, inside a 40 ns lock wait.
+    result = receive.evaluate(synthesize(tmp_path, flip=8, lock_ps=lock_ps), RATE, 8000.0)
+    assert result["errors"] == errors
+
+
+def test_lock_wait_shortens_the_judged_run(tmp_path):
+    early = receive.evaluate(synthesize(tmp_path, lock_ps=0.0), RATE, 8000.0)
+    late = receive.evaluate(synthesize(tmp_path, lock_ps=48000.0), RATE, 8000.0)
+    assert early["bits"] - late["bits"] == pytest.approx(2 * 40000.0 / 2500.0, abs=2)
+    assert late["bits"] >= 128
+
+
+@pytest.mark.parametrize("lock_ps, margin_ps", [(40000.0, 625.0), (8000.0, 625.0 - 400.0)])
+def test_margin_is_taken_after_the_lock_wait(tmp_path, lock_ps, margin_ps):
+    # The instants lie 400 ps late until 30 ns, as a loop that is still locking leaves them.
+    path = synthesize(tmp_path, lock_ps=lock_ps, wander=(30000.0, 400.0))
+    result = receive.evaluate(path, RATE, 8000.0)
+    assert result["margin_ps"] == pytest.approx(margin_ps, abs=1.0)
+
+
 def test_repeated_bit_bounds_lie_where_a_crossing_would_be():
     edges = {3: [3 * 1250e-12 + 51e-12]}
     start, end = receive.interval_bounds(edges, 51e-12, 3, 1250.0)
@@ -272,16 +300,20 @@ def test_missing_clock_or_data_fails_without_figures(tmp_path, capsys, case):
     assert not deckrun.figures(capsys.readouterr().out)
 
 
-@pytest.mark.parametrize("text", ["", "interval = 1.5\n", "interval = 1\ninterval = 2\n",
-                                  "code = 1\n", "interval = one\n"])
-def test_bad_interval_file_fails(tmp_path, capsys, text):
+@pytest.mark.parametrize("text", ["", "interval = 1.5\nlock_s = 0\n",
+                                  "interval = 1\ninterval = 2\nlock_s = 0\n",
+                                  "code = 1\nlock_s = 0\n", "interval = one\nlock_s = 0\n",
+                                  "interval = 1\n", "interval = 1\nlock_s = 4e-8\nlock_s = 5e-8\n",
+                                  "interval = 1\nlock_s = -4e-8\n", "interval = 1\nlock_s = soon\n",
+                                  "interval = 1\nlock_s = inf\n"])
+def test_bad_settings_file_fails(tmp_path, capsys, text):
     path = synthesize(tmp_path)
     (tmp_path / receive.SETTINGS).write_text(text)
     assert receive.main(["--waveform", str(path)]) != 0
     assert not deckrun.figures(capsys.readouterr().out)
 
 
-def test_missing_interval_file_fails(tmp_path, capsys):
+def test_missing_settings_file_fails(tmp_path, capsys):
     path = synthesize(tmp_path)
     (tmp_path / receive.SETTINGS).unlink()
     assert receive.main(["--waveform", str(path)]) != 0
@@ -319,3 +351,64 @@ def test_garbled_waveform_fails(tmp_path, text):
 def test_no_signoff_folder_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert receive.main([]) != 0
+
+
+# Choice of the delay code
+
+def instants(first_ps, step_ps):
+    return [first_ps + step_ps * code for code in range(16)]
+
+
+def test_aligned_code_centres_the_instant():
+    # The middle of interval 2 lies 3126 ps after the clock edge, 12.1 steps above code 0,
+    # nearer than code 5 comes to the middle of interval 1 (63 ps).
+    assert receive.choose_code(instants(1104.0, 167.0), RATE) == (12, 2, pytest.approx(-18.0, abs=0.1))
+    assert receive.choose_code(instants(1104.0, 167.0), RATE, intervals=[1]) == (5, 1, pytest.approx(63.0, abs=0.1))
+
+
+def test_leading_clock_adds_its_lead():
+    assert receive.choose_code(instants(1104.0, 167.0), RATE, 585.0) == (8, 1, pytest.approx(-21.0, abs=0.1))
+
+
+@pytest.mark.parametrize("step_ps, code", [(83.5, 9), (167.0, 12)])
+def test_code_follows_the_step(step_ps, code):
+    assert receive.choose_code(instants(1104.0, step_ps), RATE)[0] == code
+
+
+def test_fast_rate_takes_its_own_interval():
+    code, interval, error = receive.choose_code(instants(1048.0, 111.0), 1200)
+    assert (code, interval) == (2, 1)
+    assert error == pytest.approx(1048.0 + 222.0 - 1.5 * 1e6 / 1200 - 1.0, abs=0.1)
+
+
+@pytest.mark.parametrize("first_ps, interval", [(400.0, 0), (1870.0, 1), (3100.0, 2)])
+def test_interval_is_the_one_whose_middle_a_code_reaches(first_ps, interval):
+    code, found, error = receive.choose_code(instants(first_ps, 30.0), RATE)
+    assert found == interval
+    assert abs(error) <= 15.0
+
+
+def test_lead_beyond_half_an_interval_fails():
+    with pytest.raises(receive.WaveformError):
+        receive.choose_code(instants(1104.0, 167.0), RATE, 625.0)
+
+
+def test_choice_from_a_delay_bench_log(tmp_path, capsys):
+    path = tmp_path / "post.log"
+    lines = [f"delay_code_{code}_ps = {900.0 + 167.0 * code:.2f}" for code in range(16)]
+    lines += [f"instant_code_{code}_ps = {value:.2f}" for code, value in enumerate(instants(1104.0, 167.0))]
+    path.write_text("\n".join(lines) + "\n")
+    assert receive.main(["--choose", str(path), "--lead-ps", "585"]) == 0
+    found = deckrun.figures(capsys.readouterr().out)
+    assert (found["dcode"], found["interval"]) == (8, 1)
+
+
+@pytest.mark.parametrize("drop, extra", [(3, ""), (None, "instant_code_3_ps = 1.0\n"),
+                                         (None, "instant_code_4_ps = soon\n")])
+def test_bad_delay_bench_log_fails(tmp_path, capsys, drop, extra):
+    path = tmp_path / "post.log"
+    lines = [f"instant_code_{code}_ps = {value:.2f}" for code, value in enumerate(instants(1104.0, 167.0))
+             if code != drop]
+    path.write_text("\n".join(lines) + "\n" + extra)
+    assert receive.main(["--choose", str(path)]) != 0
+    assert not deckrun.figures(capsys.readouterr().out)

@@ -34,7 +34,12 @@ MODEL_SHIFT_PS = 10000.0
 SAMPLER_NODES = ("v(din)", "v(xdut.clk1)", "v(xdut.clk2)", "v(q1)", "v(q2)")
 DELAY_NODES = ("v(ckp)", "v(ckn)", "v(ck_dl)", "v(xdut.clk1)", "v(xdut.clk2)", "v(ckout)",
                "v(xdl.reg0)", "v(xdl.reg1)", "v(xdl.reg2)", "v(xdl.reg3)")
-DELAY_STOP = 1.45e-9 + 16 * PERIOD + 5.5e-9
+# Wait for the delay-locked loop before the code steps, in whole clock periods so that
+# each step keeps its place in the cycle. Set it from the dll bench's lock_ns at its
+# slowest corner.
+LOCK_WAIT = 40e-9
+CODE_START = PERIOD * math.ceil(LOCK_WAIT / PERIOD - 1e-9)
+DELAY_STOP = CODE_START + 1.45e-9 + 16 * PERIOD + 5.5e-9
 DIRECTIONS = (True, False)
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -117,6 +122,10 @@ def delay_deck(header, netlist):
         "Ibias vdd ibias 20u",
         "Xbias ibias vbn vbp vdd 0 bias",
         "",
+        "* release the loop at time zero",
+        "Vrst rst_src 0 pwl(0 {vdd} 100p 0)",
+        "Rrst rst_src rst 50",
+        "",
         "* clock at 400 MHz through 50 ohm, high at the start",
         "Vckp ckp_src 0 pulse(0.4 0 0.2n 100p 100p 1150p 2500p)",
         "Vckn ckn_src 0 pulse(0 0.4 0.2n 100p 100p 1150p 2500p)",
@@ -130,24 +139,28 @@ def delay_deck(header, netlist):
         "Rvref vref_src vref 50",
         "",
         "Xrx ckp ckn vbp ck_rx vdd 0 clkrx",
-        "Xdl ck_rx dcode0 dcode1 dcode2 dcode3 vbn vbp ck_dl vdd 0 dline",
+        "Xdll ck_rx rst vbn vbp vbn_dl vbp_dl vdd 0 dll",
+        "Xdl ck_rx dcode0 dcode1 dcode2 dcode3 vbn_dl vbp_dl ck_dl vdd 0 dline",
         "Xdut din vref ck_dl q1 q2 ckout vdd 0 sampler",
         "",
-        "Xwire_ck_rx ck_rx 0 cparasitic c=8f",
+        "Xwire_ck_rx ck_rx 0 cparasitic c=16f",
         "Xwire_ck_dl ck_dl 0 cparasitic c=12f",
         "Xwire_vbn vbn 0 cparasitic c=10f",
         "Xwire_vbp vbp 0 cparasitic c=10f",
+        "Xwire_vbn_dl vbn_dl 0 cparasitic c=10f",
+        "Xwire_vbp_dl vbp_dl 0 cparasitic c=10f",
         "",
-        "* count ckout edges into dcode, one code a cycle as the scan controller steps it",
+        "* count ckout edges into dcode after the lock wait, one code a cycle as the scan",
+        "* controller steps it",
         "* A ripple counter settles within a few gate delays, well before the capture edge.",
-        "Vrst rst 0 pwl(0 0 1n 0 1.1n {vdd})",
-        "Xcount0 dcode0 ckout next0 rst vddl 0 sg13g2_dfrbpq_1",
+        f"Vcount count_b 0 pwl(0 0 1n 0 1.1n {{vdd}}) td={CODE_START * 1e9:.4f}n",
+        "Xcount0 dcode0 ckout next0 count_b vddl 0 sg13g2_dfrbpq_1",
         "Xinv0 next0 dcode0 vddl 0 sg13g2_inv_1",
-        "Xcount1 dcode1 next0 next1 rst vddl 0 sg13g2_dfrbpq_1",
+        "Xcount1 dcode1 next0 next1 count_b vddl 0 sg13g2_dfrbpq_1",
         "Xinv1 next1 dcode1 vddl 0 sg13g2_inv_1",
-        "Xcount2 dcode2 next1 next2 rst vddl 0 sg13g2_dfrbpq_1",
+        "Xcount2 dcode2 next1 next2 count_b vddl 0 sg13g2_dfrbpq_1",
         "Xinv2 next2 dcode2 vddl 0 sg13g2_inv_1",
-        "Xcount3 dcode3 next2 next3 rst vddl 0 sg13g2_dfrbpq_1",
+        "Xcount3 dcode3 next2 next3 count_b vddl 0 sg13g2_dfrbpq_1",
         "Xinv3 next3 dcode3 vddl 0 sg13g2_inv_1",
         "",
         "* start the clock path at the level of the inputs and both registers at code 0",
@@ -520,7 +533,7 @@ def build(folder, header, netlist, vdd, corner, temperature):
     # delay per code and the sampler's clock timing
     start = cpu_seconds()
     columns = run_deck(folder, "delay_table", delay_deck(header, netlist), DELAY_NODES)
-    timing = measure.clock_timing(columns, vdd)
+    timing = measure.clock_timing(columns, vdd, CODE_START)
     log(f"delay {timing['delays'][0]:.1f} to {timing['delays'][-1]:.1f} ps, skew {timing['skew_ps']:.1f} ps "
         f"(spread {timing['skew_spread_ps']:.1f}), ckout {timing['ckout_rise_ps']:.1f} and "
         f"{timing['ckout_fall_ps']:.1f} ps")

@@ -227,8 +227,11 @@ def first_after(edges, start, window):
     return found[0]
 
 
-def clock_timing(columns, vdd):
-    """Delay per code (ps, ckp crossing to the q1 tail turn-on) and the sampler's timing."""
+def clock_timing(columns, vdd, lock=0.0):
+    """Delay per code (ps, ckp crossing to the q1 tail turn-on) and the sampler's timing.
+
+    Only phases that rise after the lock wait (s) are measured.
+    """
     time = columns["time"]
     half = 0.5 * vdd
     clock_rises = difference_crossings(time, columns["v(ckp)"], columns["v(ckn)"], True)
@@ -247,14 +250,14 @@ def clock_timing(columns, vdd):
     phases = delay_line.high_phases(rises, falls)
     bits = [columns[f"v(xdl.reg{bit})"] for bit in range(4)]
     try:
-        chosen = delay_line.measured_phases(phases, delay_line.held_values(time, bits, half))
+        chosen = delay_line.measured_phases(phases, delay_line.held_values(time, bits, half), lock)
+
+        # The first ck_dl edge answers the first ckp edge, and each later delay is paired
+        # with the ckp edge that keeps it nearest the one before, through the lock wait too.
+        previous = delay_line.followed_delay(rises, clock_rises, chosen[0][0], period)
+        previous_fall = delay_line.followed_delay(falls, clock_falls, chosen[0][1], period)
     except WaveformError as error:
         raise MeasureError(str(error)) from None
-
-    # The first ck_dl edge answers the first ckp edge, and each later delay is paired
-    # with the ckp edge that keeps it nearest the one before.
-    previous = rises[0] - clock_rises[0]
-    previous_fall = falls[0] - clock_falls[0]
     delays, skews, ckout_rises, ckout_falls = [], [], [], []
     for rise, fall in chosen:
         turn_on1 = first_after(clk1, rise, 0.3e-9)

@@ -3,6 +3,7 @@
 import argparse
 import math
 from pathlib import Path
+import re
 import sys
 
 from ulurx.stimulus import EDGE_PS, SKEW_PS, STREAMS, prbs7, unit_interval_ps
@@ -92,27 +93,33 @@ def average_power_mw(columns, start_s, stop_s):
     return energy / (stop_s - start_s) * 1e3
 
 
-def read_interval(path):
-    """Unit interval of the sampling instants that the deck names, from its settings file."""
+def read_settings(path):
+    """Named unit interval and lock wait (s) of the run, from the deck's settings file."""
     if not path.is_file():
-        raise WaveformError(f"no interval file {path}")
-    found = []
+        raise WaveformError(f"no settings file {path}")
+    found = {"interval": [], "lock_s": []}
     for line in path.read_text().splitlines():
         fields = line.replace("=", " ").split()
         if not fields:
             continue
-        if len(fields) != 2 or fields[0] != "interval":
+        if len(fields) != 2 or fields[0] not in found:
             raise WaveformError(f"{path}: unreadable line {line!r}")
         try:
             value = float(fields[1])
         except ValueError:
             raise WaveformError(f"{path}: unreadable line {line!r}") from None
-        if value != int(value):
-            raise WaveformError(f"{path}: interval {value} is not a whole number")
-        found.append(int(value))
-    if len(found) != 1:
-        raise WaveformError(f"{path} names {len(found)} intervals, not one")
-    return found[0]
+        if not math.isfinite(value):
+            raise WaveformError(f"{path}: {fields[0]} is not finite")
+        found[fields[0]].append(value)
+    for name, values in found.items():
+        if len(values) != 1:
+            raise WaveformError(f"{path} names {len(values)} values of {name}, not one")
+    interval, lock = found["interval"][0], found["lock_s"][0]
+    if interval != int(interval):
+        raise WaveformError(f"{path}: interval {interval} is not a whole number")
+    if lock < 0:
+        raise WaveformError(f"{path}: lock wait {lock} is negative")
+    return int(interval), lock
 
 
 def data_edges(columns, sent, ui_ps):
@@ -223,13 +230,59 @@ def margins(columns, rate_mbps, sent, interval, skip_ps):
     return result
 
 
+def read_instants(path):
+    """q1 tail turn-on after ckp (ps) at every code, from a delay bench's printed figures."""
+    path = Path(path)
+    if not path.is_file():
+        raise WaveformError(f"no delay bench output {path}")
+    found = {}
+    for line in path.read_text().splitlines():
+        match = re.fullmatch(r"\s*instant_code_([0-9]+)_ps\s*=\s*(\S+)\s*", line)
+        if not match:
+            continue
+        code = int(match[1])
+        try:
+            value = float(match[2])
+        except ValueError:
+            raise WaveformError(f"{path}: unreadable line {line!r}") from None
+        if code in found or not math.isfinite(value):
+            raise WaveformError(f"{path}: unreadable or repeated instant of code {code}")
+        found[code] = value
+    if sorted(found) != list(range(16)):
+        raise WaveformError(f"{path} gives instants for codes {sorted(found)}, not 0 to 15")
+    return [found[code] for code in range(16)]
+
+
+def choose_code(instants_ps, rate_mbps, lead_ps=0.0, intervals=range(4)):
+    """(code, interval, error ps) that puts the tail turn-on nearest the middle of a bit.
+
+    The middle of the named bit lies (interval + 1/2) unit intervals after the data edge
+    that the forwarded clock edge is nearest, and the clock edge lies lead_ps ahead of
+    that data edge. Data edges cross SKEW_PS after the clock edges of an aligned run.
+    """
+    ui_ps = unit_interval_ps(rate_mbps)
+    if not 0 <= lead_ps < 0.5 * ui_ps - CLOCK_EDGE_GUARD_PS:
+        raise WaveformError(f"a clock lead of {lead_ps:.0f} ps does not name one nearest data edge")
+    best = None
+    for interval in intervals:
+        target = (interval + 0.5) * ui_ps + lead_ps + SKEW_PS
+        for code, instant in enumerate(instants_ps):
+            error = instant - target
+            if best is None or abs(error) < abs(best[2]):
+                best = (code, interval, error)
+    return best
+
+
 def evaluate(path, rate_mbps, skip_ps, interval_path=None):
+    """Figures of a run, judged from the later of skip_ps and the deck's lock wait."""
     path = Path(path)
     columns = read_waveform(path, COLUMNS + CLOCK + TAILS + DATA)
     sent = prbs7(STREAMS[rate_mbps])
+    interval, lock = read_settings(Path(interval_path) if interval_path else path.with_name(SETTINGS))
+    skip_ps = max(skip_ps, lock * 1e12)
+    log(f"judging from {skip_ps / 1e3:.2f} ns, interval {interval}")
     pairs = received_bits(columns, skip_ps)
     latency, errors, bits = count_errors(pairs, rate_mbps, sent)
-    interval = read_interval(Path(interval_path) if interval_path else path.with_name(SETTINGS))
     margin = margins(columns, rate_mbps, sent, interval, skip_ps)
 
     # Average power over whole clock periods after start-up
@@ -246,10 +299,25 @@ def evaluate(path, rate_mbps, skip_ps, interval_path=None):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Count bit errors of a receive run.")
     parser.add_argument("--rate", type=int, choices=sorted(STREAMS), default=800, help="Mbit/s")
-    parser.add_argument("--skip-ns", type=float, default=8.0, help="start-up time left out")
+    parser.add_argument("--skip-ns", type=float, default=8.0,
+                        help="start-up time left out when the deck's lock wait is shorter")
     parser.add_argument("--waveform", help="wrdata file (default: $SIGNOFF_DIR/receive.txt)")
-    parser.add_argument("--interval", help=f"interval file (default: {SETTINGS} beside the waveform)")
+    parser.add_argument("--interval", help=f"settings file (default: {SETTINGS} beside the waveform)")
+    parser.add_argument("--choose", metavar="POST_LOG",
+                        help="choose the code and interval from a delay bench's printed figures")
+    parser.add_argument("--lead-ps", type=float, default=0.0, help="clock lead for --choose")
     args = parser.parse_args(argv)
+
+    if args.choose:
+        try:
+            code, interval, error = choose_code(read_instants(args.choose), args.rate, args.lead_ps)
+        except WaveformError as error:
+            print(f"receive: {error}", file=sys.stderr)
+            return 1
+        print(f"dcode = {code}")
+        print(f"interval = {interval}")
+        print(f"centring_error_ps = {error:.1f}")
+        return 0
 
     try:
         result = evaluate(run_file(args.waveform, WAVEFORM), args.rate, args.skip_ns * 1e3,

@@ -13,7 +13,9 @@ EDGE_PS = 100
 SKEW_PS = 1.0
 
 # Rate in Mbit/s and bits sent
-STREAMS = {800: 176, 1200: 176}
+# The stream outlasts the receive runs, the loop's lock wait and 128 judged bits, with
+# room for a lock wait of up to about 120 ns at 800 Mbit/s.
+STREAMS = {800: 256, 1200: 256}
 
 
 def prbs7(count, seed=SEED):

@@ -2,7 +2,9 @@
 * Written by tests/cases/delay_codes.py. ck_dl follows ckp by 800 + 150 k ps at code k,
 * so code 15 lags by 3050 ps, more than a period. The select register takes Gray(k)
 * 100 ps after the fall before the first high phase of code k, and codes 1 to 14 hold
-* for one or two phases in turn, as dcode steps of 1.5 periods leave them.
+* for one or two phases in turn, as dcode steps of 1.5 periods leave them. The q1 tail
+* turns on 120 ps after each ck_dl rise, and the lock wait is one period.
+.param code_start=2.5n
 Vdd vdd 0 1.2
 Vckp ckp 0 pulse(0.4 0 0.2n 100p 100p 1150p 2500p)
 Vck_dl ck_dl 0 pwl(
@@ -42,4 +44,21 @@ Vreg3 reg3 vss pwl(
 + 47.850n 1.2 52.950n 1.2 53.000n 1.2 55.600n 1.2 55.650n 1.2 60.750n 1.2 60.800n 1.2 70.000n 1.2)
 .ends select
 Xdl 0 select
+.subckt stand_in_sampler vss
+Vclk1 clk1 vss pwl(
++ 0.000n 1.2 2.400n 1.2 2.440n 0 3.650n 0 3.690n 1.2 4.900n 1.2 4.940n 0 6.150n 0
++ 6.190n 1.2 7.550n 1.2 7.590n 0 8.800n 0 8.840n 1.2 10.200n 1.2 10.240n 0 11.450n 0
++ 11.490n 1.2 12.700n 1.2 12.740n 0 13.950n 0 13.990n 1.2 15.350n 1.2 15.390n 0 16.600n 0
++ 16.640n 1.2 18.000n 1.2 18.040n 0 19.250n 0 19.290n 1.2 20.500n 1.2 20.540n 0 21.750n 0
++ 21.790n 1.2 23.150n 1.2 23.190n 0 24.400n 0 24.440n 1.2 25.800n 1.2 25.840n 0 27.050n 0
++ 27.090n 1.2 28.300n 1.2 28.340n 0 29.550n 0 29.590n 1.2 30.950n 1.2 30.990n 0 32.200n 0
++ 32.240n 1.2 33.600n 1.2 33.640n 0 34.850n 0 34.890n 1.2 36.100n 1.2 36.140n 0 37.350n 0
++ 37.390n 1.2 38.750n 1.2 38.790n 0 40.000n 0 40.040n 1.2 41.400n 1.2 41.440n 0 42.650n 0
++ 42.690n 1.2 43.900n 1.2 43.940n 0 45.150n 0 45.190n 1.2 46.550n 1.2 46.590n 0 47.800n 0
++ 47.840n 1.2 49.200n 1.2 49.240n 0 50.450n 0 50.490n 1.2 51.700n 1.2 51.740n 0 52.950n 0
++ 52.990n 1.2 54.350n 1.2 54.390n 0 55.600n 0 55.640n 1.2 57.000n 1.2 57.040n 0 58.250n 0
++ 58.290n 1.2 59.500n 1.2 59.540n 0 60.750n 0 60.790n 1.2 62.150n 1.2 62.190n 0 63.400n 0
++ 63.440n 1.2 64.650n 1.2 64.690n 0 65.900n 0 65.940n 1.2 70.000n 1.2)
+.ends stand_in_sampler
+Xsmp 0 stand_in_sampler
 .end

@@ -8,6 +8,8 @@ CLOCK_RISE = 1.5
 RAMP = 0.04
 REGISTER_RAMP = 0.05
 REGISTER_DELAY = 0.1
+TAIL_LAG = 0.12
+LOCK_WAIT = 2.5
 STOP = 70.0
 
 # High phases of each code, in the pattern that dcode steps of 1.5 periods leave
@@ -44,6 +46,15 @@ def main():
                   (fall - RAMP / 2, 1.2), (fall + RAMP / 2, 0.0)]
     edges.append((STOP, 0.0))
 
+    # q1 tail, low for half a period from each ck_dl rise plus its lag
+    tail = [(0.0, 1.2)]
+    for index, code in enumerate(order):
+        fall = CLOCK_RISE + index * PERIOD + delay(code) + TAIL_LAG
+        if fall + 0.5 * PERIOD + RAMP < STOP:
+            tail += [(fall - RAMP / 2, 1.2), (fall + RAMP / 2, 0.0),
+                     (fall + 0.5 * PERIOD - RAMP / 2, 0.0), (fall + 0.5 * PERIOD + RAMP / 2, 1.2)]
+    tail.append((STOP, 1.2))
+
     # One source a register bit
     bits = []
     for bit in range(4):
@@ -59,7 +70,9 @@ def main():
         "* Written by tests/cases/delay_codes.py. ck_dl follows ckp by 800 + 150 k ps at code k,",
         "* so code 15 lags by 3050 ps, more than a period. The select register takes Gray(k)",
         "* 100 ps after the fall before the first high phase of code k, and codes 1 to 14 hold",
-        "* for one or two phases in turn, as dcode steps of 1.5 periods leave them.",
+        "* for one or two phases in turn, as dcode steps of 1.5 periods leave them. The q1 tail",
+        "* turns on 120 ps after each ck_dl rise, and the lock wait is one period.",
+        f".param code_start={LOCK_WAIT}n",
         "Vdd vdd 0 1.2",
         "Vckp ckp 0 pulse(0.4 0 0.2n 100p 100p 1150p 2500p)",
         f"Vck_dl ck_dl 0 pwl(\n{pwl(edges)})",
@@ -67,6 +80,10 @@ def main():
         *bits,
         ".ends select",
         "Xdl 0 select",
+        ".subckt stand_in_sampler vss",
+        f"Vclk1 clk1 vss pwl(\n{pwl(tail)})",
+        ".ends stand_in_sampler",
+        "Xsmp 0 stand_in_sampler",
         ".end",
         "",
     ])

@@ -3,7 +3,7 @@
 * 15 then gives the shortest pulse, the shortest setup and the shortest hold:
 * min_pulse_ps = 1050, dcode_hold_ps = 1850, and dcode_setup_ps = -10, since the capture
 * after tap 15 comes 1190 ps after its ckout edge.
-.param vdd=1.2 base=0 mask=1
+.param vdd=1.2 base=0 mask=1 lock_wait=0
 .param period=2.5n sample=400p capture=500p clock_to_q=150p
 .param launch0=900p launch1=940p launch2=980p launch3=1020p
 

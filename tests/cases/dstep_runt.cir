@@ -2,7 +2,7 @@
 * As dstep_steps.cir, with a 250 ps runt on ck_dl at base 0, 300 ps after ck_dl falls in
 * cycle 4. ckout and the capture clock do not carry it:
 * min_pulse_ps = 250, dcode_setup_ps = 150, dcode_hold_ps = 1910.
-.param vdd=1.2 base=0 mask=1
+.param vdd=1.2 base=0 mask=1 lock_wait=0
 .param period=2.5n sample=400p capture=500p clock_to_q=150p
 .param launch0=900p launch1=940p launch2=980p launch3=1020p
 

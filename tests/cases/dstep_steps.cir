@@ -8,7 +8,7 @@
 * Step 7 to 8 is the widest (140 ps) and moves bit 3, the latest:
 * min_pulse_ps = 1110, dcode_hold_ps = 1910, and dcode_setup_ps = 150, since every capture
 * comes 1350 ps after its ckout edge and the contract takes 1200.
-.param vdd=1.2 base=0 mask=1
+.param vdd=1.2 base=0 mask=1 lock_wait=0
 .param period=2.5n sample=400p capture=500p clock_to_q=150p
 .param launch0=900p launch1=940p launch2=980p launch3=1020p
 

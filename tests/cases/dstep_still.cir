@@ -1,7 +1,7 @@
 * Delay line code step measures, no code steps
 * As dstep_steps.cir, with dcode, the capture register and the tap held at base while run
 * is high.
-.param vdd=1.2 base=0 mask=1
+.param vdd=1.2 base=0 mask=1 lock_wait=0
 .param period=2.5n sample=400p capture=500p clock_to_q=150p
 .param launch0=900p launch1=940p launch2=980p launch3=1020p
 

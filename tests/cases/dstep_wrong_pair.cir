@@ -1,7 +1,7 @@
 * Delay line code step measures, upper bits do not step
 * As dstep_steps.cir, with bits 2 and 3 of dcode held at base, so base 7 steps to 4
 * rather than 8. The capture register and the taps follow the pins.
-.param vdd=1.2 base=0 mask=1
+.param vdd=1.2 base=0 mask=1 lock_wait=0
 .param period=2.5n sample=400p capture=500p clock_to_q=150p
 .param launch0=900p launch1=940p launch2=980p launch3=1020p
 

@@ -2,7 +2,7 @@
 * The tails of both stand-in flip-flops turn on 1876 ps after their clock crossings, in the
 * middle of the unit interval after the bit that each clock edge starts. ckout is clk1
 * inverted and the load flip-flops hold 0.
-.param vdd=1.2 interval=1
+.param vdd=1.2 interval=1 lock_wait=10n
 .include prbs7_800.inc
 
 Vdd vdd 0 1.2
