@@ -231,3 +231,24 @@ Errors in the timing script
 
 Input noise at the latch's balance point
    The first ``.noise`` estimate of the sampler used the operating point with din equal to vref and the tail on. The latch then sits at its balance with r and s at 0.53 V, which leaves the input pair with 30 mV across it in triode, and the estimate read 7 mV rms. Holding r and s at 0.2 V through noiseless senses, as they are while the pair integrates, gives 1.2 mV rms at tt.
+
+Benches with the delay-locked loop
+----------------------------------
+
+Lock wait
+   Every bench that contains dline also contains the loop, which holds vbn_dl and vbp_dl at its start level while rst is high. Each such bench drives rst from vdd to 0 V at time zero, through 50 ohm with a 100 ps edge, and judges nothing before its lock wait. The lock wait is the parameter ``lock_wait`` near the top of ``benches/prbs.sp``, ``prbs_fast.sp``, ``delay.sp`` and ``dstep.sp``, and ``LOCK_WAIT`` at the top of ``ulurx/model_bench.py`` for the model's delay deck. It is 40 ns, the plan's lock time for a loop gain of about 0.4 (15 cycles). Set it from the ``dll`` bench's lock_ns at its slowest corner, with a few cycles to spare. The ``delay`` bench and the model's delay deck round it up to whole clock periods, so that every code change keeps its place in the clock cycle. The receive benches write it beside their waveform together with the named interval, and ``ulurx/receive.py`` counts bits, instants and power only after it. The ``delay`` bench writes it to ``delay_lock.txt``, and ``ulurx/delay.py`` measures only high phases of ck_dl that rise after it. A settings or lock file that is missing, repeated or unreadable fails the run.
+
+Pairing through the lock
+   The delay measure paired the first ck_dl edge with the first ckp edge and then jumped straight to the last phase at code 0. While the loop locks the delay at code 0 moves, and once it has moved by more than half a period the jump pairs the locked edge with the wrong ckp edge. ``ulurx/delay.py`` now follows every ck_dl edge through the lock wait, each from the delay of the one before, and the model's delay table does the same. A synthetic line whose delay at code 0 grows by 1600 ps during the lock reads its locked delays within 1 ps, where the jump paired the first locked edge with the next ckp edge and the run failed.
+
+Receive codes
+   The loop makes every step T/15 (167 ps at 800 Mbit/s and 111 ps at 1.2 Gbit/s), so the codes of the open-loop line (7 edge-aligned and 12 with the clock 585 ps ahead) no longer centre the instants. The codes and named intervals of the three receive runs are one line each in ``benches/receive_codes.inc``. To choose them:
+
+   1. Run ``signoff sim signoff/ulurx.toml delay --corner tt``. Its post script prints ``instant_code_K_ps``, the time from the ckp crossing to the q1 flip-flop's tail turn-on (clk1 falling through vdd/2) at code K after lock, and ``mean_step_ps``.
+   2. The middle of named interval n lies (n + 1/2) x UI + lead + 1 ps after the forwarded clock crossing, where the lead is 0 or 585 ps and the 1 ps is the offset of the data edges in the stimulus.
+   3. Take the code and interval whose instant lies nearest that middle. At 1.2 Gbit/s first scale each instant to the faster clock: instant(K) less (K + 1) x mean step x (1 - 800/1200), since tap K is the output of cell K + 1 and the fixed part does not follow the rate.
+
+   ``python3 -m ulurx.receive --choose build/signoff/ulurx.sim.delay/spec/delay/tt/post.log --lead-ps 585`` (with ``--rate 1200`` for ``prbs_fast``) does this and prints ``dcode``, ``interval`` and ``centring_error_ps``. The q2 flip-flop turns its tail on half a period later within 20 ps, so one code centres both. The include holds the codes for the fixed part of the first receiver (937 ps at typical, so 1104 ps at code 0): 12 in interval 2 edge-aligned (18 ps early), 8 in interval 1 with the clock 585 ps ahead (21 ps early), and 2 in interval 1 at 1.2 Gbit/s (19 ps late). They must be chosen again once the loop and the faster clock path are in.
+
+Drift bench
+   The ``drift`` command bench runs ``benches/delay.sp`` on the sign-off's header and netlist at typical process and temperature, once at 1.08 V and once at 1.32 V, and reads each run with ``ulurx/delay.py``. ``instant_ps_per_mv`` is the change of the q1 tail turn-on after ckp at the edge-aligned receive code (``aligned_code`` of ``benches/receive_codes.inc``) over the 240 mV, and ``step_change_pct`` is the mean step at 1.08 V against the one at 1.32 V. Both are magnitudes. Rows of the project's own hold them to 1.0 ps/mV and 3 % at tt only, because the locked corners pair their own supplies with process and temperature.

@@ -393,22 +393,50 @@ def test_lead_beyond_half_an_interval_fails():
         receive.choose_code(instants(1104.0, 167.0), RATE, 625.0)
 
 
+def bench_log(path, first_ps=1104.0, step_ps=167.0, drop=None, extra=""):
+    lines = [f"delay_code_{code}_ps = {900.0 + step_ps * code:.2f}" for code in range(16)]
+    lines += [f"instant_code_{code}_ps = {value:.2f}" for code, value in enumerate(instants(first_ps, step_ps))
+              if code != drop]
+    lines.append(f"mean_step_ps = {step_ps:.2f}")
+    path.write_text("\n".join(lines) + "\n" + extra)
+    return path
+
+
 def test_choice_from_a_delay_bench_log(tmp_path, capsys):
-    path = tmp_path / "post.log"
-    lines = [f"delay_code_{code}_ps = {900.0 + 167.0 * code:.2f}" for code in range(16)]
-    lines += [f"instant_code_{code}_ps = {value:.2f}" for code, value in enumerate(instants(1104.0, 167.0))]
-    path.write_text("\n".join(lines) + "\n")
+    path = bench_log(tmp_path / "post.log")
     assert receive.main(["--choose", str(path), "--lead-ps", "585"]) == 0
     found = deckrun.figures(capsys.readouterr().out)
     assert (found["dcode"], found["interval"]) == (8, 1)
+    assert found["centring_error_ps"] == pytest.approx(-21.0, abs=0.1)
+
+
+def test_faster_rate_scales_the_step_and_keeps_the_fixed_part():
+    # 937 ps fixed and 167 ps a step at 800 Mbit/s give 111.3 ps a step at 1.2 Gbit/s.
+    scaled = receive.rescale(instants(1104.0, 167.0), 167.0, 1200)
+    assert scaled[0] == pytest.approx(937.0 + 167.0 * 2 / 3, abs=0.01)
+    assert scaled[15] == pytest.approx(937.0 + 16 * 167.0 * 2 / 3, abs=0.01)
+    assert receive.rescale(instants(1104.0, 167.0), 167.0, 800) == instants(1104.0, 167.0)
+
+
+def test_delay_bench_log_without_a_step_fails(tmp_path, capsys):
+    path = bench_log(tmp_path / "post.log")
+    path.write_text("\n".join(line for line in path.read_text().splitlines()
+                              if not line.startswith("mean_step_ps")) + "\n")
+    assert receive.main(["--choose", str(path), "--rate", "1200"]) != 0
+    assert not deckrun.figures(capsys.readouterr().out)
+
+
+def test_choice_at_the_faster_rate(tmp_path, capsys):
+    path = bench_log(tmp_path / "post.log")
+    assert receive.main(["--choose", str(path), "--rate", "1200"]) == 0
+    found = deckrun.figures(capsys.readouterr().out)
+    assert (found["dcode"], found["interval"]) == (2, 1)
 
 
 @pytest.mark.parametrize("drop, extra", [(3, ""), (None, "instant_code_3_ps = 1.0\n"),
-                                         (None, "instant_code_4_ps = soon\n")])
+                                         (None, "instant_code_4_ps = soon\n"),
+                                         (None, "mean_step_ps = 160.0\n")])
 def test_bad_delay_bench_log_fails(tmp_path, capsys, drop, extra):
-    path = tmp_path / "post.log"
-    lines = [f"instant_code_{code}_ps = {value:.2f}" for code, value in enumerate(instants(1104.0, 167.0))
-             if code != drop]
-    path.write_text("\n".join(lines) + "\n" + extra)
+    path = bench_log(tmp_path / "post.log", drop=drop, extra=extra)
     assert receive.main(["--choose", str(path)]) != 0
     assert not deckrun.figures(capsys.readouterr().out)

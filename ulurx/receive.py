@@ -231,26 +231,44 @@ def margins(columns, rate_mbps, sent, interval, skip_ps):
 
 
 def read_instants(path):
-    """q1 tail turn-on after ckp (ps) at every code, from a delay bench's printed figures."""
+    """q1 tail turn-on after ckp (ps) at every code and the mean step, from a delay bench's
+    printed figures."""
     path = Path(path)
     if not path.is_file():
         raise WaveformError(f"no delay bench output {path}")
-    found = {}
+    found, steps = {}, []
     for line in path.read_text().splitlines():
-        match = re.fullmatch(r"\s*instant_code_([0-9]+)_ps\s*=\s*(\S+)\s*", line)
+        match = re.fullmatch(r"\s*(instant_code_([0-9]+)_ps|mean_step_ps)\s*=\s*(\S+)\s*", line)
         if not match:
             continue
-        code = int(match[1])
         try:
-            value = float(match[2])
+            value = float(match[3])
         except ValueError:
             raise WaveformError(f"{path}: unreadable line {line!r}") from None
-        if code in found or not math.isfinite(value):
-            raise WaveformError(f"{path}: unreadable or repeated instant of code {code}")
+        if not math.isfinite(value):
+            raise WaveformError(f"{path}: unreadable line {line!r}")
+        if match[2] is None:
+            steps.append(value)
+            continue
+        code = int(match[2])
+        if code in found:
+            raise WaveformError(f"{path}: repeated instant of code {code}")
         found[code] = value
     if sorted(found) != list(range(16)):
         raise WaveformError(f"{path} gives instants for codes {sorted(found)}, not 0 to 15")
-    return [found[code] for code in range(16)]
+    if len(steps) != 1 or steps[0] <= 0:
+        raise WaveformError(f"{path} gives no single positive mean step")
+    return [found[code] for code in range(16)], steps[0]
+
+
+def rescale(instants_ps, step_ps, rate_mbps, bench_mbps=800):
+    """Instants at another rate, whose locked step scales with the period.
+
+    Tap k is the output of cell k + 1, so the instant at code k holds k + 1 steps and a
+    fixed part that does not follow the rate.
+    """
+    change = step_ps * (bench_mbps / rate_mbps - 1)
+    return [instant + (code + 1) * change for code, instant in enumerate(instants_ps)]
 
 
 def choose_code(instants_ps, rate_mbps, lead_ps=0.0, intervals=range(4)):
@@ -310,7 +328,8 @@ def main(argv=None):
 
     if args.choose:
         try:
-            code, interval, error = choose_code(read_instants(args.choose), args.rate, args.lead_ps)
+            instants, step = read_instants(args.choose)
+            code, interval, error = choose_code(rescale(instants, step, args.rate), args.rate, args.lead_ps)
         except WaveformError as error:
             print(f"receive: {error}", file=sys.stderr)
             return 1
