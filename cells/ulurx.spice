@@ -22,7 +22,7 @@ XW_CKRX ck_rx vss cparasitic c=16f
 XW_CKDL ck_dl vss cparasitic c=12f
 XW_VBN vbn vss cparasitic c=10f
 XW_VBP vbp vss cparasitic c=10f
-XW_VBNDL vbn_dl vss cparasitic c=10f
-XW_VBPDL vbp_dl vss cparasitic c=10f
+XW_VBNDL vbn_dl vss cparasitic c=10f ; loop to the sources of dline, beside it like vbn
+XW_VBPDL vbp_dl vss cparasitic c=10f ; replica-bias leg to dline, the same run
 XW_DIN din vss cparasitic c=15f
 .ends ulurx

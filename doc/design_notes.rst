@@ -252,3 +252,44 @@ Receive codes
 
 Drift bench
    The ``drift`` command bench runs ``benches/delay.sp`` on the sign-off's header and netlist at typical process and temperature, once at 1.08 V and once at 1.32 V, and reads each run with ``ulurx/delay.py``. ``instant_ps_per_mv`` is the change of the q1 tail turn-on after ckp at the edge-aligned receive code (``aligned_code`` of ``benches/receive_codes.inc``) over the 240 mV, and ``step_change_pct`` is the mean step at 1.08 V against the one at 1.32 V. Both are magnitudes. Rows of the project's own hold them to 1.0 ps/mV and 3 % at tt only, because the locked corners pair their own supplies with process and temperature.
+
+Simulation cost of the lock wait
+   The lock wait lengthens every run that contains dline. Each bench below was run once at typical with the loop's leaf standing in as two resistors from the bias cell's gates, one thread a run and two runs at a time on a machine shared with other runs, so the replica line that the loop adds (about a fifth more toggling devices) is not in these times. The earlier figures are from the clean-clone run of f652d76, eight runs on eight cores.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench
+        - Run
+        - CPU minutes at tt
+        - Before the loop
+      * - ``prbs``, edge-aligned
+        - 210 ns (40 ns lock wait and 170 ns judged)
+        - 11.0
+        - 180 ns, 11.2 at fast
+      * - ``prbs``, clock 585 ps ahead
+        - 210 ns
+        - 10.3
+        - 180 ns, 10.6 at fast
+      * - ``prbs_fast``
+        - 152 ns
+        - 9.9
+        - 124 ns, 7.6
+      * - ``delay``
+        - 110 ns
+        - 4.3
+        - 70 ns, 3.2 in the longest run
+      * - ``dstep``
+        - three runs of 54 to 58 ns
+        - 12.0
+        - three runs of 14 to 18 ns, 4.2 in the longest run
+      * - ``drift``
+        - two ``delay`` runs at 1.08 and 1.32 V
+        - 8.9
+        - new
+      * - ``model``
+        - delay deck 87 ns (4.3 CPU minutes of the total)
+        - 9.6
+        - 7.8
+
+   The receive runs now judge 168 ns after the lock wait instead of 172 ns after 8 ns of start-up, which still leaves 128 bits at the worst phase of ckout (130 at typical in ``prbs_fast``, 132 in ``prbs`` with 170 ns). The ``dstep`` bench costs the most, because each of its three code pairs is a run of its own and locks again. Run in one transient, with the code pairs in turn after one lock (run held low while the base moves, each pair judged in its own window), it would save two lock waits a corner, about two thirds of its added time. Its synthetic cases would then need three windows each, and that is not done yet. A lock wait set from the real loop's lock_ns rather than the 40 ns of the plan is the larger lever on every bench.
