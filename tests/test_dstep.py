@@ -15,6 +15,7 @@ DECK = "benches/dstep.sp"
     ("dstep_steps.cir", 1110.0, 150.0, 1910.0),
     ("dstep_runt.cir", 250.0, 150.0, 1910.0),
     ("dstep_last.cir", 1050.0, -10.0, 1850.0),
+    ("dstep_locked.cir", 1110.0, 150.0, 1910.0),
 ])
 def test_known_steps(case, pulse_ps, setup_ps, hold_ps, tmp_path):
     result = deckrun.run(DECK, case, tmp_path)
@@ -42,3 +43,10 @@ def test_short_run_fails(tmp_path):
     assert not result.figures
     assert any(line.startswith("error: the run at base 0 ends at") for line in result.errors), \
         result.output
+
+
+def test_run_that_ignores_the_lock_wait_fails(tmp_path):
+    result = deckrun.run(DECK, "dstep_locked.cir", tmp_path,
+                         [("let stop = stops[index] + lock_wait", "let stop = stops[index]")])
+    assert result.returncode != 0
+    assert not result.figures
