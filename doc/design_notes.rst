@@ -264,12 +264,12 @@ Simulation cost of the lock wait
         - CPU minutes at tt
         - Before the loop
       * - ``prbs``, edge-aligned
-        - 210 ns (40 ns lock wait and 170 ns judged)
-        - 11.0
+        - 208 ns (40 ns lock wait and 168 ns judged)
+        - 11.0 to 11.2
         - 180 ns, 11.2 at fast
       * - ``prbs``, clock 585 ps ahead
-        - 210 ns
-        - 10.3
+        - 208 ns
+        - 10.3 to 10.9
         - 180 ns, 10.6 at fast
       * - ``prbs_fast``
         - 152 ns
@@ -292,4 +292,4 @@ Simulation cost of the lock wait
         - 9.6
         - 7.8
 
-   The receive runs now judge 168 ns after the lock wait instead of 172 ns after 8 ns of start-up, which still leaves 128 bits at the worst phase of ckout (130 at typical in ``prbs_fast``, 132 in ``prbs`` with 170 ns). The ``dstep`` bench costs the most, because each of its three code pairs is a run of its own and locks again. Run in one transient, with the code pairs in turn after one lock (run held low while the base moves, each pair judged in its own window), it would save two lock waits a corner, about two thirds of its added time. Its synthetic cases would then need three windows each, and that is not done yet. A lock wait set from the real loop's lock_ns rather than the 40 ns of the plan is the larger lever on every bench.
+   The receive runs now judge 168 ns after the lock wait instead of 172 ns after 8 ns of start-up, which still leaves 128 bits at the worst phase of ckout (130 at typical in ``prbs_fast`` and 132 in both ``prbs`` runs). The ``dstep`` bench costs the most, because each of its three code pairs is a run of its own and locks again. Run in one transient, with the code pairs in turn after one lock (run held low while the base moves, each pair judged in its own window), it would save two lock waits a corner, about two thirds of its added time. Its synthetic cases would then need three windows each, and that is not done yet. A lock wait set from the real loop's lock_ns rather than the 40 ns of the plan is the larger lever on every bench.
