@@ -6,7 +6,7 @@ CONFIG := signoff/ulurx.toml
 PDK_ROOT ?= /opt/pdk
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all tables stimulus receive test signoff plots crossed layout layout-png clean noise drift area
+.PHONY: all tables stimulus receive test signoff plots crossed layout layout-png clean noise drift area cell-sweep
 
 all: tables
 
@@ -79,3 +79,7 @@ drift:
 	$(SIGNOFF) sim $(CONFIG) delay --corner tt --at temp=$(DRIFT_TEMPERATURES) -j 4 \
 	  --out build/drift/temp > build/drift/temp.log 2>&1
 	$(PYTHON) -m ulurx.drift --supply build/drift/vdd/spec --temperature build/drift/temp/spec
+
+# One delay cell against the starving gate voltage at the four corners, outside CI
+cell-sweep:
+	$(PYTHON) -m ulurx.cell_sweep --out build/cell_sweep

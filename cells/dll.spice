@@ -1,4 +1,5 @@
 * Delay-locked loop of the delay line
+.include dline.spice
 
 .subckt dll ck_rx rst vbn vbp vbn_dl vbp_dl vdd vss
 
@@ -70,15 +71,15 @@ Xlostrep lost_rep rep_buf dn run vdd vss sg13g2_dfrbpq_1
 
 * charge pump on the loop node
 Xupb up_b up vdd vss sg13g2_inv_1
-XMPsrc pump_p vbp vdd vdd sg13_lv_pmos w=8u l=0.5u ; 20 uA, copy of the bias PMOS diode
-XMPsw vbn_dl up_b pump_p vdd sg13_lv_pmos w=1u l=0.13u ; switch
-XMNsw vbn_dl dn pump_n vss sg13_lv_nmos w=0.5u l=0.13u ; switch
-XMNsrc pump_n vbn vss vss sg13_lv_nmos w=4u l=0.5u ; 20 uA, copy of the bias NMOS diode
+XMPsrc pump_p vbp vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2 ; 40 uA, two copies of the bias PMOS diode
+XMPsw vbn_dl up_b pump_p vdd sg13_lv_pmos w=2u l=0.13u ; switch, 0.1 V at 40 uA
+XMNsw vbn_dl dn pump_n vss sg13_lv_nmos w=1u l=0.13u ; switch, half the PMOS
+XMNsrc pump_n vbn vss vss sg13_lv_nmos w=8u l=0.5u ng=2 ; 40 uA, two copies of the bias NMOS diode
 
 * start level while held
 * While run is low a starved stage, diode-connected through its own NMOS switch, takes
 * the start current, so vbn_dl sits where one source carries it.
-XMSfeed start_p vbp vdd vdd sg13_lv_pmos w=48u l=0.5u ng=6 ; 120 uA, six copies of the bias PMOS diode
+XMSfeed start_p vbp vdd vdd sg13_lv_pmos w=56u l=0.5u ng=7 ; 140 uA, seven copies of the bias PMOS diode
 XMSsw vbn_dl run start_p vdd sg13_lv_pmos w=4u l=0.13u ; switch, on while held
 Xstartdiode run_b vbn_dl vbn_dl vdd vdd vss dline_starved
 

@@ -231,3 +231,32 @@ Errors in the timing script
 
 Input noise at the latch's balance point
    The first ``.noise`` estimate of the sampler used the operating point with din equal to vref and the tail on. The latch then sits at its balance with r and s at 0.53 V, which leaves the input pair with 30 mV across it in triode, and the estimate read 7 mV rms. Holding r and s at 0.2 V through noiseless senses, as they are while the pair integrates, gives 1.2 mV rms at tt.
+
+Delay-locked loop
+-----------------
+
+The loop (``cells/dll.spice``) sets the starving gate voltage vbn_dl of the delay line from a replica of 15 of its cells fed by ck_rx. A phase-frequency detector of kit flip-flops compares each replica edge with the next ck_rx edge, and a charge pump mirrored from vbn and vbp drives vbn_dl, whose load is the gates of every NMOS current source of both lines. A leg of four starved stages, each sinking into a PMOS source wired as a diode through its own switch, turns vbn_dl into vbp_dl. While rst is high, or for three ck_rx cycles after the detector has seen two edges on one input with none on the other, a starved stage wired as a diode takes 140 uA from vbn_dl and sets its start level.
+
+Cell sweep
+   ``make cell-sweep`` (``ulurx/cell_sweep.py``) runs one cell of the line between two others, every output loaded by a tap buffer, against vbn at each corner, with vbp from a starved stage whose PMOS source is wired as a diode. The current is that of a held stage at the start of a falling edge, and the margin is the NMOS source's drain voltage less its saturation voltage in that stage (the PMOS figure is within 15 mV of it near the lock point). The table holds the cell as it is, with 0.5 um sources.
+
+   ======  ==================  ===========  ============  =================
+   Corner  Cell delay          vbn          Current       Margin
+   ======  ==================  ===========  ============  =================
+   tt      167 ps              0.338 V      35 uA         297 mV
+   tt      133 ps              0.367 V      52 uA         234 mV
+   tt      78 ps, fully on     1.2 V        249 uA
+   fast    204 ps              0.300 V      24 uA         511 mV
+   fast    136 ps              0.325 V      38 uA         450 mV
+   cold    167 ps              0.470 V      64 uA         37 mV
+   cold    133 ps              0.624 V      128 uA        -183 mV
+   cold    125 ps, fully on    1.08 V       145 uA
+   ======  ==================  ===========  ============  =================
+
+   The slow corner was not swept in this run.
+
+Shorter current sources
+   Sources of 0.25 um at the same W/L need a higher vbn for the same current, and at the cold corner the cell reached 167 ps only at 86 uA with the sources 43 mV out of saturation (against 64 uA and 37 mV to spare with 0.5 um). Switches 1.5 times wider on top of that needed 118 uA and left -32 mV. Both were dropped, so the sources stay at 0.5 um and the loop node carries their full gate capacitance.
+
+Start level at the cold corner
+   With 0.5 um sources a cell at the cold corner is 133 ps only at about 128 uA, where the sources are far out of saturation and the delay barely follows vbn (125 ps fully on). The start level therefore lies on the flat part of the curve at the cold corner, and the pump must slew vbn_dl by about 0.15 V there with a phase error of a few hundred ps a cycle.

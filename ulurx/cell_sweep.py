@@ -131,8 +131,8 @@ def parse(text, points):
 def run_corner(corner, cells, out):
     deck, points = sweep_deck(corner, cells)
     log(f"{corner.name}: {points} points")
-    text = run_ngspice(out / "runs" / corner.name, deck)
-    rows = parse(text, points)
+    run_ngspice(out / "runs" / corner.name, deck)
+    rows = parse((out / "runs" / corner.name / "run.log").read_text(), points)
     with open(out / f"{corner.name}.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(COLUMNS)
