@@ -260,3 +260,6 @@ Shorter current sources
 
 Start level at the cold corner
    With 0.5 um sources a cell at the cold corner is 133 ps only at about 128 uA, where the sources are far out of saturation and the delay barely follows vbn (125 ps fully on). The start level therefore lies on the flat part of the curve at the cold corner, and the pump must slew vbn_dl by about 0.15 V there with a phase error of a few hundred ps a cycle.
+
+Slow slew from the start level
+   In a 30 ns run of the ``dll`` bench at typical (schematic, commit of this note), the start level was 0.511 V and the replica started 1138 ps early. Each cycle the pump (40 uA) lowered vbn_dl by only about 8 mV for a 1.1 ns down pulse, so the loop node carries about 5.5 pF, the gates of 0.5 um current sources in both lines and the leg. With the lock point near 0.34 V at typical, the loop needs several tens of cycles to lock, against the 150 ns row. The fix is still open: a smaller loop node, a start level that follows the lock point over corners, or a pump that is stronger while the error is large.
