@@ -3,7 +3,6 @@
 .include cells/clkrx.spice
 .include cells/dline.spice
 .include cells/dll.spice
-.include cells/sampler.spice
 
 * supply the macro
 Vdd vdd 0 {vdd}
@@ -12,11 +11,22 @@ Vdd vdd 0 {vdd}
 Ibias vdd ibias 20u
 Xbias ibias vbn vbp vdd 0 bias
 
-* run the clock at 400 MHz, stop it at 100.9 ns and start it again at 200.9 ns
+* Timing of the run
+* The clock stops for 100 ns once the loop has locked and starts again, and the run ends
+* when the relock has been settled for 16 cycles at the slowest corner.
+.param gap_cycle=44
+.param gap_start={0.875n + 2.5n*gap_cycle} gap_end={gap_start + 100n}
+.param run_stop=90n
+.csparam run_stop={run_stop}
+.csparam run_ns={run_stop*1e9}
+.csparam rail={vdd - 0.05}
+.csparam half={vdd/2}
+
+* run the clock at 400 MHz, stopped from gap_start to gap_end
 * The gate opens and closes in the middle of a low phase of ckp, so no edge is cut, and
 * both pins are held while it is closed.
 Vckfree ckp_free 0 pulse(0.4 0 0.2n 100p 100p 1150p 2500p)
-Vgate gate 0 pwl(0 1 100.85n 1 100.95n 0 200.85n 0 200.95n 1)
+Vgate gate 0 pwl(0 1 {gap_start - 50p} 1 {gap_start + 50p} 0 {gap_end - 50p} 0 {gap_end + 50p} 1)
 Bckp ckp_src 0 v = v(gate) * v(ckp_free)
 Bckn ckn_src 0 v = 0.4 - v(gate) * v(ckp_free)
 Rckp ckp_src ckp 50
@@ -26,11 +36,7 @@ Rckn ckn_src ckn 50
 Vrst rst_src 0 pwl(0 {vdd} 2n {vdd} 2.1n 0)
 Rrst rst_src rst 50
 
-* hold data, reference and code 7
-Vdin din_src 0 0
-Rdin din_src din 50
-Vvref vref_src 0 {vdd/6}
-Rvref vref_src vref 50
+* hold code 7
 Vcode_high code_high 0 {vdd}
 Rdc0 code_high dcode0 50
 Rdc1 code_high dcode1 50
@@ -41,11 +47,11 @@ Rdc3 0 dcode3 50
 Xrx ckp ckn vbp ck_rx vdd 0 clkrx
 Xdll ck_rx rst vbn vbp vbn_dl vbp_dl vdd 0 dll
 Xdl ck_rx dcode0 dcode1 dcode2 dcode3 vbn_dl vbp_dl ck_dl vdd 0 dline
-Xsmp din vref ck_dl q1 q2 ckout vdd 0 sampler
 
 * load the wires between blocks
 Xwire_ck_rx ck_rx 0 cparasitic c=8f
 Xwire_ck_dl ck_dl 0 cparasitic c=12f
+Xload_ck_dl ck_dl 0 cparasitic c=6f
 Xwire_vbn_dl vbn_dl 0 cparasitic c=10f
 Xwire_vbp_dl vbp_dl 0 cparasitic c=10f
 
@@ -56,24 +62,27 @@ Xwire_vbp_dl vbp_dl 0 cparasitic c=10f
 .ic v(xdl.xcap0.net5)=0 v(xdl.xcap1.net5)=0 v(xdl.xcap2.net5)=0 v(xdl.xcap3.net5)=0
 .ic v(xdl.xreg0.net5)=0 v(xdl.xreg1.net5)=0 v(xdl.xreg2.net5)=0 v(xdl.xreg3.net5)=0
 
-.csparam rail={0.9*vdd}
+* watch for a loop at the upper rail once each start-up has passed
+* A healthy loop leaves vdd within a cycle of each release and drifts toward vss while the
+* clock is stopped, so a loop node near vdd long after a release has run away.
+Vwatch watch 0 pwl(0 0 30n 0 30.1n 1 {gap_start} 1 {gap_start + 0.1n} 0 {gap_end + 40n} 0 {gap_end + 40.1n} 1)
 
 .control
 set num_threads=1
-save v(vdd) v(rst) v(ck_rx) v(vbn_dl) v(vbp_dl) v(xdll.run) i(vdd)
+save v(vdd) v(rst) v(ck_rx) v(vbn_dl) v(vbp_dl) v(xdll.run) i(vdd) v(xdll.rep0)
 + v(xdll.rep1) v(xdll.rep2) v(xdll.rep3) v(xdll.rep4) v(xdll.rep5)
 + v(xdll.rep6) v(xdll.rep7) v(xdll.rep8) v(xdll.rep9) v(xdll.rep10)
 + v(xdll.rep11) v(xdll.rep12) v(xdll.rep13) v(xdll.rep14) v(xdll.rep15)
 
-* stop a loop that runs away to the upper rail
-* A healthy loop drifts toward vss while the clock is stopped, never toward vdd.
-stop when v(vbn_dl) > $&rail
-tran 50p 300n 0 20p
+* stop a loop that runs away to the upper rail, and record the planned length
+echo "run_ns = $&run_ns" > dll_run.txt
+stop when v(vbn_dl) > $&rail when v(watch) > 0.5
+tran 50p $&run_stop 0 20p
 
 * write the replica's edges for ulurx.dll
 set wr_singlescale
 set wr_vecnames
-wrdata dll.txt v(vdd) v(rst) v(ck_rx) v(vbn_dl) v(vbp_dl) v(xdll.run)
+wrdata dll.txt v(vdd) v(rst) v(ck_rx) v(vbn_dl) v(vbp_dl) v(xdll.run) v(xdll.rep0)
 + v(xdll.rep1) v(xdll.rep2) v(xdll.rep3) v(xdll.rep4) v(xdll.rep5)
 + v(xdll.rep6) v(xdll.rep7) v(xdll.rep8) v(xdll.rep9) v(xdll.rep10)
 + v(xdll.rep11) v(xdll.rep12) v(xdll.rep13) v(xdll.rep14) v(xdll.rep15)

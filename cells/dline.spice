@@ -2,7 +2,7 @@
 
 * starved inverter
 .subckt dline_starved in out vbn vbp vdd vss
-XMSP sp vbp vdd vdd sg13_lv_pmos w=24u l=0.5u ng=2 ; 60 uA, 3x the vbp diode at 2.5 uA/um, gm/ID 10.4, vdsat 0.18 V
+XMSP sp vbp vdd vdd sg13_lv_pmos w=12u l=0.25u ng=2 ; 60 uA, short so that vbp_dl carries a quarter of the gate area of 0.5 um, vdsat 0.18 V
 XMP out in sp vdd sg13_lv_pmos w=1.4u l=0.13u ; 43 uA/um, |vgs| 0.77 V tt (0.86 V cold), fan-out load about 5 fF
 XMN out in sn vss sg13_lv_nmos w=0.7u l=0.13u ; 86 uA/um, vgs 0.8 V tt (0.88 V cold), half the PMOS
 XMSN sn vbn vss vss sg13_lv_nmos w=12u l=0.5u ng=2 ; 60 uA, 3x the vbn diode at 5 uA/um, gm/ID 12.5, vdsat 0.15 V

@@ -3,8 +3,16 @@
 
 .subckt dll ck_rx rst vbn vbp vbn_dl vbp_dl vdd vss
 
+* input cells, the detector's reference
+* ck_rx passes two cells before the replica, so both detector inputs are outputs of cells
+* driven by a starved edge, with the same edge rate and load, and the detector compares
+* exactly the replica's delay.
+Xcellin ck_rx repin vbn_dl vbp_dl vdd vss dline_cell
+Xcell0 repin rep0 vbn_dl vbp_dl vdd vss dline_cell
+Xtapin repin leafin vdd vss dline_tap
+
 * replica line, fifteen cells of the delay line
-Xcell1 ck_rx rep1 vbn_dl vbp_dl vdd vss dline_cell
+Xcell1 rep0 rep1 vbn_dl vbp_dl vdd vss dline_cell
 Xcell2 rep1 rep2 vbn_dl vbp_dl vdd vss dline_cell
 Xcell3 rep2 rep3 vbn_dl vbp_dl vdd vss dline_cell
 Xcell4 rep3 rep4 vbn_dl vbp_dl vdd vss dline_cell
@@ -21,6 +29,7 @@ Xcell14 rep13 rep14 vbn_dl vbp_dl vdd vss dline_cell
 Xcell15 rep14 rep15 vbn_dl vbp_dl vdd vss dline_cell
 
 * load every output with a tap buffer
+Xtap0 rep0 leaf0 vdd vss dline_tap
 Xtap1 rep1 leaf1 vdd vss dline_tap
 Xtap2 rep2 leaf2 vdd vss dline_tap
 Xtap3 rep3 leaf3 vdd vss dline_tap
@@ -42,46 +51,87 @@ Xend rep15 end_mid vbn_dl vbp_dl vdd vss dline_starved
 XMEN end_out end_mid vss vss sg13_lv_nmos w=0.7u l=0.13u ; as the line's end load
 XMEP end_out end_mid vdd vdd sg13_lv_pmos w=1.4u l=0.13u ; as the line's end load
 
-* hold the loop in start-up for three clock cycles after rst or a lost edge
+* buffer both detector inputs alike
+* Each buffer drives one flip-flop's clock and nothing else. Any other load on one of them
+* delays that input and appears one for one as a static phase error.
+Xrefbuf ref rep0 vdd vss sg13g2_buf_1
+Xrepbuf late rep15 vdd vss sg13g2_buf_1
 Xckbuf ck_buf ck_rx vdd vss sg13g2_buf_1
-Xhold hold_b rst lost_ref lost_rep vdd vss sg13g2_nor3_1
+
+* hold the loop in start-up for four cycles after rst or a lost edge
+Xhold hold_b rst lost vdd vss sg13g2_nor2_1
 Xstart1 start1 ck_buf vdd hold_b vdd vss sg13g2_dfrbpq_1
 Xstart2 start2 ck_buf start1 hold_b vdd vss sg13g2_dfrbpq_1
-Xstart3 run ck_buf start2 hold_b vdd vss sg13g2_dfrbpq_1
+Xstart3 start3 ck_buf start2 hold_b vdd vss sg13g2_dfrbpq_1
+Xstart4 run ck_buf start3 hold_b vdd vss sg13g2_dfrbpq_1
 Xrunb run_b run vdd vss sg13g2_inv_1
 
-* arm the reference side once an edge has left the replica
-* The first ck_rx edge after the release launched an edge that is still in the replica,
-* so the detector waits for a replica edge and pairs it with the ck_rx edge after it.
-Xrepbuf rep_buf rep15 vdd vss sg13g2_buf_1
-Xarm armed rep_buf vdd run vdd vss sg13g2_dfrbpq_1
+* start near the lock point
+* For the first two cycles of the hold vbn_dl is pulled to vdd, which recharges the loop
+* node after a clock gap has left it near vss. For the last two a diode that copies the
+* cells' sources takes it down to about 0.65 V, where the cells are still fully on (127 ps
+* a cell at cold, 0.76 of a period), but the pump has less to slew than from vdd.
+XMSsw vbn_dl start2 vdd vdd sg13_lv_pmos w=4u l=0.13u ; about 1 mA into the 5.5 pF loop node
+XMSdiode vbn_dl vbn_dl start_n vss sg13_lv_nmos w=12u l=0.5u ng=2 ; copy of the cells' NMOS source
+XMSdiodesw start_n run_b vss vss sg13_lv_nmos w=4u l=0.13u ; on while held
+XMSfeed start_p vbp vdd vdd sg13_lv_pmos w=96u l=0.5u ng=12 ; 240 uA, twelve copies of the bias PMOS diode
+XMSfeedsw vbn_dl run start_p vdd sg13_lv_pmos w=4u l=0.13u ; on while held
 
 * phase-frequency detector
-Xboth both_b up dn vdd vss sg13g2_nand2_1
-Xupclr up_clear_b armed both_b vdd vss sg13g2_and2_1
-Xdnclr dn_clear_b run both_b vdd vss sg13g2_and2_1
-Xup up ck_rx vdd up_clear_b vdd vss sg13g2_dfrbpq_1
-Xdn dn rep15 vdd dn_clear_b vdd vss sg13g2_dfrbpq_1
+* The start register releases the detector just after a ck_rx edge, whose own reference
+* edge follows within a cell delay and is missed, so the first edge that the detector
+* sees is that launch leaving the replica, and it pairs each replica edge with the
+* reference edge after it. One gate clears both flip-flops, which keeps their common
+* on-time short, since any mismatch of the pump currents during it is a static error.
+Xup up ref vdd clear_b vdd vss sg13g2_dfrbpq_1
+Xdn dn late vdd clear_b vdd vss sg13g2_dfrbpq_1
+Xclear clear_b up dn run_b vdd vss sg13g2_a21oi_1
 
-* catch two edges on one input without one on the other
-* A lost edge restarts the loop from its start level, so that a clock that stops and
-* comes back never leaves it locked to two periods.
-Xlostref lost_ref ck_rx up run vdd vss sg13g2_dfrbpq_1
-Xlostrep lost_rep rep_buf dn run vdd vss sg13g2_dfrbpq_1
+* restart when the detector pumps through two clock edges
+* Two ck_rx edges with no replica edge between them leave one side of the pump on across
+* both, as when the clock stops and comes back, or the replica has lost an edge. The loop
+* then returns to its start-up state, so it never settles at two periods. The watch runs
+* on ck_rx itself, because the detector's inputs are starved while the loop node is low.
+Xpumping pumping up dn vdd vss sg13g2_or2_1
+Xlost1 lost1 ck_buf vdd pumping vdd vss sg13g2_dfrbpq_1
+Xlost2 lost ck_buf lost1 pumping vdd vss sg13g2_dfrbpq_1
 
 * charge pump on the loop node
-Xupb up_b up vdd vss sg13g2_inv_1
-XMPsrc pump_p vbp vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2 ; 40 uA, two copies of the bias PMOS diode
-XMPsw vbn_dl up_b pump_p vdd sg13_lv_pmos w=2u l=0.13u ; switch, 0.1 V at 40 uA
-XMNsw vbn_dl dn pump_n vss sg13_lv_nmos w=1u l=0.13u ; switch, half the PMOS
-XMNsrc pump_n vbn vss vss sg13_lv_nmos w=8u l=0.5u ng=2 ; 40 uA, two copies of the bias NMOS diode
+* Each side has a floor from the bias cell and a part that mirrors the cells' own current.
+* The replica's delay per volt at the lock point is 40 ps/mV at fast and 13 ps/mV at cold,
+* while the lock current is 30 and 68 uA, so a pump that follows the cell current keeps
+* K = Kd x Icp / C within a smaller range over the corners than a fixed one. The floor
+* moves the loop node where the mirrored part has no current.
 
-* start level while held
-* While run is low a starved stage, diode-connected through its own NMOS switch, takes
-* the start current, so vbn_dl sits where one source carries it.
-XMSfeed start_p vbp vdd vdd sg13_lv_pmos w=56u l=0.5u ng=7 ; 140 uA, seven copies of the bias PMOS diode
-XMSsw vbn_dl run start_p vdd sg13_lv_pmos w=4u l=0.13u ; switch, on while held
-Xstartdiode run_b vbn_dl vbn_dl vdd vdd vss dline_starved
+* drive the switches
+* The main switches take sharp edges from strong inverters. A switch conducts only while
+* its gate is past its threshold, so a slow gate edge shortens its pulse, and a shorter
+* up pulse than down pulse is a static error of the same size (about 100 ps at the cold
+* corner with a slow gate on the up switch).
+Xupb up_b up vdd vss sg13g2_inv_4
+Xupbb up_d up_b vdd vss sg13g2_inv_1
+Xdnb dn_b dn vdd vss sg13g2_inv_1
+Xdnbb dn_d dn_b vdd vss sg13g2_inv_4
+
+* copy of the loop node
+* A PMOS copy of the cells' source feeds a diode that copies their NMOS source, so this
+* node sits at vbn_dl with no amplifier. Both sides of the pump run all the time and are
+* steered into it while off, so their drains never swing and share no charge with the
+* loop node, and both currents are set by sources whose own source is at a rail.
+XMCsrc copy vbp_dl vdd vdd sg13_lv_pmos w=36u l=0.25u ng=6 ; three cell PMOS sources, more than either side of the pump
+XMCdiode copy copy vss vss sg13_lv_nmos w=36u l=0.5u ng=6 ; three cell NMOS sources
+
+* up side
+XMPfloor pump_p vbp vdd vdd sg13_lv_pmos w=8u l=0.5u ; 20 uA, one copy of the bias PMOS diode
+XMPmirror pump_p vbp_dl vdd vdd sg13_lv_pmos w=20u l=0.25u ng=2 ; 1.67x the cell's PMOS source
+XMPsw vbn_dl up_b pump_p vdd sg13_lv_pmos w=4u l=0.13u ; 0.1 V at 0.2 mA, slow
+XMPdump copy up_d pump_p vdd sg13_lv_pmos w=4u l=0.13u ; as XMPsw
+
+* down side
+XMNfloor pump_n vbn vss vss sg13_lv_nmos w=4u l=0.5u ; 20 uA, one copy of the bias NMOS diode
+XMNmirror pump_n vbn_dl vss vss sg13_lv_nmos w=20u l=0.5u ng=2 ; 1.67x the cell's NMOS source
+XMNsw vbn_dl dn_d pump_n vss sg13_lv_nmos w=2u l=0.13u ; half the PMOS
+XMNdump copy dn_b pump_n vss sg13_lv_nmos w=2u l=0.13u ; as XMNsw
 
 * replica-bias leg, four starved stages sinking into four PMOS diodes
 Xsink1 vdd vbp_dl vbn_dl vbp_dl vdd vss dline_starved

@@ -16,6 +16,7 @@ RUN_DELAY = 3 * PERIOD
 STOP = 100875.0
 RESTART = 200875.0
 END = 300000.0
+INPUT_DELAY = 150.0
 
 
 def edge_train(edges, end):
@@ -55,13 +56,16 @@ def write_run(path, errors_first, errors_second, end=END, gap=True, clock_high=P
         return chosen[-1] if chosen else table[min(table)]
 
     clock = []
+    inputs = []
     cells = [[] for _ in range(dll.CELLS)]
     for launch in launches:
         clock += [(launch, 1), (launch + clock_high, 0)]
+        start = launch + INPUT_DELAY
+        inputs += [(start, 1), (start + clock_high, 0)]
         delay = PERIOD + error_at(launch)
         for index in range(dll.CELLS):
             step = delay * (index + 1) / dll.CELLS
-            cells[index] += [(launch + step, 1), (launch + step + clock_high, 0)]
+            cells[index] += [(start + step, 1), (start + step + clock_high, 0)]
     run = [(RELEASE + RUN_DELAY, 1)]
     if gap:
         run += [(RESTART + PERIOD, 0), (RESTART + 4 * PERIOD, 1)]
@@ -69,6 +73,7 @@ def write_run(path, errors_first, errors_second, end=END, gap=True, clock_high=P
         dll.RESET: edge_train([(RELEASE, 0)], end),
         dll.CLOCK: edge_train(sorted(clock), end),
         dll.RUN: edge_train(run, end),
+        dll.INPUT: edge_train(sorted(inputs), end),
     }
     for name, edges in zip(dll.REPLICA, cells):
         signals[name] = edge_train(sorted(edges), end)
@@ -95,6 +100,7 @@ def write_run(path, errors_first, errors_second, end=END, gap=True, clock_high=P
             values.append(VDD * level)
         lines.append(f"{when * 1e-12:.12e} " + " ".join(f"{value:.6e}" for value in values))
     Path(path).write_text("\n".join(lines) + "\n")
+    Path(path).with_name(dll.PLAN).write_text(f"run_ns = {END * 1e-3:g}\n")
     return path
 
 
@@ -106,8 +112,9 @@ def test_clean_lock(tmp_path):
     print("clean lock from -800 ps, error shrinking by 0.6 a cycle")
     path = write_run(tmp_path / "dll.txt", decaying(-800.0, 0.6, 30), decaying(-800.0, 0.6, 30))
     result = dll.evaluate(path)
-    # -800 x 0.6^n is within 10 ps from cycle 9, launched 1 ns after rst plus 9 periods
-    assert result["lock_ns"] == pytest.approx((3000 - RELEASE + 10 * PERIOD - 8.06) * 1e-3, abs=0.01)
+    # -800 x 0.6^n is within 10 ps from cycle 9, launched 1 ns after rst plus 9 periods,
+    # and timed where it leaves the replica
+    assert result["lock_ns"] == pytest.approx((3000 - RELEASE + INPUT_DELAY + 10 * PERIOD - 8.06) * 1e-3, abs=0.01)
     assert result["phase_error_ps"] == pytest.approx(0.0, abs=0.5)
     assert result["overshoot_ps"] == pytest.approx(0.0, abs=0.1)
 
@@ -145,7 +152,7 @@ def test_lock_worst_segment(tmp_path, first, second):
     cycles = max(first, second)
     # The first segment's first launch comes 1 ns after rst falls, the second's starts it
     start = 3000.0 - RELEASE if first > second else 0.0
-    expected = (start + cycles * PERIOD + PERIOD) * 1e-3
+    expected = (start + INPUT_DELAY + cycles * PERIOD + PERIOD) * 1e-3
     assert result["lock_ns"] == pytest.approx(expected, abs=0.1)
 
 
@@ -154,14 +161,30 @@ def test_never_locks(tmp_path):
     ramp = {cycle: -800.0 + 30.0 * cycle for cycle in range(60)}
     path = write_run(tmp_path / "dll.txt", ramp, ramp)
     result = dll.evaluate(path)
-    assert result["lock_ns"] == pytest.approx(END * 1e-3 - 0.01, abs=0.1)
+    assert result["lock_ns"] == pytest.approx(END * 1e-3)
 
 
 def test_run_stopped_before_gap(tmp_path):
     print("a run halted before the clock gap has no relock")
     path = write_run(tmp_path / "dll.txt", decaying(-800.0, 0.6, 30), {0: 0.0}, end=60000.0, gap=False)
     result = dll.evaluate(path)
-    assert result["lock_ns"] == pytest.approx(60.0, abs=0.1)
+    assert result["lock_ns"] == pytest.approx(END * 1e-3)
+
+
+def test_missing_plan(tmp_path):
+    print("a run without its planned length fails")
+    path = write_run(tmp_path / "dll.txt", decaying(-800.0, 0.6, 30), decaying(-800.0, 0.6, 30))
+    path.with_name(dll.PLAN).unlink()
+    with pytest.raises(WaveformError):
+        dll.evaluate(path)
+
+
+def test_garbled_plan(tmp_path):
+    print("a garbled planned length fails")
+    path = write_run(tmp_path / "dll.txt", decaying(-800.0, 0.6, 30), decaying(-800.0, 0.6, 30))
+    path.with_name(dll.PLAN).write_text("run_ns = soon\n")
+    with pytest.raises(WaveformError):
+        dll.evaluate(path)
 
 
 def test_missing_file(tmp_path):
@@ -169,14 +192,23 @@ def test_missing_file(tmp_path):
         dll.evaluate(tmp_path / "absent.txt")
 
 
-def test_missing_column():
-    with pytest.raises(WaveformError):
-        dll.evaluate(CASES / "dll_no_replica.txt")
+def case_with_plan(tmp_path, name):
+    path = tmp_path / "dll.txt"
+    path.write_text((CASES / name).read_text())
+    path.with_name(dll.PLAN).write_text(f"run_ns = {END * 1e-3:g}\n")
+    return path
 
 
-def test_garbled_file():
+def test_missing_column(tmp_path):
+    print("a waveform without the replica's columns fails")
+    with pytest.raises(WaveformError, match="rep"):
+        dll.evaluate(case_with_plan(tmp_path, "dll_no_replica.txt"))
+
+
+def test_garbled_file(tmp_path):
+    print("a waveform with a value that is no number fails")
     with pytest.raises(WaveformError):
-        dll.evaluate(CASES / "dll_garbled.txt")
+        dll.evaluate(case_with_plan(tmp_path, "dll_garbled.txt"))
 
 
 def test_main_fails_on_missing_file(tmp_path, capsys):

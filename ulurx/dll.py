@@ -1,6 +1,7 @@
 """Lock time, phase error and overshoot of the delay-locked loop."""
 
 import argparse
+from pathlib import Path
 from bisect import bisect_right
 import statistics
 import sys
@@ -8,13 +9,15 @@ import sys
 from ulurx.waveform import WaveformError, crossings, read_waveform, run_file
 
 WAVEFORM = "dll.txt"
+PLAN = "dll_run.txt"
 SUPPLY = "v(vdd)"
 RESET = "v(rst)"
 CLOCK = "v(ck_rx)"
 RUN = "v(xdll.run)"
 CELLS = 15
+INPUT = "v(xdll.rep0)"
 REPLICA = tuple(f"v(xdll.rep{cell})" for cell in range(1, CELLS + 1))
-COLUMNS = (SUPPLY, RESET, CLOCK, RUN) + REPLICA
+COLUMNS = (SUPPLY, RESET, CLOCK, RUN, INPUT) + REPLICA
 BAND_PS = 10.0
 SETTLED_CYCLES = 16
 GAP_PERIODS = 1.5
@@ -72,13 +75,28 @@ def settle(samples, released):
     return mean, lock, overshoot
 
 
+def planned_length(path):
+    """Run length in ns that the deck planned, from the file it writes beside its waveform."""
+    plan = Path(path).with_name(PLAN)
+    try:
+        words = plan.read_text().split()
+    except OSError as error:
+        raise WaveformError(f"cannot read {plan}: {error}") from None
+    if len(words) != 3 or words[:2] != ["run_ns", "="]:
+        raise WaveformError(f"{plan} does not read 'run_ns = NUMBER'")
+    try:
+        return float(words[2])
+    except ValueError:
+        raise WaveformError(f"{plan} does not read 'run_ns = NUMBER'") from None
+
+
 def evaluate(path):
+    run_ns = planned_length(path)
     columns = read_waveform(path, COLUMNS)
     time = columns["time"]
-    log(f"read {len(time)} points from {path}")
+    log(f"read {len(time)} points from {path}, run planned for {run_ns:g} ns")
     supply = columns[SUPPLY]
     half = 0.5 * statistics.fmean(supply)
-    run_ns = 1e9 * time[-1]
 
     # Find rst falling and the clock's edges
     released = crossings(time, columns[RESET], half, rising=False)
@@ -90,6 +108,7 @@ def evaluate(path):
         raise WaveformError("ck_rx has fewer than three rising edges")
     period = statistics.median(later - earlier for earlier, later in zip(clock_rises, clock_rises[1:]))
     run_rises = crossings(time, columns[RUN], half, rising=True)
+    input_rises = crossings(time, columns[INPUT], half, rising=True)
     cell_rises = [crossings(time, columns[name], half, rising=True) for name in REPLICA]
     log(f"rst falls at {release * 1e9:.3f} ns, clock period {period * 1e12:.1f} ps")
 
@@ -100,6 +119,10 @@ def evaluate(path):
         start = release if number == 1 else group[0]
         samples = []
         for launch in group:
+            index = bisect_right(input_rises, launch)
+            if index == len(input_rises):
+                break
+            launch = input_rises[index]
             delay = replica_delay(launch, cell_rises)
             if delay is None:
                 break
