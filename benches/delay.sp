@@ -5,11 +5,7 @@
 .include cells/dll.spice
 .include cells/sampler.spice
 
-* Wait for the delay-locked loop
-* rst falls at time zero and code 0 is held until lock_wait, rounded up to whole clock
-* periods so that every code change keeps its place in the clock cycle. Set it from the
-* dll bench's lock_ns at its slowest corner.
-.param lock_wait=40n
+.include benches/lock_wait.inc
 .param code_start={2.5n*ceil(lock_wait/2.5n)}
 .csparam code_start={code_start}
 .csparam run_stop={code_start + 70n}

@@ -14,12 +14,12 @@ Xbias ibias vbn vbp vdd 0 bias
 * Timing of the run
 * The clock stops for 100 ns once the loop has locked and starts again, and the run ends
 * when the relock has been settled for 16 cycles at the slowest corner.
-.param gap_cycle=44
+.param gap_cycle=60
 .param gap_start={0.875n + 2.5n*gap_cycle} gap_end={gap_start + 100n}
-.param run_stop=90n
+.param run_stop={gap_end + 170n}
 .csparam run_stop={run_stop}
 .csparam run_ns={run_stop*1e9}
-.csparam rail={vdd - 0.05}
+.csparam runaway={0.6*vdd}
 .csparam half={vdd/2}
 
 * run the clock at 400 MHz, stopped from gap_start to gap_end
@@ -62,9 +62,10 @@ Xwire_vbp_dl vbp_dl 0 cparasitic c=10f
 .ic v(xdl.xcap0.net5)=0 v(xdl.xcap1.net5)=0 v(xdl.xcap2.net5)=0 v(xdl.xcap3.net5)=0
 .ic v(xdl.xreg0.net5)=0 v(xdl.xreg1.net5)=0 v(xdl.xreg2.net5)=0 v(xdl.xreg3.net5)=0
 
-* watch for a loop at the upper rail once each start-up has passed
-* A healthy loop leaves vdd within a cycle of each release and drifts toward vss while the
-* clock is stopped, so a loop node near vdd long after a release has run away.
+* watch for a loop that has run away once each start-up has passed
+* A healthy loop brings vbn_dl below 0.5 V within 30 ns of each release at every corner
+* and drifts toward vss while the clock is stopped. A loop with its feedback reversed
+* parks vbn_dl near 0.9 V, where the down sink's current matches the up source's.
 Vwatch watch 0 pwl(0 0 30n 0 30.1n 1 {gap_start} 1 {gap_start + 0.1n} 0 {gap_end + 40n} 0 {gap_end + 40.1n} 1)
 
 .control
@@ -74,9 +75,9 @@ save v(vdd) v(rst) v(ck_rx) v(vbn_dl) v(vbp_dl) v(xdll.run) i(vdd) v(xdll.rep0)
 + v(xdll.rep6) v(xdll.rep7) v(xdll.rep8) v(xdll.rep9) v(xdll.rep10)
 + v(xdll.rep11) v(xdll.rep12) v(xdll.rep13) v(xdll.rep14) v(xdll.rep15)
 
-* stop a loop that runs away to the upper rail, and record the planned length
+* stop a loop that has run away, and record the planned length
 echo "run_ns = $&run_ns" > dll_run.txt
-stop when v(vbn_dl) > $&rail when v(watch) > 0.5
+stop when v(vbn_dl) > $&runaway when v(watch) > 0.5
 tran 50p $&run_stop 0 20p
 
 * write the replica's edges for ulurx.dll

@@ -5,10 +5,7 @@
 .include cells/dll.spice
 .include cells/sampler.spice
 
-* Wait for the delay-locked loop
-* rst falls at time zero, and the code starts to step only after lock_wait. Set it from
-* the dll bench's lock_ns at its slowest corner.
-.param lock_wait=40n
+.include benches/lock_wait.inc
 .csparam lock_wait={lock_wait}
 
 * supply the macro and the test logic

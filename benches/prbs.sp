@@ -11,10 +11,7 @@
 .param dcode={clock_lead > 0 ? leading_code : aligned_code}
 .param vcode=16
 
-* Wait for the delay-locked loop
-* rst falls at time zero, and no bit, instant or power before lock_wait is judged.
-* Set it from the dll bench's lock_ns at its slowest corner.
-.param lock_wait=40n
+.include benches/lock_wait.inc
 .csparam lock_wait={lock_wait}
 * The run ends once 128 bits after the lock wait are in at any phase of ckout: 64 bit
 * pairs, a period and a half for the phase of ckout, and 4 ns to spare.

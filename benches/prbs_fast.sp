@@ -10,10 +10,7 @@
 .param dcode={fast_code}
 .param vcode=16
 
-* Wait for the delay-locked loop
-* rst falls at time zero, and no bit, instant or power before lock_wait is judged.
-* Set it from the dll bench's lock_ns at its slowest corner.
-.param lock_wait=40n
+.include benches/lock_wait.inc
 .csparam lock_wait={lock_wait}
 * The run ends once 128 bits after the lock wait are in at any phase of ckout.
 .csparam run_stop={lock_wait + 112n}

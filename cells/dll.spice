@@ -97,41 +97,32 @@ Xlost1 lost1 ck_buf vdd pumping vdd vss sg13g2_dfrbpq_1
 Xlost2 lost ck_buf lost1 pumping vdd vss sg13g2_dfrbpq_1
 
 * charge pump on the loop node
-* Each side has a floor from the bias cell and a part that mirrors the cells' own current.
+* Both sides mirror the cells' own current rather than a fixed one from the bias cell.
 * The replica's delay per volt at the lock point is 40 ps/mV at fast and 13 ps/mV at cold,
-* while the lock current is 30 and 68 uA, so a pump that follows the cell current keeps
-* K = Kd x Icp / C within a smaller range over the corners than a fixed one. The floor
-* moves the loop node where the mirrored part has no current.
-
-* drive the switches
-* The main switches take sharp edges from strong inverters. A switch conducts only while
-* its gate is past its threshold, so a slow gate edge shortens its pulse, and a shorter
-* up pulse than down pulse is a static error of the same size (about 100 ps at the cold
-* corner with a slow gate on the up switch).
-Xupb up_b up vdd vss sg13g2_inv_4
+* while the lock current is 30 and 64 uA, so a pump that follows the cell current keeps
+* K = Kd x Icp / C within a narrower range over the corners than a fixed one. The start
+* level and the restart bring the loop node back from a rail, where these have no current.
+Xupb up_b up vdd vss sg13g2_inv_1
 Xupbb up_d up_b vdd vss sg13g2_inv_1
 Xdnb dn_b dn vdd vss sg13g2_inv_1
-Xdnbb dn_d dn_b vdd vss sg13g2_inv_4
 
 * copy of the loop node
 * A PMOS copy of the cells' source feeds a diode that copies their NMOS source, so this
 * node sits at vbn_dl with no amplifier. Both sides of the pump run all the time and are
 * steered into it while off, so their drains never swing and share no charge with the
 * loop node, and both currents are set by sources whose own source is at a rail.
-XMCsrc copy vbp_dl vdd vdd sg13_lv_pmos w=36u l=0.25u ng=6 ; three cell PMOS sources, more than either side of the pump
-XMCdiode copy copy vss vss sg13_lv_nmos w=36u l=0.5u ng=6 ; three cell NMOS sources
+XMCsrc copy vbp_dl vdd vdd sg13_lv_pmos w=24u l=0.25u ng=4 ; two cell currents, more than either side of the pump
+XMCdiode copy copy vss vss sg13_lv_nmos w=24u l=0.5u ng=4 ; two cell NMOS sources, so it sits at vbn_dl
 
 * up side
-XMPfloor pump_p vbp vdd vdd sg13_lv_pmos w=8u l=0.5u ; 20 uA, one copy of the bias PMOS diode
-XMPmirror pump_p vbp_dl vdd vdd sg13_lv_pmos w=20u l=0.25u ng=2 ; 1.67x the cell's PMOS source
-XMPsw vbn_dl up_b pump_p vdd sg13_lv_pmos w=4u l=0.13u ; 0.1 V at 0.2 mA, slow
-XMPdump copy up_d pump_p vdd sg13_lv_pmos w=4u l=0.13u ; as XMPsw
+XMPmirror pump_p vbp_dl vdd vdd sg13_lv_pmos w=15u l=0.25u ng=2 ; 1.25 cell currents, K about 0.4 at fast
+XMPsw vbn_dl up_b pump_p vdd sg13_lv_pmos w=6u l=0.13u ; 0.1 V at 0.3 mA, slow
+XMPdump copy up_d pump_p vdd sg13_lv_pmos w=6u l=0.13u ; as XMPsw
 
 * down side
-XMNfloor pump_n vbn vss vss sg13_lv_nmos w=4u l=0.5u ; 20 uA, one copy of the bias NMOS diode
-XMNmirror pump_n vbn_dl vss vss sg13_lv_nmos w=20u l=0.5u ng=2 ; 1.67x the cell's NMOS source
-XMNsw vbn_dl dn_d pump_n vss sg13_lv_nmos w=2u l=0.13u ; half the PMOS
-XMNdump copy dn_b pump_n vss sg13_lv_nmos w=2u l=0.13u ; as XMNsw
+XMNmirror pump_n vbn_dl vss vss sg13_lv_nmos w=15u l=0.5u ng=2 ; as XMPmirror
+XMNsw vbn_dl dn pump_n vss sg13_lv_nmos w=3u l=0.13u ; half the PMOS
+XMNdump copy dn_b pump_n vss sg13_lv_nmos w=3u l=0.13u ; as XMNsw
 
 * replica-bias leg, four starved stages sinking into four PMOS diodes
 Xsink1 vdd vbp_dl vbn_dl vbp_dl vdd vss dline_starved

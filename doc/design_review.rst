@@ -255,3 +255,63 @@ Before the model and the test logic were built, their plan was read by a reviewe
      - minor
      - +8 mV on q1 and -8 mV on q2, so that both together pass a narrower range than either alone.
      - ``logic`` bench, case ``offset``, which checks the exact Vref codes.
+
+Review of the delay-locked loop plan
+------------------------------------
+
+The plan of the delay-locked loop was read by a reviewer who had no part in it, with the measured first receiver, the cell sweep and the simulation cost of the benches. The plan was amended for each finding below. The last column names the bench, row or test that covers the finding in the clean-clone run that the README names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - A replica-bias leg of about 20 uA drove 5 to 9 pF on vbp_dl, a pole near 25 ns inside a loop with a time constant of 5 to 12 ns, which overshoots by about half the step and settles in about 160 ns.
+     - serious
+     - The pump drives vbn_dl itself, so the gates of the NMOS sources are the loop capacitor. The PMOS sources are 0.25 um long, which cuts the gate area on vbp_dl to a quarter, and the leg of four starved stages carries four cell currents.
+     - ``dll`` bench, rows ``dll_stability`` and ``dll_startup`` at every corner.
+   * - E2
+     - A replica of 24 cells needs 104 ps a cell at the cold corner, where the sources are out of saturation above about 100 uA, so the loop could settle at two periods and fail the step row.
+     - serious
+     - Fifteen cells, a step of T/15. The cell sweep (``make cell-sweep``) records the sources' saturation margin at the lock point, and the loop starts with the cells fully on, at 0.80 of a period at the cold corner.
+     - Cell sweep in the design notes, ``dll`` bench (``phase_error_ps`` reads about +2500 ps at two periods), rows ``delay_step`` and ``delay_monotonic``.
+   * - E3
+     - One growth factor for the whole fixed part hid that clkrx grows by 0.60 of its typical delay over the corners and the rest by 1.02, which left less than 200 ps at the end of the bit at the cold corner.
+     - serious
+     - A part-by-part budget, 0.60 x clkrx + 1.02 x the rest at most about 657 ps at typical, met by a static tap selection in place of the transmission-gate tree and a faster clock receiver.
+     - Rows ``receive_margin`` and ``receive_skewed_margin`` at every corner.
+   * - E4
+     - A forwarded clock that stops leaves the detector pumping the loop to its longest delay, and when the clock returns the loop can settle at two periods. A phase error counted from edges after reset reads such a lock as zero.
+     - serious
+     - The detector restarts the loop from its start-up state when it pumps through two ck_rx edges with no replica edge between them, watched on ck_rx because the detector's own inputs are starved while the loop node is low. The phase error is the sum of the replica's cell delays of one edge less one period, and the bench stops the clock for 100 ns after lock.
+     - ``dll`` bench, ``lock_ns`` and ``phase_error_ps`` after the clock gap. ``tests/test_dll.py`` (a lock to two periods).
+   * - E5
+     - The CPU tally of the loop came to about 400 CPU minutes against 240.
+     - serious
+     - Fifteen replica cells, a start from the cells fully on, a lock wait per supply, a dll bench whose faulty run stops at a rail, and each lever measured on its own.
+     - CPU table in the README and the time of the whole ``.ci/run``.
+   * - E6
+     - A lock band tighter than the allowed static error, and an overshoot taken from zero, let a loop that settles at +22 ps pass the phase error row, never lock, and read 22 ps of overshoot.
+     - minor
+     - ``lock_ns`` and ``overshoot_ps`` are taken from the settled mean with a 10 ps band.
+     - ``tests/test_dll.py`` (a loop that settles at +22 ps locks and shows no overshoot).
+   * - E7
+     - The planted pump swap leaves the loop unlocked, and a bench that ends in an error catches nothing.
+     - minor
+     - A loop that never locks prints ``lock_ns`` as the planned run length, and the deck stops once vbn_dl reaches the upper rail after a start-up.
+     - Planted fault ``tests/faults/dll_pump_swap.patch`` on ``dll_startup``. ``tests/test_dll.py`` (a loop that never locks, a run stopped before the clock gap).
+   * - E8
+     - A replica cell with a whole tap buffer input on its inner node runs about 2.5 % slower than the line's cells and moves the code-15 instant by about 40 ps.
+     - minor
+     - The replica's cells are instances of the line's own cell subcircuit, and each output is loaded by an instance of the line's tap buffer.
+     - ``delay`` bench, ``mean_step_ps`` against T/15, rows ``delay_step`` and ``delay_span``.
+   * - E9
+     - rst raised while the clock runs cuts about 1 ns from the code-15 delay within a cycle, a ck_dl phase of about 200 ps against the 1000 ps of dstep.
+     - minor
+     - rst is a power-up and clock-loss reset only, and q1, q2 and ckout are not valid while it is high and until lock.
+     - Start-up sequence in the datasheet.

@@ -89,6 +89,10 @@ def supply_deck(text, header, netlist, vdd):
     if not lines or not lines[0].startswith("*"):
         raise DriftError("the delay bench has no title line")
     body = [line for line in lines[1:] if not line.lower().startswith(".include cells/")]
+
+    # Point the bench's own includes at the project, since the deck runs in its own folder
+    body = [f".include {ROOT / line.split(None, 1)[1]}" if line.lower().startswith(".include benches/") else line
+            for line in body]
     head = [f"{lines[0]} at {vdd:g} V", f".include {Path(header).resolve()}",
             f".include {Path(netlist).resolve()}", f".param vdd={vdd:g}"]
     return "\n".join(head + body) + "\n"

@@ -35,9 +35,9 @@ SAMPLER_NODES = ("v(din)", "v(xdut.clk1)", "v(xdut.clk2)", "v(q1)", "v(q2)")
 DELAY_NODES = ("v(ckp)", "v(ckn)", "v(ck_dl)", "v(xdut.clk1)", "v(xdut.clk2)", "v(ckout)",
                "v(xdl.reg0)", "v(xdl.reg1)", "v(xdl.reg2)", "v(xdl.reg3)")
 # Wait for the delay-locked loop before the code steps, in whole clock periods so that
-# each step keeps its place in the cycle. Set it from the dll bench's lock_ns at its
-# slowest corner.
-LOCK_WAIT = 40e-9
+# each step keeps its place in the cycle. The model bench runs at tt only, so this is the
+# wait that benches/lock_wait.inc gives at 1.2 V.
+LOCK_WAIT = 55e-9
 CODE_START = PERIOD * math.ceil(LOCK_WAIT / PERIOD - 1e-9)
 DELAY_STOP = CODE_START + 1.45e-9 + 16 * PERIOD + 5.5e-9
 DIRECTIONS = (True, False)
