@@ -211,6 +211,8 @@ while index < 3
     let bit = bit + 1
   end
   * time each change from its ckout edge
+  * Only the edges from two cycles before the window on are kept, because the lock wait
+  * alone holds more ckout edges than the vector.
   let level = v(ckout)
   let launches = vector(32)
   let launch_count = 0
@@ -218,7 +220,7 @@ while index < 3
   while k < samples
     if level[k-1] < $&half & level[k] >= $&half
       let crossing = time[k-1] + step*($&half - level[k-1])/(level[k] - level[k-1])
-      if launch_count < 32
+      if crossing > window - 5e-9 & launch_count < 32
         let launches[launch_count] = crossing
         let launch_count = launch_count + 1
       end

@@ -69,8 +69,8 @@ Xrunb run_b run vdd vss sg13g2_inv_1
 * start near the lock point
 * For the first two cycles of the hold vbn_dl is pulled to vdd, which recharges the loop
 * node after a clock gap has left it near vss. For the last two a diode that copies the
-* cells' sources takes it down to about 0.65 V, where the cells are still fully on (127 ps
-* a cell at cold, 0.76 of a period), but the pump has less to slew than from vdd.
+* cells' sources takes it down to about 0.8 V, where the cells are still nearly fully on
+* (0.82 of a period at cold, 0.80 fully on), and the pump has less to slew than from vdd.
 XMSsw vbn_dl start2 vdd vdd sg13_lv_pmos w=4u l=0.13u ; about 1 mA into the 5.5 pF loop node
 XMSdiode vbn_dl vbn_dl start_n vss sg13_lv_nmos w=12u l=0.5u ng=2 ; copy of the cells' NMOS source
 XMSdiodesw start_n run_b vss vss sg13_lv_nmos w=4u l=0.13u ; on while held

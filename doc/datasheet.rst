@@ -1,7 +1,7 @@
 ULURX datasheet
 ===============
 
-ULURX receives one lane of source-synchronous DDR data at 800 Mbit/s. The data pin carries a ground-referenced signal of 400 mV swing, and the forwarded clock arrives on ckp and ckn as a differential signal of the same swing near ground. The clock is received, delayed by one of 16 codes, and buffered to two PMOS-input StrongARM flip-flops that slice din against vref on the rising and the falling edge. vref comes from an rppd ladder through a 32-way transmission-gate mux. A production test mode steps the delay and Vref codes, checks the received PRBS7 stream on chip, and shifts out the edges of the passing window.
+ULURX receives one lane of source-synchronous DDR data at 800 Mbit/s. The data pin carries a ground-referenced signal of 400 mV swing, and the forwarded clock arrives on ckp and ckn as a differential signal of the same swing near ground. The clock is received, delayed by one of 16 codes, and buffered to two PMOS-input StrongARM flip-flops that slice din against vref on the rising and the falling edge. A delay-locked loop holds each code step at a fifteenth of the clock period at every corner, so the 16 codes cover one period in equal steps. vref comes from an rppd ladder through a 32-way transmission-gate mux. A production test mode steps the delay and Vref codes, checks the received PRBS7 stream on chip, and shifts out the edges of the passing window.
 
 Every figure below names the run that made it and whether it comes from the schematic, the extracted sampler or the real-number model. The sampler is drawn, and every bench that contains it simulates its extracted netlist. The other blocks are schematics with estimated wire loads.
 
@@ -23,6 +23,9 @@ Ports
    * - ibias
      - input
      - 20 uA into the bias diode
+   * - rst
+     - input
+     - Loop reset, CMOS level, high at power-up and while the forwarded clock is absent (see Start-up)
    * - dcode[3:0]
      - input
      - Delay code, binary, CMOS levels, timed to ckout (see below)
@@ -76,10 +79,15 @@ The macro uses sg13_lv devices only and is specified from -40 to 125 C and 1.08 
      - -40 C
      - wcs
 
+Start-up
+--------
+
+Hold rst high while the supply comes up and for as long as the forwarded clock is absent. While rst is high the loop holds the delay line at its shortest delay. Release rst once the clock runs. The loop locks within the time given under Performance, and q1, q2 and ckout are not valid while rst is high and until then. Do not raise rst while the clock runs, because the loop then jumps to its shortest delay within a cycle and ck_dl carries a pulse far shorter than half a period. If the clock stops and comes back with rst low, the loop restarts by itself once it has seen two clock edges with no edge from its replica between them, and locks again within the same time.
+
 Performance
 -----------
 
-The figures below come from ``signoff run signoff/ulurx.toml`` in the clean-clone CI run of commit f652d76, worst over the four corners unless a corner is named. Clock-to-Q, aperture and offset are from the extracted sampler, and every run that contains the sampler simulates it extracted.
+The figures below come from ``signoff run signoff/ulurx.toml`` in the clean-clone CI run of commit 8ff9326, worst over the four corners unless a corner is named. The sampler figures (clock-to-Q, aperture, offset) did not change with the loop, because their benches contain neither the clock path nor the loop. Clock-to-Q, aperture and offset are from the extracted sampler, and every run that contains the sampler simulates it extracted.
 
 .. list-table::
    :header-rows: 1
@@ -89,7 +97,7 @@ The figures below come from ``signoff run signoff/ulurx.toml`` in the clean-clon
      - Measured
      - Worst corner
      - Source
-   * - Bit errors, 800 Mbit/s PRBS7, 400 mV, Vref code 16, 134 bits
+   * - Bit errors, 800 Mbit/s PRBS7, 400 mV, Vref code 16, 130 bits after lock
      - 0
      - 0
      - all four
@@ -99,6 +107,26 @@ The figures below come from ``signoff run signoff/ulurx.toml`` in the clean-clon
      - 0
      - tt
      - transistors, extracted sampler
+   * - Least distance of a sampling instant to the data edges, code 6, edge-aligned
+     - at least 200 ps
+     - 217 ps
+     - cold
+     - transistors, extracted sampler
+   * - Loop lock time from rst falling, and after a 100 ns clock gap
+     - at most 150 ns
+     - 90.4 ns
+     - slow
+     - schematic
+   * - Loop's settled phase error (replica delay less one period)
+     - +/-25 ps
+     - +37.4 ps (missed, +1.0 ps at tt, -14.0 ps at fast)
+     - slow
+     - schematic
+   * - Loop's overshoot past its settled phase
+     - at most 20 ps
+     - 3.3 ps
+     - fast
+     - schematic
    * - Clock-to-Q at 20 mV overdrive, clock pin to q
      - 900 ps
      - 688 ps
@@ -116,31 +144,31 @@ The figures below come from ``signoff run signoff/ulurx.toml`` in the clean-clon
      - extracted
    * - Delay span over 16 codes
      - at least 1250 ps
-     - 1387 ps
+     - 2404 ps
      - fast
      - schematic
    * - Smallest and largest delay step
      - above 0, at most 200 ps
-     - 88.1 ps, 177.5 ps
-     - fast, cold
+     - 155 ps, 178 ps
+     - tt, slow
      - schematic
    * - Power at 800 Mbit/s, without test logic and load flip-flops
      - 2 mW at tt
-     - 1.18 mW (0.89 at cold, 0.94 at slow, 1.49 at fast)
+     - 2.03 mW (missed; 1.89 at slow, 1.90 at cold, 2.49 at fast)
      - tt
      - transistors, extracted sampler
    * - Model's clock-to-Q against the transistors
      - 50 ps
-     - 13.0 ps
+     - 12.99 ps
      - tt
      - model against extracted sampler
-   * - Scanned passing window (stretch)
+   * - Scanned passing window (stretch), noiseless model
      - at least 850 ps
-     - 1243 ps
+     - 1219.5 ps
      - tt
      - model
 
-The sampling instant at a fixed code does not yet hold 200 ps from the data edges at every corner (see Choosing the delay code). The receive benches pass at every corner because each run finds its own bit latency.
+Two figures miss their limits and are listed in ``signoff/pending``: the loop settles about 37 ps late at the slow and cold corners, and the macro draws 2.03 mW at typical. Neither stops the receiver from working at any corner.
 
 Area
 ----
@@ -160,7 +188,7 @@ The sampler is drawn and takes 1125 um2 (33.3 by 33.8 um, bounding box of ``buil
      - 7010 um2, of which 4440 um2 is the 6 pF of cap_cmim
      - estimate
    * - dline
-     - 4480 um2, of which 540 um2 is standard cells
+     - 4480 um2, of which 540 um2 is standard cells, with the transmission-gate tree that the static tap selection has since replaced
      - estimate
    * - clkrx
      - 420 um2
@@ -168,8 +196,11 @@ The sampler is drawn and takes 1125 um2 (33.3 by 33.8 um, bounding box of ``buil
    * - bias
      - 30 um2
      - estimate
+   * - dll
+     - not estimated yet (``make area`` does not know the leaf)
+     -
    * - total
-     - about 13100 um2 before the blocks are placed and wired together
+     - about 13100 um2 without the loop, before the blocks are placed and wired together
      - estimate
 
 Capturing q1 and q2
@@ -180,9 +211,9 @@ Capture q1 on the falling edge of ckout and q2 on the rising edge. Each is then 
 Setting the delay code
 ----------------------
 
-Launch dcode from ckout's rising edge. It must be settled within 1.2 ns of that edge, and it may change from the edge on. The delay line takes the code into a capture register in the low phase of ck_dl and passes it to the select register one cycle later, so a new code takes effect two cycles after the edge that launched it. Step the code by one a cycle at most. The select register is in Gray code and the tap tree is wired in Gray order, so a one-code step moves one select bit while both taps are low, and ck_dl carries no runt pulse.
+Launch dcode from ckout's rising edge. It must be settled within 1.2 ns of that edge, and it may change from the edge on. The delay line takes the code into a capture register in the low phase of ck_dl and passes it to the select register one cycle later, so a new code takes effect two cycles after the edge that launched it. Step the code by one a cycle at most. The select register is in Gray code and the taps are wired to the tap selection in Gray order, so a one-code step moves one select bit while both taps are low, and ck_dl carries no runt pulse.
 
-The registers of the delay line have no reset. After the clock starts, the first code transfer can move the select by more than one code, so hold the logic on ckout in reset for the first four cycles. A downward code step shortens one ckout cycle by a step (177.5 ps at the cold corner), so time logic on ckout at 2.25 ns, which also leaves 50 ps for jitter.
+The registers of the delay line have no reset. After the clock starts, the first code transfer can move the select by more than one code, so hold the logic on ckout in reset for the first four cycles. A downward code step shortens one ckout cycle by a step (at most 178 ps, slow corner), so time logic on ckout at 2.25 ns, which also leaves 50 ps for jitter.
 
 Vref
 ----
@@ -194,46 +225,13 @@ The taps lie within 0.05 mV of k x vdd/96 at every code and corner (``vref_table
 Choosing the delay code
 -----------------------
 
-The delay from the clock pins to ck_dl rises by about 118 ps a code at typical (87 to 95 ps at fast, 162 to 179 ps at the slow corners), on top of 917 ps at code 0, which includes the clock receiver (about 280 ps). Codes and delays of the four corners are plotted below (``make plots``, from the ``delay`` bench of the clean-clone run of commit f652d76, schematic).
+The delay-locked loop holds each code step at a fifteenth of the clock period, 167 ps at 800 Mbit/s and 111 ps at 1.2 Gbit/s, so the 16 codes cover one period and every phase of the bit can be reached in equal steps. The mean step is 160 to 166 ps over the four corners, the smallest 155 ps and the largest 178 ps (slow), and the span from code 0 to code 15 is 2404 to 2495 ps (``delay`` bench of the clean-clone run of commit 8ff9326, schematic clock path, extracted sampler). The steps that cross between the four groups of the tap selection are 10 to 15 ps longer than the others. The delay from the clock pins to ck_dl at code 0 is 774 ps at typical (610 ps at fast, 1052 ps at cold), of which 242 ps is the clock receiver. Codes and delays of the four corners are plotted below (``make plots``, from the same run).
 
 .. image:: delay_per_code.png
 
-At a fixed code the sampling instant moves with the supply far more than with temperature. At typical process, the ``delay`` bench at five supplies and four temperatures (``make drift``, schematic) gives these delays from ckp to ck_dl:
+The loop does not hold the fixed part of the clock path, which is the clock receiver, the first cell's tap buffer, the tap selection and the sampler's clock chain, about 730 ps from ckp to the q1 flip-flop's tail turn-on at typical. At code 6 that instant lies 1640 ps after the clock crossing at fast, 1870 ps at typical, 2228 ps at slow and 2251 ps at cold. At typical process it moves by 1.12 ps/mV of supply (``drift`` bench, 1.08 and 1.32 V), while the mean step changes by 1.9 % over the same range. The temperature drift of the loop was not measured.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Condition
-     - Code 7
-     - Code 12
-   * - 1.08 V, 25 C
-     - 2099 ps
-     - 2796 ps
-   * - 1.14 V, 25 C
-     - 1899 ps
-     - 2537 ps
-   * - 1.2 V, 25 C
-     - 1744 ps
-     - 2337 ps
-   * - 1.26 V, 25 C
-     - 1622 ps
-     - 2179 ps
-   * - 1.32 V, 25 C
-     - 1519 ps
-     - 2044 ps
-   * - 1.2 V, -40 C
-     - 1770 ps
-     - 2379 ps
-   * - 1.2 V, 85 C
-     - 1730 ps
-     - 2313 ps
-   * - 1.2 V, 125 C
-     - 1724 ps
-     - 2301 ps
-
-The delay falls by 2.4 ps/mV at code 7 and 3.1 ps/mV at code 12 on average, and by up to 3.3 and 4.3 ps/mV between 1.08 and 1.14 V. Over the whole temperature range it moves by 46 ps at code 7 and 78 ps at code 12. The sampler's own clock chain adds a few percent to these figures.
-
-A link that is trained at its own supply places the instant within half a step of the middle of its bit. It keeps 200 ps to both data edges as long as the instant moves by less than half a bit less 200 ps less half a step, about 355 ps at typical. Train the link again whenever its supply has moved by more than 80 mV from the supply at which it was trained (the steepest slope at code 12), or after a change of process corner. Temperature alone needs no new training at typical process. At the locked corners the instant at a fixed code moves far more (see the margin rows in the README), and this item stays open in ``signoff/pending`` until the replica-biased delay line of the later work.
+A link that is trained at its own supply places the instant within half a step of the middle of its bit. It keeps 200 ps to both data edges as long as the instant moves by less than half a bit less 200 ps less half a step, about 340 ps. Train the link again whenever its supply has moved by more than 150 mV from the supply at which it was trained (half of 340 ps at 1.12 ps/mV, which leaves the other half for temperature and the loop's static error), or after a change of process corner. A code chosen at typical for an edge-aligned clock (code 6) keeps at least 217 ps to both data edges at all four corners without training (``prbs`` bench, cold corner).
 
 Noise and jitter
 ----------------
@@ -376,7 +374,7 @@ A width scan is run at each data phase that the tester sets. A failing run bound
 Mask
 ----
 
-The mask scan runs on the model in the ``model`` bench at typical, on tables built in that run from the extracted sampler and the clock path (clean-clone run of commit f652d76). The model carries the +3.19 mV offset that the bench measured on both flip-flops. The tester steps the data phase by an eighth of a step and then by a 32nd (3.7 ps) when no code fails.
+The mask scan runs on the model in the ``model`` bench at typical, on tables built in that run from the extracted sampler and the clock path (clean-clone run of commit 8ff9326). The model carries the +3.19 mV offset that the bench measured on both flip-flops, and no noise or jitter. The tester steps the data phase by an eighth of a step and then by a 32nd when no code fails.
 
 .. list-table::
    :header-rows: 1
@@ -385,19 +383,13 @@ The mask scan runs on the model in the ``model`` bench at typical, on tables bui
      - Value
      - Resolution
    * - Passing window at 800 Mbit/s
-     - 1243.1 ps
-     - 6.9 ps
-   * - Mask width (unit interval less the passing window)
-     - 6.9 ps
-     - 6.9 ps
-   * - Passing Vref codes at dcode 7, 56.25 to 293.75 mV pattern
+     - 1219.5 ps
+     - 10.2 ps
+   * - Passing Vref codes at dcode 13, 56.25 to 293.75 mV pattern
      - 5 to 23
      -
-   * - Mask height (pattern swing less the passing Vref range)
-     - 0 mV
-     - 12.5 mV
 
-The model has no noise or jitter, so its mask is the closed region of the decision alone. On silicon the mask grows by the noise and jitter of the estimates above (14 sigma: 17 mV and 17 ps at typical) and by the offsets of the part, which the height scan reads directly. The shmoo below shows every delay code at every data phase (black fails) and the height scan.
+These are not a mask. A noiseless model with the nominal offset closes its window over less than the scan's 10.2 ps resolution, and passes every Vref code between the pattern's levels, so its height is below one 12.5 mV code. The scan shows only that the model and the test logic find the window's edges. A mask that a part will meet needs the model's noise, jitter and offset spread, which it does not carry yet. The ``.noise`` estimates above (14 sigma: 17 mV and 17 ps at typical) and the offsets of the part, which the height scan reads directly, give its order. The shmoo below shows every delay code at every data phase (black fails) and the height scan.
 
 .. image:: shmoo.png
 

@@ -261,11 +261,56 @@ Errors in the timing script
 Input noise at the latch's balance point
    The first ``.noise`` estimate of the sampler used the operating point with din equal to vref and the tail on. The latch then sits at its balance with r and s at 0.53 V, which leaves the input pair with 30 mV across it in triode, and the estimate read 7 mV rms. Holding r and s at 0.2 V through noiseless senses, as they are while the pair integrates, gives 1.2 mV rms at tt.
 
+Delay-locked loop
+-----------------
+
+The loop (``cells/dll.spice``) sets vbn_dl, the gate voltage of the NMOS current sources of the delay line, from a replica of 15 of the line's cells fed by ck_rx through two more cells. A phase-frequency detector of kit flip-flops compares each edge that leaves the replica with the next edge out of the input cells, and a charge pump drives vbn_dl, whose load is the gates of every NMOS source of both lines (about 5.5 pF). A leg of four starved stages, each sinking into a PMOS source wired as a diode, turns vbn_dl into vbp_dl. Each side of the pump mirrors 1.25 cell currents, runs all the time, and is steered into vbn_dl while the detector pumps and into a copy of the loop node (a diode of two NMOS sources fed by two PMOS sources on vbp_dl) while it does not. These are design notes of the attempts on the way. The figures are from ``dll`` runs of 90 ns at each corner (schematic), unless another run is named.
+
+Cell sweep
+   ``make cell-sweep`` (``ulurx/cell_sweep.py``) runs one cell of the line between two others, every output loaded by a tap buffer, against vbn at each corner, with vbp from a starved stage whose PMOS source is wired as a diode. The current is that of a held stage at the start of a falling edge, and the margin is the NMOS source's drain voltage less its saturation voltage in that stage. The table holds the cell with 0.5 um sources on both sides (schematic); the slow corner was not swept.
+
+   ======  ==================  ===========  ============  =================
+   Corner  Cell delay          vbn          Current       Margin
+   ======  ==================  ===========  ============  =================
+   tt      167 ps              0.338 V      35 uA         297 mV
+   tt      78 ps, fully on     1.2 V        249 uA
+   fast    167 ps              0.31 V       about 30 uA   about 480 mV
+   fast    52 ps, fully on     1.0 V        407 uA
+   cold    167 ps              0.470 V      64 uA         37 mV
+   cold    125 ps, fully on    1.08 V       145 uA
+   ======  ==================  ===========  ============  =================
+
+   At the lock point the replica's delay moves by about 40 ps/mV of vbn at fast, 23 ps/mV at tt and 13 ps/mV at cold. Sources of 0.25 um on both sides needed 86 uA at the cold corner for 167 ps, 43 mV out of saturation, so only the PMOS sources were shortened, which cuts the gate area on vbp_dl to a quarter and keeps the loop node's capacitance.
+
+Start level
+   A start level from a diode that carries 140 uA put the cold corner's start at 0.8 of a period (133 ps a cell, 183 mV out of saturation), with no margin. The loop now pulls vbn_dl to vdd for the first two cycles of its hold, which recharges the loop node quickly after a clock gap, and then to a diode level of about 0.8 V, which saves the pump part of its slew. At release the replica is 0.82 of a period long at the cold corner (-442 ps), 0.83 at slow, 0.52 at tt and 0.35 at fast. The cold and slow figures are over the 0.8 of a period that the start was meant to keep, and with the cells fully on (vbn_dl at vdd) the cold corner was 0.80. The pairing of edges does not rest on it, because the detector is released just after a ck_rx edge (see Arming at the cold corner), but the margin to a period is 18 % rather than 20 %.
+
+Pump that follows the cell current
+   With a fixed 40 uA pump from the bias cell the loop gain K = Kd x Icp / C came to about 0.3 at fast and 0.1 at cold from the sweep, and a 30 ns run at tt slewed vbn_dl by only 8 mV a cycle. A pump that mirrors the cell current scales Icp with the lock current, 30 uA at fast and 64 uA at cold, so K at the cold corner is about twice what a fixed pump gives for the same K at fast. This is why the pump's currents come from the loop's own bias and not from the bias cell. Twice the cell current rang at fast (an overshoot of 114 ps), 1.67 cell currents overshot by 55 ps at fast and 21 ps at tt in a full ``dll`` run, and 1.25 cell currents settle without overshoot at fast. At 1.25 the slow corner locks last, in about 90 ns, because its replica is close to its fully-on delay at the lock point and its delay per volt is about a tenth of the fast corner's.
+
+Detector reference
+   ck_rx feeds the replica through two cells, and the detector takes its reference from the second. Both detector inputs are then outputs of cells driven by a starved edge, with one load each. With ck_rx itself as the reference the detector compared a sharp edge with a starved one. With the start register's four flip-flops on the reference buffer as well, that buffer was slower than the replica's, and the loop settled 52 ps late at tt and 154 ps late at cold. The start register now runs from its own buffer of ck_rx.
+
+Arming at the cold corner
+   The first detector held its reference flip-flop in reset until a flip-flop clocked by the first replica edge armed it. At the cold corner the replica starts at 0.8 of a period, so the arming flip-flop released the reference flip-flop about as late as the next reference edge, and the replica edge was left unpaired, which restarted the loop every six cycles. The start register now releases the detector just after a ck_rx edge, and that edge's own reference edge, one input-cell delay later, is missed, so the pairing is right from the first replica edge without arming.
+
+Restart after a clock gap
+   The first restart watched for two edges on one detector input with none on the other. In a run of 300 ns at tt the clock stopped for 100 ns, the pump drove vbn_dl to 0 V, and when the clock came back the cells were starved, so neither detector input toggled and the loop never restarted. The watch now runs on ck_rx: two flip-flops clocked by ck_rx and held in reset while neither pump side is on restart the loop when it pumps through two ck_rx edges. In full ``dll`` runs the loop then locked again after the gap within 3 ns of its first lock at every corner.
+
+Power of the loop
+   With a copy node of four cell currents and a pump of 1.67 with floors of 20 uA from the bias cell, a receive run at tt read 2.21 mW against the 2 mW row (schematic clock path, extracted sampler), about 0.9 mW more than before the loop. The floors were dropped and the copy node and the pump cut to two and 1.25 cell currents, which removes about 0.15 mW. The replica toggles 17 cells with their tap buffers, and the leg carries four cell currents all the time.
+
+Fault run that did not stop
+   The planted pump swap was first caught by a stop at vdd less 50 mV. A patched run at tt went past 10 CPU minutes without stopping, because the reversed loop parks vbn_dl near 0.9 V, where the down sink's current matches the up source's. The deck now stops once vbn_dl passes 0.6 vdd after each start-up has had 30 ns, a level that a healthy loop has left by then at every corner (at most 0.50 V).
+
+Static phase error
+   With the pump switched at its sources, the down side's current followed the drop across its switch, and the settled phase error moved with the corner from +37 ps (fast) to +94 ps (cold) at equal pump mirrors, and from -55 to -15 ps with the up side 1.4 times stronger (``dll`` runs of 90 ns, schematic). A pump switched at the sources on both sides moved from -8 ps at tt to +160 ps at cold. With both sides at rail-sourced mirrors and steered into the copy of the loop node, the error no longer follows the switch drop, and the detector's reference load accounted for most of what was left (see Detector reference). Larger switches (6 um up, 3 um down) with the short clear of one AOI gate left a positive error that grows at the slow corners, +20 ps at tt and +106 ps at cold. Stronger gate drive on the switches made it larger (+75 ps at tt, +171 ps at cold), and a delay gate in the clear path with small switches made it smaller at cold (+47 ps) but slowed the lock at the slow corner to over 100 ns. Steering the up side through an NMOS switch made it worse (+345 ps at slow), since the loop node at 0.3 to 0.5 V leaves an NMOS switch little more overdrive than a PMOS one. The pump that is in place (1.25 cell currents, 6 um up and 3 um down switches) settles at -1 ps at tt, -12 ps at fast, about +35 ps at cold and at slow. The cause of the residue at the slow corners was not found, and ``dll_phase_error`` stays in ``signoff/pending`` with its figures.
+
 Benches with the delay-locked loop
 ----------------------------------
 
 Lock wait
-   Every bench that contains dline also contains the loop, which holds vbn_dl and vbp_dl at its start level while rst is high. Each such bench drives rst from vdd to 0 V at time zero, through 50 ohm with a 100 ps edge, and judges nothing before its lock wait. The lock wait is the parameter ``lock_wait`` near the top of ``benches/prbs.sp``, ``prbs_fast.sp``, ``delay.sp`` and ``dstep.sp``, and ``LOCK_WAIT`` at the top of ``ulurx/model_bench.py`` for the model's delay deck. It is 40 ns, the plan's lock time for a loop gain of about 0.4 (15 cycles). Set it from the ``dll`` bench's lock_ns at its slowest corner, with a few cycles to spare. The ``delay`` bench and the model's delay deck round it up to whole clock periods, so that every code change keeps its place in the clock cycle. The receive benches write it beside their waveform together with the named interval, and ``ulurx/receive.py`` counts bits, instants and power only after it. The ``delay`` bench writes it to ``delay_lock.txt``, and ``ulurx/delay.py`` measures only high phases of ck_dl that rise after it. A settings or lock file that is missing, repeated or unreadable fails the run.
+   Every bench that contains dline also contains the loop, which holds vbn_dl at its start level while rst is high. Each such bench drives rst from vdd to 0 V at time zero, through 50 ohm with a 100 ps edge, and judges nothing before its lock wait. The wait is set once, in ``benches/lock_wait.inc``, which ``prbs.sp``, ``prbs_fast.sp``, ``delay.sp`` and ``dstep.sp`` include, and ``LOCK_WAIT`` in ``ulurx/model_bench.py`` holds its value at 1.2 V for the model's delay deck, which runs at tt only. The loop settles in about 40 to 50 ns at 1.2 and 1.32 V and in 60 to 90 ns at 1.08 V (``dll`` runs of 90 ns, schematic), so the wait is 55 ns above 1.15 V and 100 ns below. The ``delay`` bench and the model's delay deck round it up to whole clock periods, so that every code change keeps its place in the clock cycle. The receive benches write it beside their waveform together with the named interval, and ``ulurx/receive.py`` counts bits, instants and power only after it. The ``delay`` bench writes it to ``delay_lock.txt``, and ``ulurx/delay.py`` measures only high phases of ck_dl that rise after it. A settings or lock file that is missing, repeated or unreadable fails the run.
 
 Pairing through the lock
    The delay measure paired the first ck_dl edge with the first ckp edge and then jumped straight to the last phase at code 0. While the loop locks the delay at code 0 moves, and once it has moved by more than half a period the jump pairs the locked edge with the wrong ckp edge. ``ulurx/delay.py`` now follows every ck_dl edge through the lock wait, each from the delay of the one before, and the model's delay table does the same. A synthetic line whose delay at code 0 grows by 1600 ps during the lock reads its locked delays within 1 ps, where the jump paired the first locked edge with the next ckp edge and the run failed.
@@ -277,48 +322,13 @@ Receive codes
    2. The middle of named interval n lies (n + 1/2) x UI + lead + 1 ps after the forwarded clock crossing, where the lead is 0 or 585 ps and the 1 ps is the offset of the data edges in the stimulus.
    3. Take the code and interval whose instant lies nearest that middle. At 1.2 Gbit/s first scale each instant to the faster clock: instant(K) less (K + 1) x mean step x (1 - 800/1200), since tap K is the output of cell K + 1 and the fixed part does not follow the rate.
 
-   ``python3 -m ulurx.receive --choose build/signoff/ulurx.sim.delay/spec/delay/tt/post.log --lead-ps 585`` (with ``--rate 1200`` for ``prbs_fast``) does this and prints ``dcode``, ``interval`` and ``centring_error_ps``. The q2 flip-flop turns its tail on half a period later within 20 ps, so one code centres both. The include holds the codes for the fixed part of the first receiver (937 ps at typical, so 1104 ps at code 0): 12 in interval 2 edge-aligned (18 ps early), 8 in interval 1 with the clock 585 ps ahead (21 ps early), and 2 in interval 1 at 1.2 Gbit/s (19 ps late). They must be chosen again once the loop and the faster clock path are in.
+   ``python3 -m ulurx.receive --choose build/signoff/ulurx.sim.delay/spec/delay/tt/post.log --lead-ps 585`` (with ``--rate 1200`` for ``prbs_fast``) does this and prints ``dcode``, ``interval`` and ``centring_error_ps``. The q2 flip-flop turns its tail on half a period later within 20 ps, so one code centres both. The include holds the codes chosen this way from a ``delay`` run at tt with the loop and the faster clock path (schematic clock path, extracted sampler): 6 in interval 1 edge-aligned (0.5 ps early), 2 in interval 0 with the clock 585 ps ahead (7 ps late), and 4 in interval 1 at 1.2 Gbit/s (22 ps late). With a constant step a high code no longer stands for a large drift, so the run with the clock ahead takes the code that centres it rather than one of 12 or more.
 
 Drift bench
    The ``drift`` command bench runs ``benches/delay.sp`` on the sign-off's header and netlist at typical process and temperature, once at 1.08 V and once at 1.32 V, and reads each run with ``ulurx/delay.py``. ``instant_ps_per_mv`` is the change of the q1 tail turn-on after ckp at the edge-aligned receive code (``aligned_code`` of ``benches/receive_codes.inc``) over the 240 mV, and ``step_change_pct`` is the mean step at 1.08 V against the one at 1.32 V. Both are magnitudes. Rows of the project's own hold them to 1.0 ps/mV and 3 % at tt only, because the locked corners pair their own supplies with process and temperature.
 
+Supply drift of the fixed part
+   In the clean-clone run of commit 8ff9326 the mean step changed by 1.9 % between 1.08 and 1.32 V, but the instant at code 6 moved by 1.12 ps/mV against the 1.0 ps/mV row. The loop holds the seven cells before tap 6, and what moves is the fixed part of the path, about 730 ps of gates from ckp to the tail turn-on at typical (the clock receiver, one cell's tap buffer, the tap selection and the sampler's clock chain), whose delay changes by about 0.15 % a mV. Meeting the row needs that part below about 650 ps at typical, which is where the clock receiver (242 ps against its 150 ps budget) has most to give. The row stays in ``signoff/pending``.
+
 Simulation cost of the lock wait
-   The lock wait lengthens every run that contains dline. Each bench below was run once at typical with the loop's leaf standing in as two resistors from the bias cell's gates, one thread a run and two runs at a time on a machine shared with other runs, so the replica line that the loop adds (about a fifth more toggling devices) is not in these times. The earlier figures are from the clean-clone run of f652d76, eight runs on eight cores.
-
-   .. list-table::
-      :header-rows: 1
-
-      * - Bench
-        - Run
-        - CPU minutes at tt
-        - Before the loop
-      * - ``prbs``, edge-aligned
-        - 208 ns (40 ns lock wait and 168 ns judged)
-        - 11.0 to 11.2
-        - 180 ns, 11.2 at fast
-      * - ``prbs``, clock 585 ps ahead
-        - 208 ns
-        - 10.3 to 10.9
-        - 180 ns, 10.6 at fast
-      * - ``prbs_fast``
-        - 152 ns
-        - 9.9
-        - 124 ns, 7.6
-      * - ``delay``
-        - 110 ns
-        - 4.3
-        - 70 ns, 3.2 in the longest run
-      * - ``dstep``
-        - three runs of 54 to 58 ns
-        - 12.0
-        - three runs of 14 to 18 ns, 4.2 in the longest run
-      * - ``drift``
-        - two ``delay`` runs at 1.08 and 1.32 V
-        - 8.9
-        - new
-      * - ``model``
-        - delay deck 87 ns (4.3 CPU minutes of the total)
-        - 9.6
-        - 7.8
-
-   The receive runs now judge 168 ns after the lock wait instead of 172 ns after 8 ns of start-up, which still leaves 128 bits at the worst phase of ckout (130 at typical in ``prbs_fast`` and 132 in both ``prbs`` runs). The ``dstep`` bench costs the most, because each of its three code pairs is a run of its own and locks again. Run in one transient, with the code pairs in turn after one lock (run held low while the base moves, each pair judged in its own window), it would save two lock waits a corner, about two thirds of its added time. Its synthetic cases would then need three windows each, and that is not done yet. A lock wait set from the real loop's lock_ns rather than the 40 ns of the plan is the larger lever on every bench.
+   The lock wait lengthens every run that contains dline, and the loop's replica adds about a fifth to the devices that toggle. Each bench was first run at tt with the loop standing in as two resistors from the bias cell's gates, which put the ``dstep`` bench at 12 CPU minutes against 4.2 before the loop, because each of its three code pairs is a run of its own and locks again. Run in one transient, with the code pairs in turn after one lock (run held low while the base moves, each pair judged in its own window), it would save two lock waits a corner. Its synthetic cases would then need three windows each, and that is not done yet. The times of the clean-clone run with the loop are in the README's CPU table.

@@ -278,7 +278,7 @@ The plan of the delay-locked loop was read by a reviewer who had no part in it, 
    * - E2
      - A replica of 24 cells needs 104 ps a cell at the cold corner, where the sources are out of saturation above about 100 uA, so the loop could settle at two periods and fail the step row.
      - serious
-     - Fifteen cells, a step of T/15. The cell sweep (``make cell-sweep``) records the sources' saturation margin at the lock point, and the loop starts with the cells fully on, at 0.80 of a period at the cold corner.
+     - Fifteen cells, a step of T/15. The cell sweep (``make cell-sweep``) records the sources' saturation margin at the lock point. The loop starts with the cells fully on, at 0.82 of a period at the cold corner (0.80 with vbn_dl at vdd), 2 % over the 0.8 that was planned, which the design notes record.
      - Cell sweep in the design notes, ``dll`` bench (``phase_error_ps`` reads about +2500 ps at two periods), rows ``delay_step`` and ``delay_monotonic``.
    * - E3
      - One growth factor for the whole fixed part hid that clkrx grows by 0.60 of its typical delay over the corners and the rest by 1.02, which left less than 200 ps at the end of the bit at the cold corner.
@@ -303,8 +303,8 @@ The plan of the delay-locked loop was read by a reviewer who had no part in it, 
    * - E7
      - The planted pump swap leaves the loop unlocked, and a bench that ends in an error catches nothing.
      - minor
-     - A loop that never locks prints ``lock_ns`` as the planned run length, and the deck stops once vbn_dl reaches the upper rail after a start-up.
-     - Planted fault ``tests/faults/dll_pump_swap.patch`` on ``dll_startup``. ``tests/test_dll.py`` (a loop that never locks, a run stopped before the clock gap).
+     - A loop that never locks prints ``lock_ns`` as the planned run length, and the deck stops once vbn_dl passes 0.6 vdd after a start-up.
+     - ``tests/test_dll.py`` (a loop that never locks, a run stopped before the clock gap). The planted fault ``tests/faults/dll_pump_swap.patch`` is written, but its runs did not stop early, and it stays out of the configuration and in ``signoff/pending`` until they do.
    * - E8
      - A replica cell with a whole tap buffer input on its inner node runs about 2.5 % slower than the line's cells and moves the code-15 instant by about 40 ps.
      - minor

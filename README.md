@@ -1,18 +1,18 @@
 # ULURX
 
-ULURX is a one-lane, source-synchronous, double-data-rate receiver macro for IHP SG13G2. It receives 800 Mbit/s of ground-referenced, single-ended data with a 400 mV swing, together with a forwarded differential clock of the same swing. A PMOS-input differential receiver turns the clock into a CMOS clock, a current-starved delay line skews it by one of 16 codes, and two PMOS-input StrongARM sense-amplifier flip-flops slice the data against an internal Vref on opposite clock edges. Vref comes from an rppd ladder through a 32-way transmission-gate mux. The macro runs from sg13_lv devices on a 1.2 V supply (1.08 to 1.32 V, -40 to 125 C). A production test mode steps the delay and Vref codes from test logic on ckout, checks the received PRBS7 stream on chip and shifts out the edges of the passing window, which give the data mask.
+ULURX is a one-lane, source-synchronous, double-data-rate receiver macro for IHP SG13G2. It receives 800 Mbit/s of ground-referenced, single-ended data with a 400 mV swing, together with a forwarded differential clock of the same swing. A PMOS-input differential receiver turns the clock into a CMOS clock, a current-starved delay line skews it by one of 16 codes, and two PMOS-input StrongARM sense-amplifier flip-flops slice the data against an internal Vref on opposite clock edges. A delay-locked loop biases the delay line from a replica of 15 of its cells locked to one clock period, so each code step is a fifteenth of the period at every corner. Vref comes from an rppd ladder through a 32-way transmission-gate mux. The macro runs from sg13_lv devices on a 1.2 V supply (1.08 to 1.32 V, -40 to 125 C). A production test mode steps the delay and Vref codes from test logic on ckout, checks the received PRBS7 stream on chip and shifts out the edges of the passing window, which give the data mask.
 
 ```
               ckp ckn                 dcode[3:0]               vcode[4:0]
                  |  |                     |                        |
                  v  v                     v                        v
              +---------+  ck_rx     +-----------+  ck_dl     +-------------+
-             |  clkrx  |----------->|   dline   |----------+ |   vrefgen   |
-             +---------+            +-----------+          | +-------------+
-                  ^ vbp               ^ vbn vbp            |        | vref
-             +---------+              |                    |        |
-   ibias --->|  bias   |--------------+                    v        v
-             +---------+
+             |  clkrx  |-----+----->|   dline   |----------+ |   vrefgen   |
+             +---------+     |      +-----------+          | +-------------+
+                  ^ vbp      |        ^ vbn_dl vbp_dl      |        | vref
+             +---------+     |      +-----------+          |        |
+   ibias --->|  bias   |-----+----->|    dll    |<-- rst   |        |
+             +---------+  vbn vbp   +-----------+          v        v
                                                      +-----------------------+
    din ----------------------------------------------|        sampler        |--> q1 (rising edge)
                                                      |  local clock buffers, |--> q2 (falling edge)
@@ -22,60 +22,69 @@ ULURX is a one-lane, source-synchronous, double-data-rate receiver macro for IHP
 
 ## Results
 
-Every figure below comes from the run `signoff run signoff/ulurx.toml` that `.ci/run` made on a clean clone of commit f652d76. The sampler is drawn, so every bench that contains it simulates its extracted netlist. The other blocks are schematics with estimated wire loads, and the model's figures come from the real-number model on tables that its bench builds from those transistors at the same corner. The run ended SIGNOFF OPEN and `.ci/run` exited 0. The margin is the distance to the limit at the worst corner, as a share of the limit.
+Every figure below comes from the run `signoff run signoff/ulurx.toml` that `.ci/run` made on a clean clone of commit 8ff9326. The sampler is drawn, so every bench that contains it simulates its extracted netlist. The other blocks, the loop among them, are schematics with estimated wire loads, and the model's figures come from the real-number model on tables that its bench builds from those transistors at the same corner. The margin is the distance to the limit at the worst corner, as a share of the limit.
 
 | Row | Limit | Figure | Worst corner | Margin | Bench | Source |
 |---|---|---|---|---|---|---|
-| Bit errors, PRBS7 at 800 Mbit/s, code 7, typical | 0 | 0 of 134 bits | tt | | prbs | extracted sampler |
-| Bit errors, PRBS7 at 800 Mbit/s, code 7, every corner | 0 | 0 | all four | | prbs | extracted sampler |
-| PRBS7 bits checked | at least 128 | 134 | all four | 4.7 % | prbs | extracted sampler |
-| Bit errors at 1.2 Gbit/s (stretch) | 0 | 0 | tt | | prbs_fast | extracted sampler |
-| Total power at 800 Mbit/s | 2 mW | 1.179 mW | tt | 41 % | prbs | extracted sampler |
+| Bit errors, PRBS7 at 800 Mbit/s, edge-aligned, code 6, typical | 0 | 0 of 130 bits | tt | | prbs | extracted sampler |
+| Bit errors, PRBS7 at 800 Mbit/s, code 6, every corner | 0 | 0 | all four | | prbs | extracted sampler |
+| PRBS7 bits checked after the lock wait | at least 128 | 130 | all four | 1.6 % | prbs | extracted sampler |
 | Clock-to-Q at 20 mV overdrive | 900 ps | 688.3 ps | cold | 24 % | c2q | extracted |
 | Setup-plus-hold aperture | 300 ps | 23.7 ps | cold | 92 % | aperture | extracted |
 | Offset of the rising-edge flip-flop, 3 sigma of 30 samples | +/-30 mV | -14.7 to +14.8 mV | tt | 51 % | offset | extracted |
 | Offset of the falling-edge flip-flop, 3 sigma of 30 samples | +/-30 mV | -11.4 to +13.3 mV | tt | 56 % | offset | extracted |
-| Smallest delay step (monotonic) | at least 1 ps | 88.1 ps | fast | | delay | schematic |
-| Delay span | at least 1250 ps | 1386.6 ps | fast | 11 % | delay | schematic |
-| Largest delay step | 200 ps | 177.5 ps | cold | 11 % | delay | schematic |
+| Smallest delay step (monotonic) | at least 1 ps | 154.7 ps | tt | | delay | schematic |
+| Delay span | at least 1250 ps | 2403.7 ps | fast | 92 % | delay | schematic |
+| Largest delay step | 200 ps | 177.6 ps | slow | 11 % | delay | schematic |
+| Total power at 800 Mbit/s | 2 mW | 2.029 mW | tt | missed | prbs | extracted sampler |
+| Loop lock time, from rst and after a 100 ns clock gap | 150 ns | 90.4 ns | slow | 40 % | dll | schematic |
+| Loop's settled phase error | +/-25 ps | +37.4 ps | slow | missed | dll | schematic |
+| Loop's overshoot past its settled phase | 20 ps | 3.3 ps | fast | 83 % | dll | schematic |
 | Model's clock-to-Q against the transistors, 15 points off the table's grid | 50 ps | 12.99 ps | tt | 74 % | model | model against extracted sampler |
 | Failed checks of the logic bench, 7 cases | 0 | 0 | none (Icarus) | | logic | model |
 | Unknown outputs after reset | 0 | 0 | none (Icarus) | | logic | RTL |
 | Routing and antenna violations of the test logic | 0 | 0 | | | flow | routed layout |
 | Setup slack of the test logic, 5 % derate | at least 0 | +0.086 ns | slow | 86 ps | flow | routed layout |
 | Hold slack of the test logic, 5 % derate | at least 0 | +0.070 ns | fast | 70 ps | flow | routed layout |
-| Scanned passing window at 800 Mbit/s (stretch) | at least 850 ps | 1243.1 ps, resolution 6.9 ps | tt | 46 % | model | model |
-| Bit errors with the clock 585 ps ahead, code 12, every corner | 0 | 0 | all four | | prbs | extracted sampler |
-| Bits checked with the clock 585 ps ahead | at least 128 | 134 | tt, fast | 4.7 % | prbs | extracted sampler |
-| Sampling margin, edge-aligned, code 7 | at least 200 ps | -397.6 ps | cold | missed | prbs | extracted sampler |
-| Sampling margin, clock 585 ps ahead, code 12 | at least 200 ps | -701.5 ps | cold | missed | prbs | extracted sampler |
-| Shortest ck_dl pulse while the code steps | at least 1000 ps | 1084.2 ps | cold | 8.4 % | dstep | schematic |
-| dcode setup against the 1.2 ns contract | at least 300 ps | 464.3 ps | fast | 55 % | dstep | schematic |
-| ck_dl duty-cycle error | 50 ps | 14.7 ps | fast | 71 % | delay | schematic |
-| ck_rx duty-cycle error | 2 % | 1.21 % | cold | 39 % | clkrx | schematic |
+| Bit errors at 1.2 Gbit/s, code 4 (stretch) | 0 | 0 of 130 bits | tt | | prbs_fast | extracted sampler |
+| Scanned passing window at 800 Mbit/s, noiseless model (stretch) | at least 850 ps | 1219.5 ps, resolution 10.2 ps | tt | | model | model |
+| Bit errors with the clock 585 ps ahead, code 2, every corner | 0 | 0 | all four | | prbs | extracted sampler |
+| Bits checked with the clock 585 ps ahead | at least 128 | 132 | all four | 3.1 % | prbs | extracted sampler |
+| Sampling margin, clock 585 ps ahead, code 2 | at least 200 ps | 228.0 ps | cold | 14 % | prbs | extracted sampler |
+| Sampling margin, edge-aligned, code 6 | at least 200 ps | 216.6 ps | cold | 8.3 % | prbs | extracted sampler |
+| Sampling instant against supply at code 6, tt | 1.0 ps/mV | 1.118 ps/mV | tt | missed | drift | schematic |
+| Mean step at 1.08 V against 1.32 V, tt | 3 % | 1.885 % | tt | 37 % | drift | schematic |
+| Shortest ck_dl pulse while the code steps | at least 1000 ps | 1053.2 ps | fast | 5.3 % | dstep | schematic |
+| dcode setup against the 1.2 ns contract | at least 300 ps | 535.1 ps at fast (slow and cold misread, see below) | fast | 78 % | dstep | schematic |
+| ck_dl duty-cycle error | 50 ps | 36.2 ps | fast | 28 % | delay | schematic |
+| ck_rx duty-cycle error | 2 % | 1.09 % | slow | 45 % | clkrx | schematic |
 | Vref settling, code 0 to 31, seven time constants | 250 ns | 182.8 ns | cold | 27 % | vref | schematic |
 | Vref error at codes 16 and 4 with the sampler clocking on toggling data | 5 mV | 3.35 mV | fast | 33 % | vref | extracted sampler |
 | Largest departure of a Vref tap from k x vdd/96, 32 codes | 5 mV | 0.046 mV | fast | 99 % | vref_table | schematic |
 
-The first nineteen rows are the specification's, the others are the project's own, taken from the budgets and the design reviews. The drawn sampler passes its own configuration, `signoff/sampler.toml`, with SIGNOFF PASS: DRC, LVS, and clock-to-Q of 415 ps at tt, 647 ps at slow, 273 ps at fast and 688 ps at cold. The ulurx run ends SIGNOFF OPEN with 26 of its 28 binding rows met: the two failed rows are the sampling-margin rows, which are listed in `signoff/pending`.
+The rows down to the scanned window are the specification's, the others are the project's own, taken from the budgets and the design reviews. The drawn sampler passes its own configuration, `signoff/sampler.toml`, with SIGNOFF PASS in the same run: DRC, LVS, and clock-to-Q of 415 ps at tt, 648 ps at slow, 273 ps at fast and 689 ps at cold.
 
-Each planted fault turned a met row into a failure in that run. The delay-line fault (two select bits swapped) fails `delay_step` with 825 ps at slow and 871 ps at cold. The reference fault (vcode bits 0 and 1 swapped at the first tree level) fails `vref_table` with 11.3 to 13.8 mV at the four corners. The controller fault (the low edge of a failing run reported one code early) fails `logic_bench` with 5 failed checks. The layout fault (a missing via on the tail device) fails LVS in the sampler's configuration.
+With the loop the receiver meets both sampling-margin rows at every corner. At code 6 the instant of the q1 flip-flop lies 1640 ps after the clock crossing at fast and 2251 ps at cold, 611 ps apart where the open-loop line moved by about 1500 ps, because every code step is held at a fifteenth of the period and only the fixed part of the path (about 730 ps at typical) still moves. The least margin is 217 ps at cold edge-aligned and 228 ps at cold with the clock 585 ps ahead. The loop locks within 90.4 ns (slow) and locks again after a 100 ns clock gap, with at most 3.3 ps of overshoot.
 
-The two sampling-margin rows are missed. Each run receives without error because it finds its own bit latency, but with the clock path of the first receiver the instant at which a flip-flop's tail turns on moves by about 1.5 ns between the fast and the cold corner at a fixed code, so it leaves its bit at the slow corners. margin_ps is +610, +125, -279 and -398 ps at tt, fast, slow and cold (edge-aligned, code 7), and +593, -11, -540 and -702 ps with the clock 585 ps ahead (code 12). Three attempts at a current-defined delay step did not hold the delay rows and are recorded in the design notes (Clock path). The rows stay open with their figures in `signoff/pending`.
+Three rows are missed and stand in `signoff/pending` with their figures: the loop settles 37 ps late at the slow and cold corners against 25 ps, the macro draws 2.03 mW at typical against 2 mW, and the instant at code 6 moves by 1.12 ps/mV with the supply against the project's 1.0 ps/mV. The design notes (Delay-locked loop) record the attempts on the phase error and the power, and the cause of the drift. The run therefore ends SIGNOFF OPEN.
 
-The plot below was made by `make plots` (`ulurx/plots.py`) from the same run, with the delay from ckp to ck_dl at every code and corner (schematic).
+The planted faults of the vrefgen tree (vref_table reads 11.3 to 13.8 mV at the four corners) and of the controller (the logic bench reports 5 failures) failed their rows in that run, and the sampler's layout fault failed LVS in `signoff/sampler.toml`. The delay-line fault (two select bits swapped, on `delay_step` at slow and cold) and the pump-swap fault of the loop were still running when the figures above were taken, and their outcome is not recorded here. The pump-swap runs had not stopped early after about 6 CPU minutes each, so that fault is out of the configuration and stands in `signoff/pending`.
+
+In that run the `dstep` bench read `dcode_setup` as about 21 ns at slow and cold, which is no setup figure: the deck kept only the first 32 ckout edges of a run, and the 100 ns lock wait at 1.08 V fills them, so it paired captures with edges long before its window. The deck now keeps the edges from two cycles before the window on. A `dstep` run at cold with the mended deck is recorded in `signoff/pending`, and the row's figures at slow and cold in the table above are not valid.
+
+The plot below was made by `make plots` (`ulurx/plots.py`) from the same run, with the delay from ckp to ck_dl at every code and corner (schematic clock path, extracted sampler).
 
 ![Delay per code at the four corners](doc/delay_per_code.png)
 
 ## Production test mode
 
-The real-number model (`model/ulurx_model.sv`) runs in Icarus and takes every parameter from tables that the `model` bench builds at its corner from the transistors: Vref per code from 32 operating points of vrefgen, the delay per code from ckp to each flip-flop's tail turn-on through bias, clkrx and dline, and the extracted sampler's clock-to-Q against overdrive and against the skew of a full-swing din edge. Each flip-flop decides once its aperture has passed, from the signed skew to the nearest crossing of vref by din, so a crossing near the instant gives a late output or the old bit as the transistors do. The bench then drives the model and the transistors with the same din at 15 skews off the table's grid, on both sides of the decision, 6 of them 80 ps or more above the optimum. The worst difference is 12.99 ps at typical (q1, falling din 55 ps after the tail turn-on). The bench measured an offset of +3.19 mV on both extracted flip-flops, which the model carries. The plots below come from the model bench of the same run, with the model as lines and the transistors as points.
+The real-number model (`model/ulurx_model.sv`) runs in Icarus and takes every parameter from tables that the `model` bench builds at its corner from the transistors: Vref per code from 32 operating points of vrefgen, the delay per code from ckp to each flip-flop's tail turn-on through bias, clkrx, the loop and dline after the loop has locked, and the extracted sampler's clock-to-Q against overdrive and against the skew of a full-swing din edge. Each flip-flop decides once its aperture has passed, from the signed skew to the nearest crossing of vref by din, so a crossing near the instant gives a late output or the old bit as the transistors do. The bench then drives the model and the transistors with the same din at 15 skews off the table's grid, on both sides of the decision, 6 of them 80 ps or more above the optimum. The worst difference is 12.99 ps at typical (q1, falling din 55 ps after the tail turn-on, clean-clone run of 8ff9326). The bench measured an offset of +3.19 mV on both extracted flip-flops, which the model carries. The plots below come from the model bench of the same run, with the model as lines and the transistors as points.
 
 ![Clock-to-Q against skew, model and transistors](doc/c2q_skew.png)
 
 The test logic (`rtl/`, top `ulurx_test`) holds a PRBS7 checker that locks only on a non-zero seed and a mask-scan controller on ckout. The controller steps dcode by one code at most every second cycle, waits 16 cycles after a delay step and 256 after a Vref step, checks 256 bits a code and shifts out the edges of the passing window. Its pins and serial frame are in the datasheet. The `logic` bench runs it in Icarus around the model on the tables in `tests/cases/model_tt` (written from a typical run of the model bench) and checks seven cases against answers computed from those tables: a full scan, a closed region narrower than one step, closed regions at both ends of the code range and across it, +8 mV on q1 with -8 mV on q2 (Vref codes 6 to 22 together, 4 to 22 and 6 to 24 alone), an all-zero stream, a stuck receiver, and a walk of dcode checked at every ckout edge. All seven pass, and the reset test finds no unknown output. The `flow` bench takes the logic through the kit's stock OpenROAD flow (2.25 ns with a 950 ps low phase, dcode and vcode settled 1.2 ns after ckout rises, slow and fast corners, 5 % derate): 0 violations, setup slack +0.086 ns at slow and +0.165 ns at fast, hold slack +0.225 ns at slow and +0.070 ns at fast, in 473 s of wall time. The flow extracts its parasitics once and times both corners with them; its GDS is not checked by the kit's DRC or LVS.
 
-The mask scan of the `model` bench steps the data phase in fractions of a delay step and scans every delay code at each phase, then scans the Vref codes with a 56.25 to 293.75 mV pattern at the code farthest from the closed region. On the model at typical the passing window is 1243.1 ps (resolution 6.9 ps), so the mask is 6.9 ps wide, and the mask height is 0 mV at a resolution of 12.5 mV: codes 5 to 23 pass, as many as the pattern allows. The model carries no noise or jitter, so these are the model's figures, and the `.noise` estimates in the datasheet (1.2 mV and 1.2 ps rms at typical) widen the mask on silicon. The shmoo below shows the scan.
+The mask scan of the `model` bench steps the data phase in fractions of a delay step and scans every delay code at each phase, then scans the Vref codes with a 56.25 to 293.75 mV pattern at the code farthest from the closed region. On the model at typical the passing window is 1219.5 ps at a resolution of 10.2 ps, and codes 5 to 23 pass, as many as the pattern allows (clean-clone run of 8ff9326). These figures are the resolution of a noiseless model with the nominal offset, a closed region below 10.2 ps and a height below one 12.5 mV code, and not a mask. The model carries no noise, jitter or offset spread yet, and the `.noise` estimates in the datasheet (1.2 mV and 1.2 ps rms at typical, first clock path) give the order by which a part's mask is larger. The shmoo below shows the scan.
 
 ![Mask scan on the model](doc/shmoo.png)
 
@@ -86,6 +95,8 @@ The sampler is drawn by `layout/sampler.py`, a KLayout script that places the ki
 ![Sampler layout](doc/sampler_layout.png)
 
 ## Crossed corners
+
+The figures of this section were made with the open-loop delay line and the first clock path, before the delay-locked loop, and have not been made again since. They stand as the record of that line.
 
 `make crossed` runs the shortest bench of each block once at the supply, temperature and passive corners that the specification's ranges allow but the locked corners do not pair, through `signoff/crossed/ulurx.toml` (the locked corners plus six crossings), and then the receive bench at the crossing where the delay at code 7 lies furthest from typical. It is not part of CI. The clkrx and delay runs used the clock path of commit 698821a, whose capture-clock change landed while they ran and does not touch the delay from ckp to ck_dl. Delays are from ckp to ck_dl, clock-to-Q is extracted, and the rest is schematic.
 
@@ -102,14 +113,15 @@ Every block row holds at every crossing. The delay at code 7 lies furthest from 
 
 ## Sweeps outside CI
 
-Each of these make targets runs outside CI and writes under `build/`. Their results are in the datasheet.
+Each of these make targets runs outside CI and writes under `build/`. Their results are in the datasheet. `make cell-sweep` was last run on the cell with 0.5 um PMOS sources, before they were shortened to 0.25 um, and the others on the open-loop line and the first clock path. Their figures stand for those designs and were not made again.
 
 | Target | What it runs | Last result |
 |---|---|---|
 | `make crossed` | the shortest bench of each block at six crossed corners, and one receive run | every block row holds, margin rows fail at ss_bcs (see above) |
 | `make drift` | the delay bench at typical process at five supplies and four temperatures | at code 7 the delay falls by 2.4 ps/mV (3.3 ps/mV between 1.08 and 1.14 V) and moves 46 ps over -40 to 125 C, commit 7b6bcfe, schematic |
 | `make noise` | `.noise` estimates of the sampler's input noise and the clock path's jitter at the four corners | input noise 1.0 to 1.6 mV rms, clock jitter at code 7 1.0 to 1.6 ps rms, worst at slow, commit bf5f1ed, schematic |
-| `make area` | the drawn sampler's bounding box and estimates of the other blocks from their schematics | 1125 um2 drawn, about 13100 um2 in all |
+| `make area` | the drawn sampler's bounding box and estimates of the other blocks from their schematics | 1125 um2 drawn, about 13100 um2 in all, without the loop, whose leaf the estimate does not know yet |
+| `make cell-sweep` | one delay cell against its starving gate voltage at tt, fast and cold | 167 ps a cell at 35 uA (tt), about 30 uA (fast) and 64 uA (cold, 37 mV of saturation margin), 0.5 um PMOS sources, schematic; the table is in the design notes |
 
 ## Getting started
 
@@ -135,41 +147,43 @@ make test
 |---|---|---|
 | `bias` | NMOS diode on ibias, mirror gates vbn and vbp | 20 uA in, 0.1 mW |
 | `clkrx` | PMOS-input differential pair with NMOS loads, two mirror-image output stages and an inverter chain | 0.35 mW, 150 ps |
-| `dline` | 16 cells of two current-starved inverters, a buffer on every tap, a 16:1 tap selection in Gray order (tristate inverters onto four group wires, then a NAND-NAND gate), capture and select registers | 100 ps step, 0.3 mW |
+| `dline` | 16 cells of two current-starved inverters, a buffer on every tap, a 16:1 tap selection in Gray order (tristate inverters onto four group wires, then a NAND-NAND gate), capture and select registers | T/15 step (167 ps at 800 Mbit/s), 0.3 mW |
+| `dll` | replica of 15 cells of dline behind two input cells, a phase-frequency detector of kit flip-flops, a charge pump of 1.25 cell currents steered into a copy of the loop node, a leg of four starved stages that gives vbp_dl, a start level and a restart on a lost edge | locks within 150 ns, 0.4 mW |
 | `vrefgen` | 96 equal rppd units (3 by 1.2 um) from vss to vdd, taps at k x vdd/96 for k = 0 to 31, a 5-level transmission-gate tree, 6 pF of cap_cmim | 25 uA |
 | `sampler` | odd and even local clock chains and two StrongARM flip-flops (`saff`), each closed by a NAND latch, drawn in `layout/sampler.py` | 300 ps clock-to-Q, 0.15 mW |
 | `ulurx` | top cell, connects the blocks with estimated wire loads | 2 mW in all |
 | `ulurx_test` | PRBS7 checker and mask-scan controller on ckout, in `rtl/` | 1644 cells (261 flip-flops), 28000 um2 of cells on a 253 by 253 um die in the flow |
 | `ulurx_model` | real-number model of the macro, in `model/` | tables from the `model` bench |
 
-Each block is one subcircuit in `cells/`, sized from the gm/ID and delay tables that `make tables` builds under `build/tables/`. The clock receiver is slower than its budget (about 280 ps at typical), and the delay line (0.44 mW) and the sampler (0.25 mW) draw more than theirs. The reference ladder draws 98 uA at typical rather than 25 uA (0.12 mW), because its resistance was cut to a third so that 6 pF of decoupling, which holds the sampler's kick on toggling data, still settles within 250 ns. The design notes give the reasons.
+Each block is one subcircuit in `cells/`, sized from the gm/ID and delay tables that `make tables` builds under `build/tables/`. The clock receiver is slower than its budget (about 233 ps at typical), and the sampler (0.25 mW) draws more than its budget. The reference ladder draws 98 uA at typical rather than 25 uA (0.12 mW), because its resistance was cut to a third so that 6 pF of decoupling, which holds the sampler's kick on toggling data, still settles within 250 ns. The design notes give the reasons.
 
 ## Benches
 
-Each bench is a plain ngspice deck in `benches/`, named in `signoff/ulurx.toml`, except four command benches in Python (`model`, `vref_table`, `logic`) and shell (`flow`). Where a reduction is long, a Python post script reads the waveforms that the deck writes (`ulurx/receive.py` for prbs, `ulurx/delay.py` for delay). The CPU minutes below are the wall times of the one-thread runs in the clean-clone run of commit f652d76, in which up to eight runs shared eight cores, summed over the runs of each bench. The sign-off writes no run time, so each is the time between the run's command file and the last write of its log. The flow runs on two threads, and its figure is the CPU time that it measures itself. The budget is the one of the plan.
+Each bench is a plain ngspice deck in `benches/`, named in `signoff/ulurx.toml`, except five command benches in Python (`model`, `vref_table`, `logic`, `drift`) and shell (`flow`). Where a reduction is long, a Python post script reads the waveforms that the deck writes (`ulurx/receive.py` for prbs, `ulurx/delay.py` for delay, `ulurx/dll.py` for dll). Every deck that contains dline releases rst at time zero and judges nothing before the lock wait of `benches/lock_wait.inc` (55 ns at 1.2 and 1.32 V, 100 ns at 1.08 V). The budget is the one of the plan.
 
 | Bench | What it runs | Runs | CPU minutes | Longest run | Budget |
 |---|---|---|---|---|---|
-| prbs | whole macro, 800 Mbit/s PRBS7 edge-aligned at code 7, 180 ns | 4 corners | 34.8 | 11.2 (fast) | 69 for both |
-| prbs | the same with the clock 585 ps ahead at code 12 | 4 corners | 33.2 | 10.6 (fast) | |
-| prbs_fast | whole macro at 1.2 Gbit/s, 124 ns | tt | 7.6 | 7.6 | 6 |
-| c2q | extracted sampler and vrefgen, 20 mV overdrive from the run's own vref | 4 corners | 2.8 | 0.8 | 38 for c2q, aperture and offset |
-| aperture | extracted sampler, one-bit pulse against a complementary background | 4 corners | 13.4 | 3.6 | |
-| offset | extracted sampler and vrefgen, bisection of each threshold in five steps | 30 samples | 20.7 | 0.8 | |
-| delay | bias, clkrx and dline into the sampler, codes stepped from ideal sources | 4 corners | 11.1 | 3.2 | 40 for delay, dstep, clkrx and vref |
-| dstep | the same, with dcode stepped from ckout by standard cells | 4 corners | 14.2 | 4.2 | |
-| clkrx | bias and clkrx into the delay line | 4 corners | 3.0 | 0.9 | |
-| vref | vrefgen with the sampler clocking at codes 16 and 4, settling from code 0 to 31 | 4 corners | 8.2 | 2.2 | |
-| model | tables from the extracted sampler and the clock path, comparison at 15 skews, mask scan on the model | tt | 7.8 | 7.8 | 6 |
-| vref_table | 32 operating points of vrefgen | 4 corners | 0.3 | 0.1 | 2 |
-| logic | logic bench (7 cases) and reset test in Icarus | 1 | 2.3 | 2.3 | 2 |
-| flow | stock OpenROAD flow on the test logic, two threads | 1 | 11.2 (7.9 wall) | 7.9 | 10 |
-| planted faults | delay_step at slow and cold, vref_table at four corners, logic_bench, each on 2 cores | 7 | about 8.5 | 2.9 wall (delay line) | 8 |
+| prbs | whole macro with the loop, 800 Mbit/s PRBS7, lock wait and 168 ns, edge-aligned at code 6 and with the clock 585 ps ahead at code 2 | 8 | 147.7 | 21.4 (fast) | 69, and about 40 more for the loop |
+| prbs_fast | whole macro at 1.2 Gbit/s, lock wait and 112 ns | tt | 19.3 | 19.3 | 6 |
+| c2q | extracted sampler and vrefgen, 20 mV overdrive from the run's own vref | 4 corners | 3.1 | 0.9 | 38 for c2q, aperture and offset |
+| aperture | extracted sampler, one-bit pulse against a complementary background | 4 corners | 16.2 | 4.4 | |
+| offset | extracted sampler and vrefgen, bisection of each threshold in five steps | 30 samples | 22.0 | 0.9 | |
+| delay | bias, clkrx, the loop and dline into the sampler, codes stepped after the lock wait | 4 corners | 39.5 | 11.1 (cold) | 40 for delay, dstep, clkrx and vref |
+| dstep | the same, with dcode stepped from ckout by standard cells, three runs a corner | 4 corners | 111.0 | 33.0 (cold) | |
+| clkrx | bias and clkrx into two first cells | 4 corners | 3.0 | 1.0 | |
+| vref | vrefgen with the sampler clocking at codes 16 and 4, settling from code 0 to 31 | 4 corners | 10.4 | 2.9 | |
+| dll | clkrx, the loop and dline, lock from rst, 100 ns clock gap and lock again, 420 ns | 4 corners | 95.8 | 25.3 (fast) | 15 with its fault |
+| drift | two delay runs at tt, 1.08 and 1.32 V | 1 | 19.9 | 19.9 | 6 |
+| model | tables from the extracted sampler and the clock path, comparison at 15 skews, mask scan on the model | tt | 14.4 | 14.4 | 6 |
+| vref_table | 32 operating points of vrefgen | 4 corners | 0.4 | 0.1 | 2 |
+| logic | logic bench (7 cases) and reset test in Icarus | 1 | 2.4 | 2.4 | 2 |
+| flow | stock OpenROAD flow on the test logic, two threads | 1 | about 17 (8.9 wall) | 8.9 | 10 |
+| planted faults | delay_step at slow and cold, vref_table at four corners, logic_bench, each on 2 cores | 7 | not measured (see below) | | 8 |
 | sampler configuration | DRC, LVS, extraction and c2q on the drawn sampler, and its planted fault | 1 | under 2 | | 2 |
 
-The whole `.ci/run` took 25 minutes (1493 s) on eight cores, within the 30 minutes that CI aims at, with about 180 CPU minutes of runs, within the 240 that eight cores give in 30 minutes. The longest single run took 11.2 minutes (edge-aligned receive at fast), under the 15 allowed. A second clean run, of commit 668cdc4 (documents only since f652d76), took 26 minutes (1554 s) with the same verdicts and figures. Earlier clean runs of the receiver alone took 25 to 27 minutes, so the whole run varies by about 7 % from one run to the next on this machine and leaves about 4 minutes to the 30-minute aim. The tests and the sampler's configuration run beside the ulurx sign-off, which keeps all eight cores busy for its first 21 minutes. The sign-off starts the runs of the locked rows first, in the order of the rows, so the model, logic and flow benches start about 9 minutes in, the skewed receive runs after them, and the three planted faults take the last 2.9 minutes on two cores each. The model bench and the flow each take more than the plan gave them (7.8 against 6, and 11.2 against 10 CPU minutes), and prbs_fast more than its 6, which the run absorbs because they start early and end before the skewed receive runs. The levers that were measured, one at a time, are in the design notes (Simulation cost, Simulation cost with the drawn sampler, Sign-off run over 30 minutes, and Model and test mode).
+The figures are the wall times of the one-thread runs of the clean-clone run of commit 8ff9326, in which eight or more runs shared eight cores, taken as the time between a run's command file and the last write in its folder, since the sign-off writes no run time. The runs came to about 520 CPU minutes before the faults, more than twice the 240 that eight cores give in 30 minutes, and the last run other than the faults ended 72 minutes after `.ci/run` started. That run also held the pump-swap fault, whose reruns did not stop early; it is now out of the configuration, and the faults left take about 15 more minutes on two cores each, so `.ci/run` is expected near 90 minutes on eight cores, within CI's 120 but three times its 30-minute aim. The longest single runs (dstep at cold 33 minutes, dll at fast 25, prbs at fast 21) are over the 15 minutes that a run should keep, so the long benches carry `minutes = 60`. The levers left are a `dstep` that locks once for its three code pairs (design notes, Simulation cost of the lock wait), a shorter lock at 1.08 V, where the wait is 100 ns, and a `dll` bench whose two settled stretches are shorter than the 16 cycles after lock that it now waits at the slowest corner.
 
-The tests (`make test`, 296 tests) check every measure that a deck or a script writes. `tests/deckrun.py` runs a deck's control block on a synthetic circuit from `tests/cases/` whose answer is known (ideal edges, or a stand-in flip-flop built from XSPICE code models), and the post scripts are tested on synthetic waveforms. The model is tested on small hand-written tables (`tests/cases/model_small`), the checker on known PRBS7 streams with flipped bits, the scan scripts on tables typed from the typical figures (`tests/cases/logic_typed`), and the flow's report reading on short report files. A missing edge, a run cut short, a garbled waveform, table or report must each make the bench fail.
+The tests (`make test`, 381 tests) check every measure that a deck or a script writes. `tests/deckrun.py` runs a deck's control block on a synthetic circuit from `tests/cases/` whose answer is known (ideal edges, or a stand-in flip-flop built from XSPICE code models), and the post scripts are tested on synthetic waveforms. The model is tested on small hand-written tables (`tests/cases/model_small`), the checker on known PRBS7 streams with flipped bits, the scan scripts on tables typed from the typical figures (`tests/cases/logic_typed`), and the flow's report reading on short report files. A missing edge, a run cut short, a garbled waveform, table or report must each make the bench fail.
 
 ## Documents
 
