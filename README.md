@@ -66,9 +66,9 @@ The rows down to the scanned window are the specification's, the others are the 
 
 With the loop the receiver meets both sampling-margin rows at every corner. At code 6 the instant of the q1 flip-flop lies 1640 ps after the clock crossing at fast and 2251 ps at cold, 611 ps apart where the open-loop line moved by about 1500 ps, because every code step is held at a fifteenth of the period and only the fixed part of the path (about 730 ps at typical) still moves. The least margin is 217 ps at cold edge-aligned and 228 ps at cold with the clock 585 ps ahead. The loop locks within 90.4 ns (slow) and locks again after a 100 ns clock gap, with at most 3.3 ps of overshoot.
 
-Three rows are missed and stand in `signoff/pending` with their figures: the loop settles 37 ps late at the slow and cold corners against 25 ps, the macro draws 2.03 mW at typical against 2 mW, and the instant at code 6 moves by 1.12 ps/mV with the supply against the project's 1.0 ps/mV. The design notes (Delay-locked loop) record the attempts on the phase error and the power, and the cause of the drift. The run therefore ends SIGNOFF OPEN.
+Three rows are missed and stand in `signoff/pending` with their figures: the loop settles 37 ps late at the slow and cold corners against 25 ps, the macro draws 2.03 mW at typical against 2 mW, and the instant at code 6 moves by 1.12 ps/mV with the supply against the project's 1.0 ps/mV. The design notes (Delay-locked loop) record the attempts on the phase error and the power, and the cause of the drift. With these rows open the sign-off ends SIGNOFF OPEN at best. The clean-clone run itself was ended in its fault stage, before it printed a verdict (see below).
 
-The planted faults of the vrefgen tree (vref_table reads 11.3 to 13.8 mV at the four corners) and of the controller (the logic bench reports 5 failures) failed their rows in that run, and the sampler's layout fault failed LVS in `signoff/sampler.toml`. The delay-line fault (two select bits swapped, on `delay_step` at slow and cold) and the pump-swap fault of the loop were still running when the figures above were taken, and their outcome is not recorded here. The pump-swap runs had not stopped early after about 6 CPU minutes each, so that fault is out of the configuration and stands in `signoff/pending`.
+The planted faults of the vrefgen tree (vref_table reads 11.3 to 13.8 mV at the four corners) and of the controller (the logic bench reports 5 failures) failed their rows in that run, and the sampler's layout fault failed LVS in `signoff/sampler.toml`. The delay-line fault (two select bits swapped) failed `delay_step` with 835 ps at slow and 833 ps at cold. The pump-swap fault of the loop had not stopped early after about 10 CPU minutes a run, so the run was ended there, before its verdict, and that fault is now out of the configuration and stands in `signoff/pending`. Every bench of the run had ended by then, and the figures above are read from its run folders.
 
 In that run the `dstep` bench read `dcode_setup` as about 21 ns at slow and cold, which is no setup figure: the deck kept only the first 32 ckout edges of a run, and the 100 ns lock wait at 1.08 V fills them, so it paired captures with edges long before its window. The deck now keeps the edges from two cycles before the window on. A `dstep` run at cold with the mended deck is recorded in `signoff/pending`, and the row's figures at slow and cold in the table above are not valid.
 
