@@ -70,7 +70,7 @@ Three rows are missed and stand in `signoff/pending` with their figures: the loo
 
 The planted faults of the vrefgen tree (vref_table reads 11.3 to 13.8 mV at the four corners) and of the controller (the logic bench reports 5 failures) failed their rows in that run, and the sampler's layout fault failed LVS in `signoff/sampler.toml`. The delay-line fault (two select bits swapped) failed `delay_step` with 835 ps at slow and 833 ps at cold. The pump-swap fault of the loop had not stopped early after about 10 CPU minutes a run, so the run was ended there, before its verdict, and that fault is now out of the configuration and stands in `signoff/pending`. Every bench of the run had ended by then, and the figures above are read from its run folders.
 
-In that run the `dstep` bench read `dcode_setup` as about 21 ns at slow and cold, which is no setup figure: the deck kept only the first 32 ckout edges of a run, and the 100 ns lock wait at 1.08 V fills them, so it paired captures with edges long before its window. The deck now keeps the edges from two cycles before the window on. A `dstep` run at cold with the mended deck is recorded in `signoff/pending`, and the row's figures at slow and cold in the table above are not valid.
+In that run the `dstep` bench read `dcode_setup` as about 21 ns at slow and cold, which is no setup figure: the deck kept only the first 32 ckout edges of a run, and the 100 ns lock wait at 1.08 V fills them, so it paired captures with edges long before its window. The deck now keeps the edges from two cycles before the window on, and a `dstep` run at cold with it reads 771 ps (`signoff sim`, commit f3b451a, schematic). The row's figures at slow and cold of the clean-clone run are not valid, and slow was not run again.
 
 The plot below was made by `make plots` (`ulurx/plots.py`) from the same run, with the delay from ckp to ck_dl at every code and corner (schematic clock path, extracted sampler).
 
