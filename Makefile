@@ -6,7 +6,7 @@ CONFIG := signoff/ulurx.toml
 PDK_ROOT ?= /opt/pdk
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all tables stimulus receive test signoff plots crossed layout layout-png clean noise drift area cell-sweep
+.PHONY: all tables stimulus receive test signoff plots crossed layout layout-png clean noise drift area cell-sweep pump-balance
 
 all: tables
 
@@ -83,3 +83,7 @@ drift:
 # One delay cell against the starving gate voltage at the four corners, outside CI
 cell-sweep:
 	$(PYTHON) -m ulurx.cell_sweep --out build/cell_sweep
+
+# Static phase error of the loop's detector and pump with the loop node held, outside CI
+pump-balance:
+	$(PYTHON) -m ulurx.pump_balance --out build/pump_balance

@@ -28,7 +28,7 @@ Rckn ckn_source ckn 50
 Xdut ckp ckn vbp ck_rx vdd vss clkrx
 
 * next stages on their own supply, delay code 0, and the top cell's wire load
-Xwire ck_rx vss cparasitic c=8f
+Xwire ck_rx vss cparasitic c=16f
 Xnext ck_rx vss vss vss vss vbn vbp ck_dl vddl vss dline
 
 * first cell of the loop's replica line, loaded as its next cell and tap buffer load it

@@ -49,7 +49,7 @@ Xdll ck_rx rst vbn vbp vbn_dl vbp_dl vdd 0 dll
 Xdl ck_rx dcode0 dcode1 dcode2 dcode3 vbn_dl vbp_dl ck_dl vdd 0 dline
 
 * load the wires between blocks
-Xwire_ck_rx ck_rx 0 cparasitic c=8f
+Xwire_ck_rx ck_rx 0 cparasitic c=16f
 Xwire_ck_dl ck_dl 0 cparasitic c=12f
 Xload_ck_dl ck_dl 0 cparasitic c=6f
 Xwire_vbn_dl vbn_dl 0 cparasitic c=10f
@@ -70,7 +70,7 @@ Vwatch watch 0 pwl(0 0 30n 0 30.1n 1 {gap_start} 1 {gap_start + 0.1n} 0 {gap_end
 
 .control
 set num_threads=1
-save v(vdd) v(rst) v(ck_rx) v(vbn_dl) v(vbp_dl) v(xdll.run) i(vdd) v(xdll.rep0)
+save v(vdd) v(rst) v(ck_rx) v(watch) v(vbn_dl) v(vbp_dl) v(xdll.run) i(vdd) v(xdll.rep0)
 + v(xdll.rep1) v(xdll.rep2) v(xdll.rep3) v(xdll.rep4) v(xdll.rep5)
 + v(xdll.rep6) v(xdll.rep7) v(xdll.rep8) v(xdll.rep9) v(xdll.rep10)
 + v(xdll.rep11) v(xdll.rep12) v(xdll.rep13) v(xdll.rep14) v(xdll.rep15)

@@ -60,11 +60,16 @@ Xckbuf ck_buf ck_rx vdd vss sg13g2_buf_1
 
 * hold the loop in start-up for four cycles after rst or a lost edge
 Xhold hold_b rst lost vdd vss sg13g2_nor2_1
-Xstart1 start1 ck_buf vdd hold_b vdd vss sg13g2_dfrbpq_1
-Xstart2 start2 ck_buf start1 hold_b vdd vss sg13g2_dfrbpq_1
-Xstart3 start3 ck_buf start2 hold_b vdd vss sg13g2_dfrbpq_1
-Xstart4 run ck_buf start3 hold_b vdd vss sg13g2_dfrbpq_1
+Xstart1 start1 ck_start vdd hold_b vdd vss sg13g2_dfrbpq_1
+Xstart2 start2 ck_start start1 hold_b vdd vss sg13g2_dfrbpq_1
+Xstart3 start3 ck_start start2 hold_b vdd vss sg13g2_dfrbpq_1
+Xstart4 run ck_start start3 hold_b vdd vss sg13g2_dfrbpq_1
 Xrunb run_b run vdd vss sg13g2_inv_1
+
+* stop the start register's clock once the loop runs
+* run rises just after the edge that the register has already taken, so the gate cuts that
+* high phase short and passes no extra edge. A reset clears run and opens the gate again.
+Xckstart ck_start ck_buf run_b vdd vss sg13g2_and2_1
 
 * start near the lock point
 * For the first two cycles of the hold vbn_dl is pulled to vdd, which recharges the loop
@@ -97,7 +102,7 @@ Xlost1 lost1 ck_buf vdd pumping vdd vss sg13g2_dfrbpq_1
 Xlost2 lost ck_buf lost1 pumping vdd vss sg13g2_dfrbpq_1
 
 * charge pump on the loop node
-* Both sides mirror the cells' own current rather than a fixed one from the bias cell.
+* The up side mirrors the cells' PMOS source rather than a fixed current from the bias cell.
 * The replica's delay per volt at the lock point is 40 ps/mV at fast and 13 ps/mV at cold,
 * while the lock current is 30 and 64 uA, so a pump that follows the cell current keeps
 * K = Kd x Icp / C within a narrower range over the corners than a fixed one. The start
@@ -110,21 +115,40 @@ Xdnb dn_b dn vdd vss sg13g2_inv_1
 * A PMOS copy of the cells' source feeds a diode that copies their NMOS source, so this
 * node sits at vbn_dl with no amplifier. Both sides of the pump run all the time and are
 * steered into it while off, so their drains never swing and share no charge with the
-* loop node, and both currents are set by sources whose own source is at a rail.
-XMCsrc copy vbp_dl vdd vdd sg13_lv_pmos w=24u l=0.25u ng=4 ; two cell currents, more than either side of the pump
-XMCdiode copy copy vss vss sg13_lv_nmos w=24u l=0.5u ng=4 ; two cell NMOS sources, so it sits at vbn_dl
+* loop node, and both currents are set by sources whose own source is at a rail. While
+* both sides are off, or both on, the up side's current into this node matches the down
+* side's out of it, so the diode needs only a small current of its own, and the node only
+* moves during the part of a pulse that one side has alone, a phase error's worth.
+XMCsrc copy vbp_dl vdd vdd sg13_lv_pmos w=6u l=0.25u ; half a cell current, one finger of the cells' source
+XMCdiode copy copy vss vss sg13_lv_nmos w=6u l=0.5u ; one finger of the cells' NMOS source, so it sits at vbn_dl
+XMCcap vss copy vss vss sg13_lv_nmos w=10u l=2u ; 20 um2 of gate, holds the node through a one-sided pulse
 
 * up side
 XMPmirror pump_p vbp_dl vdd vdd sg13_lv_pmos w=15u l=0.25u ng=2 ; 1.25 cell currents, K about 0.4 at fast
 XMPsw vbn_dl up_b pump_p vdd sg13_lv_pmos w=6u l=0.13u ; 0.1 V at 0.3 mA, slow
 XMPdump copy up_d pump_p vdd sg13_lv_pmos w=6u l=0.13u ; as XMPsw
 
+* mirror the up side into the down side's gate
+* Both detector outputs are high together for the detector's reset time (0.38 ns at tt,
+* 0.6 ns at slow), so a difference of the two pump currents is a static phase error of that
+* time times the difference. A down side on vbn_dl differed from the up side by -11 % to
+* +31 % over the loop node's range, because the leg balances the cells' sources at other
+* drain voltages than the pump's. The down side now copies one finger of the up side through
+* half-width switches that are always on, and the two agree within 2 % at tt, slow and cold.
+XMRp rp vbp_dl vdd vdd sg13_lv_pmos w=7.5u l=0.25u ; one finger of XMPmirror, the same finger width
+XMRpsw ndn vss rp vdd sg13_lv_pmos w=3u l=0.13u ; half of XMPsw, always on
+XMRnsw ndn vdd rn vss sg13_lv_nmos w=1.5u l=0.13u ; half of XMNsw, always on
+XMRn rn ndn vss vss sg13_lv_nmos w=7.5u l=0.5u ; one finger of XMNmirror, gate before its switch
+
 * down side
-XMNmirror pump_n vbn_dl vss vss sg13_lv_nmos w=15u l=0.5u ng=2 ; as XMPmirror
+XMNmirror pump_n ndn vss vss sg13_lv_nmos w=15u l=0.5u ng=2 ; twice XMRn
 XMNsw vbn_dl dn pump_n vss sg13_lv_nmos w=3u l=0.13u ; half the PMOS
 XMNdump copy dn_b pump_n vss sg13_lv_nmos w=3u l=0.13u ; as XMNsw
 
 * replica-bias leg, four starved stages sinking into four PMOS diodes
+* vbp_dl carries the PMOS source gates of both lines, about 1.7 pF, and lags vbn_dl by its
+* pole inside the loop. Four stages put the pole at 117 MHz at tt. Three (91 MHz at tt,
+* 77 MHz at fast) let the replica overshoot its settled delay by 32 ps at fast.
 Xsink1 vdd vbp_dl vbn_dl vbp_dl vdd vss dline_starved
 Xsink2 vdd vbp_dl vbn_dl vbp_dl vdd vss dline_starved
 Xsink3 vdd vbp_dl vbn_dl vbp_dl vdd vss dline_starved

@@ -301,10 +301,16 @@ Power of the loop
    With a copy node of four cell currents and a pump of 1.67 with floors of 20 uA from the bias cell, a receive run at tt read 2.21 mW against the 2 mW row (schematic clock path, extracted sampler), about 0.9 mW more than before the loop. The floors were dropped and the copy node and the pump cut to two and 1.25 cell currents, which removes about 0.15 mW. The replica toggles 17 cells with their tap buffers, and the leg carries four cell currents all the time.
 
 Fault run that did not stop
-   The planted pump swap was first caught by a stop at vdd less 50 mV. A patched run at tt went past 10 CPU minutes without stopping, because the reversed loop parks vbn_dl near 0.9 V, where the down sink's current matches the up source's. The deck now stops once vbn_dl passes 0.6 vdd after each start-up has had 30 ns, a level that a healthy loop has left by then at every corner (at most 0.50 V).
+   The planted pump swap was first caught by a stop at vdd less 50 mV. A patched run at tt went past 10 CPU minutes without stopping, because the reversed loop parks vbn_dl near 0.9 V, where the down sink's current matches the up source's. The deck then stopped once vbn_dl passed 0.6 vdd after each start-up had had 30 ns, a level that a healthy loop has left by then at every corner (at most 0.50 V). That stop still never fired: the deck saves its vectors by name and left out the watch source, so ngspice reported ``v(watch): no such node`` at every step and ran on, and in the after-stop CI of commit 2252eba the sign-off took every ``dll`` run's log as a run without a value. The watch is now saved, and a patched run at tt stops at 30.1 ns with vbn_dl at 0.99 V and fails ``dll_startup`` (``signoff sim`` on a patched copy, schematic).
 
 Static phase error
-   With the pump switched at its sources, the down side's current followed the drop across its switch, and the settled phase error moved with the corner from +37 ps (fast) to +94 ps (cold) at equal pump mirrors, and from -55 to -15 ps with the up side 1.4 times stronger (``dll`` runs of 90 ns, schematic). A pump switched at the sources on both sides moved from -8 ps at tt to +160 ps at cold. With both sides at rail-sourced mirrors and steered into the copy of the loop node, the error no longer follows the switch drop, and the detector's reference load accounted for most of what was left (see Detector reference). Larger switches (6 um up, 3 um down) with the short clear of one AOI gate left a positive error that grows at the slow corners, +20 ps at tt and +106 ps at cold. Stronger gate drive on the switches made it larger (+75 ps at tt, +171 ps at cold), and a delay gate in the clear path with small switches made it smaller at cold (+47 ps) but slowed the lock at the slow corner to over 100 ns. Steering the up side through an NMOS switch made it worse (+345 ps at slow), since the loop node at 0.3 to 0.5 V leaves an NMOS switch little more overdrive than a PMOS one. The pump that is in place (1.25 cell currents, 6 um up and 3 um down switches) settles at -1 ps at tt, -12 ps at fast, about +35 ps at cold and at slow. The cause of the residue at the slow corners was not found, and ``dll_phase_error`` stays in ``signoff/pending`` with its figures.
+   With the pump switched at its sources, the down side's current followed the drop across its switch, and the settled phase error moved with the corner from +37 ps (fast) to +94 ps (cold) at equal pump mirrors, and from -55 to -15 ps with the up side 1.4 times stronger (``dll`` runs of 90 ns, schematic). A pump switched at the sources on both sides moved from -8 ps at tt to +160 ps at cold. With both sides at rail-sourced mirrors and steered into the copy of the loop node, the error no longer follows the switch drop, and the detector's reference load accounted for most of what was left (see Detector reference). Larger switches (6 um up, 3 um down) with the short clear of one AOI gate left a positive error that grows at the slow corners, +20 ps at tt and +106 ps at cold. Stronger gate drive on the switches made it larger (+75 ps at tt, +171 ps at cold), and a delay gate in the clear path with small switches made it smaller at cold (+47 ps) but slowed the lock at the slow corner to over 100 ns. Steering the up side through an NMOS switch made it worse (+345 ps at slow), since the loop node at 0.3 to 0.5 V leaves an NMOS switch little more overdrive than a PMOS one. That pump (1.25 cell currents, 6 um up and 3 um down switches, the down mirror on vbn_dl) settled at +1 ps at tt, -14 ps at fast and +37 ps at slow and cold in the clean-clone run of commit 8ff9326.
+
+Pump current mismatch
+   Both detector outputs are high together for the detector's reset time, the clock-to-Q of the later flip-flop, the clear gate and the reset-to-Q of both. ``make pump-balance`` (``ulurx/pump_balance.py``) runs the detector and pump of ``cells/dll.spice`` with the replica dropped, the loop node held at its lock level by a source, and both inputs driven through a starved cell each, and reads the charge that the source absorbs per cycle. Both outputs stay high for 375 ps at tt and 596 ps at slow, so a pump whose sides differ by 10 % settles about 40 to 60 ps off. A DC sweep of the old pump with both switches on showed the cause: the up side mirrors vbp_dl and the down side mirrored vbn_dl, and the leg balances the cells' PMOS and NMOS sources at other drain voltages than the pump's, so the down current ran from 0.89 (0.3 V) to 1.31 (0.55 V) times the up current at tt, 1.17 at the slow corner's lock level and 1.14 at the cold corner's. The down side now mirrors a copy of one finger of the up side (a PMOS finger on vbp_dl and half-width switches that are always on, into an NMOS diode whose drain sits behind its switch as the pump's does). The two sides then agree within 2 % from 0.25 to 0.55 V at tt, slow and cold. A quarter-size copy (3.75 um fingers against the pump's 7.5 um) read 16 to 30 % high, so the copy takes one whole finger. With the loop node held at 0.5 V at tt the pump balanced at +20 ps before and at -6 ps after the change. In full ``dll`` runs the settled error is now within about 12 ps at every corner (see the README for the run).
+
+Copy node and leg after the current fix
+   The copy of the loop node carried two cell currents. While both pump sides are off, or both on, the up side's current into the copy matches the down side's out of it, so the copy needs only a small current of its own, and it now carries half a cell current with a 20 um2 gate to hold it through the one-sided part of a pulse. This saved 0.10 mA at tt (0.68 to 0.58 mA for the loop in a 100 ns ``dll`` run). A leg of three stages rather than four would have saved another cell current, but it put the vbp_dl pole at 77 MHz at fast (2.1 ns, small-signal, loop node held), and the replica then overshot its settled delay by 32.5 ps at fast against 20 ps. vbp_dl was still rising 5 ns after vbn_dl had settled (``dll`` runs at each corner, schematic), so the leg keeps four stages. With the down side a copy of the up side, the loop no longer pulls the loop node down from its start level with the stronger current that the old down mirror gave above the lock point, and the slow corner locks in about 115 ns rather than 90 ns.
 
 Benches with the delay-locked loop
 ----------------------------------
@@ -328,7 +334,7 @@ Drift bench
    The ``drift`` command bench runs ``benches/delay.sp`` on the sign-off's header and netlist at typical process and temperature, once at 1.08 V and once at 1.32 V, and reads each run with ``ulurx/delay.py``. ``instant_ps_per_mv`` is the change of the q1 tail turn-on after ckp at the edge-aligned receive code (``aligned_code`` of ``benches/receive_codes.inc``) over the 240 mV, and ``step_change_pct`` is the mean step at 1.08 V against the one at 1.32 V. Both are magnitudes. Rows of the project's own hold them to 1.0 ps/mV and 3 % at tt only, because the locked corners pair their own supplies with process and temperature.
 
 Supply drift of the fixed part
-   In the clean-clone run of commit 8ff9326 the mean step changed by 1.9 % between 1.08 and 1.32 V, but the instant at code 6 moved by 1.12 ps/mV against the 1.0 ps/mV row. The loop holds the seven cells before tap 6, and what moves is the fixed part of the path, about 730 ps of gates from ckp to the tail turn-on at typical (the clock receiver, one cell's tap buffer, the tap selection and the sampler's clock chain), whose delay changes by about 0.15 % a mV. Meeting the row needs that part below about 650 ps at typical, which is where the clock receiver (242 ps against its 150 ps budget) has most to give. The row stays in ``signoff/pending``.
+   In the clean-clone run of commit 8ff9326 the mean step changed by 1.9 % between 1.08 and 1.32 V, but the instant at code 6 moved by 1.12 ps/mV against the 1.0 ps/mV row. The loop holds the seven cells before tap 6, and what moves is the fixed part of the path, about 740 ps of gates from ckp to the tail turn-on at typical (the clock receiver, one cell's tap buffer, the tap selection and the sampler's clock chain), whose delay changes by about 0.15 % a mV. With the pump's sides matched (see Pump current mismatch) the loop's static error no longer follows the supply, the mean step changes by 0.27 %, and the instant moves by 1.03 ps/mV (``drift`` bench, ``signoff sim`` at tt, schematic). That is the first attempt on this row. Meeting it needs the fixed part below about 720 ps at typical or a part of it whose delay does not follow the supply, and the clock receiver (251 ps with the top cell's 16 fF on ck_rx, against its 150 ps budget) has most to give. The row stays in ``signoff/pending``.
 
 Simulation cost of the lock wait
    The lock wait lengthens every run that contains dline, and the loop's replica adds about a fifth to the devices that toggle. Each bench was first run at tt with the loop standing in as two resistors from the bias cell's gates, which put the ``dstep`` bench at 12 CPU minutes against 4.2 before the loop, because each of its three code pairs is a run of its own and locks again. Run in one transient, with the code pairs in turn after one lock (run held low while the base moves, each pair judged in its own window), it would save two lock waits a corner. Its synthetic cases would then need three windows each, and that is not done yet. The times of the clean-clone run with the loop are in the README's CPU table.

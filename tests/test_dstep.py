@@ -16,6 +16,7 @@ DECK = "benches/dstep.sp"
     ("dstep_runt.cir", 250.0, 150.0, 1910.0),
     ("dstep_last.cir", 1050.0, -10.0, 1850.0),
     ("dstep_locked.cir", 1110.0, 150.0, 1910.0),
+    ("dstep_long_lock.cir", 1110.0, 150.0, 1910.0),
 ])
 def test_known_steps(case, pulse_ps, setup_ps, hold_ps, tmp_path):
     result = deckrun.run(DECK, case, tmp_path)

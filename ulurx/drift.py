@@ -1,6 +1,7 @@
 """Drift of the clock delay with supply and temperature."""
 
 import argparse
+from concurrent.futures import ThreadPoolExecutor
 import os
 from pathlib import Path
 import re
@@ -132,8 +133,12 @@ def supply_figures(low, high, code, low_vdd=LOW_SUPPLY, high_vdd=HIGH_SUPPLY):
 
 def bench(folder, header, netlist):
     code = receive_code()
-    low = run_supply(Path(folder) / f"vdd_{LOW_SUPPLY:g}", header, netlist, LOW_SUPPLY)
-    high = run_supply(Path(folder) / f"vdd_{HIGH_SUPPLY:g}", header, netlist, HIGH_SUPPLY)
+
+    # Run both supplies at once, one ngspice thread each
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        runs = [pool.submit(run_supply, Path(folder) / f"vdd_{vdd:g}", header, netlist, vdd)
+                for vdd in (LOW_SUPPLY, HIGH_SUPPLY)]
+        low, high = (run.result() for run in runs)
     instant, step = supply_figures(low, high, code)
     return code, low, high, instant, step
 

@@ -122,6 +122,7 @@ Each of these make targets runs outside CI and writes under `build/`. Their resu
 | `make noise` | `.noise` estimates of the sampler's input noise and the clock path's jitter at the four corners | input noise 1.0 to 1.6 mV rms, clock jitter at code 7 1.0 to 1.6 ps rms, worst at slow, commit bf5f1ed, schematic |
 | `make area` | the drawn sampler's bounding box and estimates of the other blocks from their schematics | 1125 um2 drawn, about 13100 um2 in all, without the loop, whose leaf the estimate does not know yet |
 | `make cell-sweep` | one delay cell against its starving gate voltage at tt, fast and cold | 167 ps a cell at 35 uA (tt), about 30 uA (fast) and 64 uA (cold, 37 mV of saturation margin), 0.5 um PMOS sources, schematic; the table is in the design notes |
+| `make pump-balance` | the loop's detector and pump with the replica dropped and the loop node held at its lock level, both inputs through a starved cell, at the four corners | balanced at +0.7 ps (tt), -7.2 ps (slow), +15.3 ps (fast) and -10.3 ps (cold), the error at which the pump's charge per cycle crosses zero, schematic, the loop whose down side copies its up side |
 
 ## Getting started
 
@@ -148,7 +149,7 @@ make test
 | `bias` | NMOS diode on ibias, mirror gates vbn and vbp | 20 uA in, 0.1 mW |
 | `clkrx` | PMOS-input differential pair with NMOS loads, two mirror-image output stages and an inverter chain | 0.35 mW, 150 ps |
 | `dline` | 16 cells of two current-starved inverters, a buffer on every tap, a 16:1 tap selection in Gray order (tristate inverters onto four group wires, then a NAND-NAND gate), capture and select registers | T/15 step (167 ps at 800 Mbit/s), 0.3 mW |
-| `dll` | replica of 15 cells of dline behind two input cells, a phase-frequency detector of kit flip-flops, a charge pump of 1.25 cell currents steered into a copy of the loop node, a leg of four starved stages that gives vbp_dl, a start level and a restart on a lost edge | locks within 150 ns, 0.4 mW |
+| `dll` | replica of 15 cells of dline behind two input cells, a phase-frequency detector of kit flip-flops, a charge pump of 1.25 cell currents steered into a copy of the loop node (its down side mirrors a copy of its up side), a leg of four starved stages that gives vbp_dl, a start level and a restart on a lost edge | locks within 150 ns, 0.4 mW |
 | `vrefgen` | 96 equal rppd units (3 by 1.2 um) from vss to vdd, taps at k x vdd/96 for k = 0 to 31, a 5-level transmission-gate tree, 6 pF of cap_cmim | 25 uA |
 | `sampler` | odd and even local clock chains and two StrongARM flip-flops (`saff`), each closed by a NAND latch, drawn in `layout/sampler.py` | 300 ps clock-to-Q, 0.15 mW |
 | `ulurx` | top cell, connects the blocks with estimated wire loads | 2 mW in all |
