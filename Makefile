@@ -52,10 +52,11 @@ crossed:
 	  --out build/crossed/prbs > build/crossed/prbs.log 2>&1; \
 	echo "crossed: prbs exits $$?"; grep '^row' build/crossed/prbs.log
 
-# Delay per code, clock-to-Q and the mask scan from the last full sign-off run
+# Delay per code, the loop's lock, clock-to-Q and the mask scan from the last full sign-off run
 RUN := build/signoff/ulurx/spec
 plots:
 	$(PYTHON) -m ulurx.plots --run $(RUN) --out doc/delay_per_code.png
+	$(PYTHON) -m ulurx.plots --run $(RUN) --lock --out doc/dll_lock.png
 	$(PYTHON) -m ulurx.model_plots --run $(RUN)/model/tt --out doc
 	$(PYTHON) -m ulurx.plots --shmoo $(RUN)/model/tt/scan/shmoo.txt --out doc/shmoo.png \
 	  --label "model bench at tt"

@@ -84,10 +84,14 @@ Start-up
 
 Hold rst high while the supply comes up and for as long as the forwarded clock is absent. While rst is high the loop holds the delay line at its shortest delay. Release rst once the clock runs. The loop locks within the time given under Performance, and q1, q2 and ckout are not valid while rst is high and until then. Do not raise rst while the clock runs, because the loop then jumps to its shortest delay within a cycle and ck_dl carries a pulse far shorter than half a period. If the clock stops and comes back with rst low, the loop restarts by itself once it has seen two clock edges with no edge from its replica between them, and locks again within the same time.
 
+The loop's first lock from rst at each corner is plotted below, as the replica's delay less one period for each clock edge (``make plots``, clean-clone run of commit 24f0092, schematic). The slow corner locks last, in 115 ns.
+
+.. image:: dll_lock.png
+
 Performance
 -----------
 
-The figures below come from ``signoff run signoff/ulurx.toml`` in the clean-clone CI run of commit 8ff9326, worst over the four corners unless a corner is named. The sampler figures (clock-to-Q, aperture, offset) did not change with the loop, because their benches contain neither the clock path nor the loop. Clock-to-Q, aperture and offset are from the extracted sampler, and every run that contains the sampler simulates it extracted.
+The figures below come from ``signoff run signoff/ulurx.toml`` in the clean-clone CI run of commit 24f0092, worst over the four corners unless a corner is named. The sampler figures (clock-to-Q, aperture, offset) did not change with the loop, because their benches contain neither the clock path nor the loop. Clock-to-Q, aperture and offset are from the extracted sampler, and every run that contains the sampler simulates it extracted.
 
 .. list-table::
    :header-rows: 1
@@ -109,22 +113,22 @@ The figures below come from ``signoff run signoff/ulurx.toml`` in the clean-clon
      - transistors, extracted sampler
    * - Least distance of a sampling instant to the data edges, code 6, edge-aligned
      - at least 200 ps
-     - 217 ps
+     - 233 ps
      - cold
      - transistors, extracted sampler
    * - Loop lock time from rst falling, and after a 100 ns clock gap
      - at most 150 ns
-     - 90.4 ns
+     - 115.3 ns
      - slow
      - schematic
    * - Loop's settled phase error (replica delay less one period)
      - +/-25 ps
-     - +37.4 ps (missed, +1.0 ps at tt, -14.0 ps at fast)
+     - -12.2 ps (+1.3 ps at tt, +8.9 ps at fast, -9.9 ps at cold)
      - slow
      - schematic
    * - Loop's overshoot past its settled phase
      - at most 20 ps
-     - 3.3 ps
+     - 10.6 ps
      - fast
      - schematic
    * - Clock-to-Q at 20 mV overdrive, clock pin to q
@@ -144,22 +148,22 @@ The figures below come from ``signoff run signoff/ulurx.toml`` in the clean-clon
      - extracted
    * - Delay span over 16 codes
      - at least 1250 ps
-     - 2404 ps
+     - 2428 ps
      - fast
      - schematic
    * - Smallest and largest delay step
      - above 0, at most 200 ps
-     - 155 ps, 178 ps
-     - tt, slow
+     - 153 ps, 175 ps
+     - slow, slow
      - schematic
    * - Power at 800 Mbit/s, without test logic and load flip-flops
      - 2 mW at tt
-     - 2.03 mW (missed; 1.89 at slow, 1.90 at cold, 2.49 at fast)
+     - 1.93 mW (1.80 at slow, 1.78 at cold, 2.37 at fast)
      - tt
      - transistors, extracted sampler
    * - Model's clock-to-Q against the transistors
      - 50 ps
-     - 12.99 ps
+     - 13.08 ps
      - tt
      - model against extracted sampler
    * - Scanned passing window (stretch), noiseless model
@@ -168,7 +172,7 @@ The figures below come from ``signoff run signoff/ulurx.toml`` in the clean-clon
      - tt
      - model
 
-Two figures miss their limits and are listed in ``signoff/pending``: the loop settles about 37 ps late at the slow and cold corners, and the macro draws 2.03 mW at typical. Neither stops the receiver from working at any corner.
+Every figure of the table meets its limit. The power leaves 3.6 % at typical, which the wiring of the blocks not yet drawn can take up.
 
 Area
 ----
@@ -225,13 +229,13 @@ The taps lie within 0.05 mV of k x vdd/96 at every code and corner (``vref_table
 Choosing the delay code
 -----------------------
 
-The delay-locked loop holds each code step at a fifteenth of the clock period, 167 ps at 800 Mbit/s and 111 ps at 1.2 Gbit/s, so the 16 codes cover one period and every phase of the bit can be reached in equal steps. The mean step is 160 to 166 ps over the four corners, the smallest 155 ps and the largest 178 ps (slow), and the span from code 0 to code 15 is 2404 to 2495 ps (``delay`` bench of the clean-clone run of commit 8ff9326, schematic clock path, extracted sampler). The steps that cross between the four groups of the tap selection are 10 to 15 ps longer than the others. The delay from the clock pins to ck_dl at code 0 is 774 ps at typical (610 ps at fast, 1052 ps at cold), of which 242 ps is the clock receiver. Codes and delays of the four corners are plotted below (``make plots``, from the same run).
+The delay-locked loop holds each code step at a fifteenth of the clock period, 167 ps at 800 Mbit/s and 111 ps at 1.2 Gbit/s, so the 16 codes cover one period and every phase of the bit can be reached in equal steps. The mean step is 161.9 to 163.4 ps over the four corners, the smallest 152.9 ps and the largest 175.0 ps (both at slow), and the span from code 0 to code 15 is 2428 to 2451 ps (``delay`` bench of the clean-clone run of commit 24f0092, schematic clock path and loop, extracted sampler). The steps at the boundaries between the four groups of the tap selection lie furthest from the mean, 154.6 ps from code 7 to 8 and 169.2 ps from code 11 to 12 at typical. The delay from the clock pins to ck_dl at code 0 is 774 ps at typical (612 ps at fast, 1048 ps at cold), of which about 250 ps is the clock receiver. Codes and delays of the four corners are plotted below (``make plots``, from the same run).
 
 .. image:: delay_per_code.png
 
-The loop does not hold the fixed part of the clock path, which is the clock receiver, the first cell's tap buffer, the tap selection and the sampler's clock chain, about 730 ps from ckp to the q1 flip-flop's tail turn-on at typical. At code 6 that instant lies 1640 ps after the clock crossing at fast, 1870 ps at typical, 2228 ps at slow and 2251 ps at cold. At typical process it moves by 1.12 ps/mV of supply (``drift`` bench, 1.08 and 1.32 V), while the mean step changes by 1.9 % over the same range. The temperature drift of the loop was not measured.
+The loop does not hold the fixed part of the clock path, which is the clock receiver, the first cell's tap buffer, the tap selection and the sampler's clock chain, about 740 ps from ckp to the q1 flip-flop's tail turn-on at typical. At code 6 that instant lies 1648 ps after the clock crossing at fast, 1870 ps at typical, 2203 ps at slow and 2228 ps at cold (``delay`` bench). At typical process it moves by 1.03 ps/mV of supply (``drift`` bench, 1.08 and 1.32 V), while the mean step changes by 0.27 % over the same range. At the ss corner and 1.08 V it moves by 26 ps between -40 and 125 C (``delay`` bench at cold and at slow).
 
-A link that is trained at its own supply places the instant within half a step of the middle of its bit. It keeps 200 ps to both data edges as long as the instant moves by less than half a bit less 200 ps less half a step, about 340 ps. Train the link again whenever its supply has moved by more than 150 mV from the supply at which it was trained (half of 340 ps at 1.12 ps/mV, which leaves the other half for temperature and the loop's static error), or after a change of process corner. A code chosen at typical for an edge-aligned clock (code 6) keeps at least 217 ps to both data edges at all four corners without training (``prbs`` bench, cold corner).
+A link that is trained at its own supply places the instant within half a step of the middle of its bit. It keeps 200 ps to both data edges as long as the instant moves by less than half a bit less 200 ps less half a step, about 340 ps. Train the link again whenever its supply has moved by more than 165 mV from the supply at which it was trained (half of 340 ps at 1.03 ps/mV), or after a change of process corner. The other half covers temperature (26 ps over the full range) and the loop's static error at code 6 (at most 6 ps, seven steps of a replica that settles within 12.2 ps of a period). A code chosen at typical for an edge-aligned clock (code 6) keeps at least 233 ps to both data edges at all four corners without training (``prbs`` bench, cold corner).
 
 Noise and jitter
 ----------------
@@ -374,7 +378,7 @@ A width scan is run at each data phase that the tester sets. A failing run bound
 Mask
 ----
 
-The mask scan runs on the model in the ``model`` bench at typical, on tables built in that run from the extracted sampler and the clock path (clean-clone run of commit 8ff9326). The model carries the +3.19 mV offset that the bench measured on both flip-flops, and no noise or jitter. The tester steps the data phase by an eighth of a step and then by a 32nd when no code fails.
+The mask scan runs on the model in the ``model`` bench at typical, on tables built in that run from the extracted sampler and the clock path (clean-clone run of commit 24f0092). The model carries the +3.19 mV offset that the bench measured on both flip-flops, and no noise or jitter. The tester steps the data phase by an eighth of a step and then by a 32nd when no code fails.
 
 .. list-table::
    :header-rows: 1

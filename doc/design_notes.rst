@@ -298,10 +298,10 @@ Restart after a clock gap
    The first restart watched for two edges on one detector input with none on the other. In a run of 300 ns at tt the clock stopped for 100 ns, the pump drove vbn_dl to 0 V, and when the clock came back the cells were starved, so neither detector input toggled and the loop never restarted. The watch now runs on ck_rx: two flip-flops clocked by ck_rx and held in reset while neither pump side is on restart the loop when it pumps through two ck_rx edges. In full ``dll`` runs the loop then locked again after the gap within 3 ns of its first lock at every corner.
 
 Power of the loop
-   With a copy node of four cell currents and a pump of 1.67 with floors of 20 uA from the bias cell, a receive run at tt read 2.21 mW against the 2 mW row (schematic clock path, extracted sampler), about 0.9 mW more than before the loop. The floors were dropped and the copy node and the pump cut to two and 1.25 cell currents, which removes about 0.15 mW. The replica toggles 17 cells with their tap buffers, and the leg carries four cell currents all the time.
+   With a copy node of four cell currents and a pump of 1.67 with floors of 20 uA from the bias cell, a receive run at tt read 2.21 mW against the 2 mW row (schematic clock path, extracted sampler), about 0.9 mW more than before the loop. The floors were dropped and the copy node and the pump cut to two and 1.25 cell currents, which left 2.03 mW in the clean-clone run of commit 8ff9326. A 100 ns ``dll`` run at tt with each block on its own supply then drew 0.32 mA in the clock receiver, 0.68 mA in the loop and 0.34 mA in the line. The loop's standing currents were the leg (four cell currents), the copy node (two) and the pump's up side (1.25), about 0.4 mA at a lock current of about 55 uA a cell, and the rest is the replica's 17 cells with their tap buffers and the loop's flip-flops (six kit flip-flops clocked at 400 MHz drew 38.6 uA at tt). The copy node now carries half a cell current, the down side's reference adds 0.63 of one, and the start register's clock stops once the loop runs, so the receive run at tt reads 1.93 mW (clean-clone run of commit 24f0092, schematic clock path and loop, extracted sampler). That is 3.6 % under the row, which the wiring of the drawn blocks can take up, so the next power must come from the replica's and the line's dynamic current, not from the standing currents.
 
 Fault run that did not stop
-   The planted pump swap was first caught by a stop at vdd less 50 mV. A patched run at tt went past 10 CPU minutes without stopping, because the reversed loop parks vbn_dl near 0.9 V, where the down sink's current matches the up source's. The deck then stopped once vbn_dl passed 0.6 vdd after each start-up had had 30 ns, a level that a healthy loop has left by then at every corner (at most 0.50 V). That stop still never fired: the deck saves its vectors by name and left out the watch source, so ngspice reported ``v(watch): no such node`` at every step and ran on, and in the after-stop CI of commit 2252eba the sign-off took every ``dll`` run's log as a run without a value. The watch is now saved, and a patched run at tt stops at 30.1 ns with vbn_dl at 0.99 V and fails ``dll_startup`` (``signoff sim`` on a patched copy, schematic).
+   The planted pump swap was first caught by a stop at vdd less 50 mV. A patched run at tt went past 10 CPU minutes without stopping, because the reversed loop parks vbn_dl near 0.9 V, where the down sink's current matches the up source's. The deck then stopped once vbn_dl passed 0.6 vdd after each start-up had had 30 ns, a level that a healthy loop has left by then at every corner (at most 0.50 V). That stop still never fired: the deck saves its vectors by name and left out the watch source, so ngspice reported ``v(watch): no such node`` at every step and ran on, and in the after-stop CI of commit 2252eba the sign-off took every ``dll`` run's log as a run without a value. The watch is now saved. In the fault stage of the clean-clone run of commit 24f0092 the patched runs stopped at 30.05 ns at every corner, with vbn_dl between 0.72 and 1.21 V, and failed ``dll_startup``.
 
 Static phase error
    With the pump switched at its sources, the down side's current followed the drop across its switch, and the settled phase error moved with the corner from +37 ps (fast) to +94 ps (cold) at equal pump mirrors, and from -55 to -15 ps with the up side 1.4 times stronger (``dll`` runs of 90 ns, schematic). A pump switched at the sources on both sides moved from -8 ps at tt to +160 ps at cold. With both sides at rail-sourced mirrors and steered into the copy of the loop node, the error no longer follows the switch drop, and the detector's reference load accounted for most of what was left (see Detector reference). Larger switches (6 um up, 3 um down) with the short clear of one AOI gate left a positive error that grows at the slow corners, +20 ps at tt and +106 ps at cold. Stronger gate drive on the switches made it larger (+75 ps at tt, +171 ps at cold), and a delay gate in the clear path with small switches made it smaller at cold (+47 ps) but slowed the lock at the slow corner to over 100 ns. Steering the up side through an NMOS switch made it worse (+345 ps at slow), since the loop node at 0.3 to 0.5 V leaves an NMOS switch little more overdrive than a PMOS one. That pump (1.25 cell currents, 6 um up and 3 um down switches, the down mirror on vbn_dl) settled at +1 ps at tt, -14 ps at fast and +37 ps at slow and cold in the clean-clone run of commit 8ff9326.
@@ -334,7 +334,7 @@ Drift bench
    The ``drift`` command bench runs ``benches/delay.sp`` on the sign-off's header and netlist at typical process and temperature, once at 1.08 V and once at 1.32 V, and reads each run with ``ulurx/delay.py``. ``instant_ps_per_mv`` is the change of the q1 tail turn-on after ckp at the edge-aligned receive code (``aligned_code`` of ``benches/receive_codes.inc``) over the 240 mV, and ``step_change_pct`` is the mean step at 1.08 V against the one at 1.32 V. Both are magnitudes. Rows of the project's own hold them to 1.0 ps/mV and 3 % at tt only, because the locked corners pair their own supplies with process and temperature.
 
 Supply drift of the fixed part
-   In the clean-clone run of commit 8ff9326 the mean step changed by 1.9 % between 1.08 and 1.32 V, but the instant at code 6 moved by 1.12 ps/mV against the 1.0 ps/mV row. The loop holds the seven cells before tap 6, and what moves is the fixed part of the path, about 740 ps of gates from ckp to the tail turn-on at typical (the clock receiver, one cell's tap buffer, the tap selection and the sampler's clock chain), whose delay changes by about 0.15 % a mV. With the pump's sides matched (see Pump current mismatch) the loop's static error no longer follows the supply, the mean step changes by 0.27 %, and the instant moves by 1.03 ps/mV (``drift`` bench, ``signoff sim`` at tt, schematic). That is the first attempt on this row. Meeting it needs the fixed part below about 720 ps at typical or a part of it whose delay does not follow the supply, and the clock receiver (251 ps with the top cell's 16 fF on ck_rx, against its 150 ps budget) has most to give. The row stays in ``signoff/pending``.
+   In the clean-clone run of commit 8ff9326 the mean step changed by 1.9 % between 1.08 and 1.32 V, but the instant at code 6 moved by 1.12 ps/mV against the 1.0 ps/mV row. The loop holds the seven cells before tap 6, and what moves is the fixed part of the path, about 740 ps of gates from ckp to the tail turn-on at typical (the clock receiver, one cell's tap buffer, the tap selection and the sampler's clock chain), whose delay changes by about 0.15 % a mV. With the pump's sides matched (see Pump current mismatch) the loop's static error no longer follows the supply, the mean step changes by 0.27 %, and the instant moves by 1.03 ps/mV (``drift`` bench, schematic, clean-clone run of commit 24f0092). That is the first attempt on this row. Meeting it needs the fixed part below about 720 ps at typical or a part of it whose delay does not follow the supply, and the clock receiver (251 ps with the top cell's 16 fF on ck_rx, against its 150 ps budget) has most to give. The row stays in ``signoff/pending``.
 
 Simulation cost of the lock wait
    The lock wait lengthens every run that contains dline, and the loop's replica adds about a fifth to the devices that toggle. Each bench was first run at tt with the loop standing in as two resistors from the bias cell's gates, which put the ``dstep`` bench at 12 CPU minutes against 4.2 before the loop, because each of its three code pairs is a run of its own and locks again. Run in one transient, with the code pairs in turn after one lock (run held low while the base moves, each pair judged in its own window), it would save two lock waits a corner. Its synthetic cases would then need three windows each, and that is not done yet. The times of the clean-clone run with the loop are in the README's CPU table.

@@ -3,6 +3,7 @@
 import pytest
 
 from ulurx import plots
+from ulurx.waveform import WaveformError
 
 
 def test_delay_per_code_reads_every_code(tmp_path):
@@ -51,3 +52,22 @@ def test_shmoo_with_a_garbled_row_fails(tmp_path):
     path.write_text(shmoo_text([(0.0, "P" * 15 + "X")], list(enumerate(["P"] * 32))))
     with pytest.raises(ValueError):
         plots.read_shmoo(path)
+
+
+def test_lock_errors_follow_each_corner(tmp_path):
+    import test_dll
+    for corner in plots.CORNERS:
+        folder = tmp_path / "dll" / corner
+        folder.mkdir(parents=True)
+        test_dll.write_run(folder / "dll.txt", {0: -800.0, 10: 12.0}, {0: 12.0}, end=60000.0, gap=False)
+    curves = plots.lock_errors(tmp_path)
+    assert set(curves) == set(plots.CORNERS)
+    for samples in curves.values():
+        assert samples[0][1] == pytest.approx(-800.0, abs=1.0)
+        assert samples[-1][1] == pytest.approx(12.0, abs=1.0)
+        assert samples[0][0] > 0
+
+
+def test_lock_without_a_corner_fails(tmp_path):
+    with pytest.raises(WaveformError):
+        plots.lock_errors(tmp_path)

@@ -90,11 +90,11 @@ def planned_length(path):
         raise WaveformError(f"{plan} does not read 'run_ns = NUMBER'") from None
 
 
-def evaluate(path):
-    run_ns = planned_length(path)
+def cycle_errors(path):
+    """Clock segments of one run, each (start, release, [(time, error_ps)]), and the period."""
     columns = read_waveform(path, COLUMNS)
     time = columns["time"]
-    log(f"read {len(time)} points from {path}, run planned for {run_ns:g} ns")
+    log(f"read {len(time)} points from {path}")
     supply = columns[SUPPLY]
     half = 0.5 * statistics.fmean(supply)
 
@@ -114,7 +114,7 @@ def evaluate(path):
 
     # Follow each edge through the replica, segment by segment
     groups = segments(clock_rises, release, period)
-    results = []
+    found = []
     for number, group in enumerate(groups, start=1):
         start = release if number == 1 else group[0]
         samples = []
@@ -131,7 +131,16 @@ def evaluate(path):
             raise WaveformError(f"no edge left the replica in clock segment {number}")
         stop = group[-1] + period
         releases = [when for when in run_rises if start <= when <= stop]
-        released = releases[-1] if releases else start
+        found.append((start, releases[-1] if releases else start, samples))
+    return found, period
+
+
+def evaluate(path):
+    run_ns = planned_length(path)
+    log(f"run planned for {run_ns:g} ns")
+    found, _ = cycle_errors(path)
+    results = []
+    for number, (start, released, samples) in enumerate(found, start=1):
         mean, lock, overshoot = settle(samples, released)
         lock_ns = None if lock is None else 1e9 * (samples[lock][0] - start)
         shown = "never" if lock_ns is None else f"{lock_ns:.2f} ns"

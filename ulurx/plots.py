@@ -5,6 +5,8 @@ from pathlib import Path
 import re
 import sys
 
+from ulurx.waveform import WaveformError
+
 CORNERS = ("fast", "tt", "slow", "cold")
 CODES = range(16)
 FIGURE = re.compile(r"^delay_code_(\d+)_ps\s*=\s*([-+0-9.eE]+)\s*$")
@@ -92,19 +94,55 @@ def plot_shmoo(shmoo, output, label):
     print(f"plots: wrote {output}", flush=True)
 
 
+def lock_errors(run_folder):
+    """Per-cycle phase error of the first lock at each corner, time from rst falling."""
+    from ulurx import dll
+    curves = {}
+    for corner in CORNERS:
+        found, _ = dll.cycle_errors(Path(run_folder) / "dll" / corner / dll.WAVEFORM)
+        start, _, samples = found[0]
+        curves[corner] = [(1e9 * (when - start), error) for when, error in samples]
+    return curves
+
+
+def plot_lock(run_folder, output, label):
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    curves = lock_errors(run_folder)
+    figure, axes = pyplot.subplots(figsize=(5.0, 3.4), dpi=100)
+    axes.axhspan(-25, 25, color="0.9", label="+/-25 ps")
+    for corner in CORNERS:
+        times, errors = zip(*curves[corner])
+        axes.plot(times, errors, marker="o", markersize=2, linewidth=0.8, label=corner)
+    axes.set_ylim(-300, 100)
+    axes.set_xlabel("time after rst falls (ns)")
+    axes.set_ylabel("replica delay less one period (ps)")
+    axes.set_title(f"Loop lock from rst, schematic ({label})", fontsize=9)
+    axes.grid(True, linewidth=0.3)
+    axes.legend(fontsize=8, loc="lower right")
+    figure.tight_layout()
+    figure.savefig(output)
+    print(f"plots: wrote {output}", flush=True)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Plot delay per code from a sign-off run.")
     parser.add_argument("--run", default="build/signoff/ulurx/spec", help="spec folder of the run")
     parser.add_argument("--label", default="signoff run signoff/ulurx.toml")
     parser.add_argument("--out", default="doc/delay_per_code.png")
     parser.add_argument("--shmoo", help="shmoo of a mask scan, plotted in place of the delay")
+    parser.add_argument("--lock", action="store_true", help="plot the loop's lock in place of the delay")
     args = parser.parse_args(argv)
     try:
         if args.shmoo:
             plot_shmoo(args.shmoo, args.out, args.label)
+        elif args.lock:
+            plot_lock(args.run, args.out, args.label)
         else:
             plot_delay(args.run, args.out, args.label)
-    except (OSError, ValueError) as error:
+    except (OSError, ValueError, WaveformError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1
     return 0

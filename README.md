@@ -22,7 +22,7 @@ ULURX is a one-lane, source-synchronous, double-data-rate receiver macro for IHP
 
 ## Results
 
-Every figure below comes from the run `signoff run signoff/ulurx.toml` that `.ci/run` made on a clean clone of commit 8ff9326. The sampler is drawn, so every bench that contains it simulates its extracted netlist. The other blocks, the loop among them, are schematics with estimated wire loads, and the model's figures come from the real-number model on tables that its bench builds from those transistors at the same corner. The margin is the distance to the limit at the worst corner, as a share of the limit.
+Every figure below comes from the run `signoff run signoff/ulurx.toml` that `.ci/run` made on a clean clone of commit 24f0092, which exited 0 after 100 minutes. The sampler is drawn, so every bench that contains it simulates its extracted netlist. The other blocks, the loop among them, are schematics with estimated wire loads, and the model's figures come from the real-number model on tables that its bench builds from those transistors at the same corner. The margin is the distance to the limit at the worst corner, as a share of the limit.
 
 | Row | Limit | Figure | Worst corner | Margin | Bench | Source |
 |---|---|---|---|---|---|---|
@@ -33,14 +33,14 @@ Every figure below comes from the run `signoff run signoff/ulurx.toml` that `.ci
 | Setup-plus-hold aperture | 300 ps | 23.7 ps | cold | 92 % | aperture | extracted |
 | Offset of the rising-edge flip-flop, 3 sigma of 30 samples | +/-30 mV | -14.7 to +14.8 mV | tt | 51 % | offset | extracted |
 | Offset of the falling-edge flip-flop, 3 sigma of 30 samples | +/-30 mV | -11.4 to +13.3 mV | tt | 56 % | offset | extracted |
-| Smallest delay step (monotonic) | at least 1 ps | 154.7 ps | tt | | delay | schematic |
-| Delay span | at least 1250 ps | 2403.7 ps | fast | 92 % | delay | schematic |
-| Largest delay step | 200 ps | 177.6 ps | slow | 11 % | delay | schematic |
-| Total power at 800 Mbit/s | 2 mW | 2.029 mW | tt | missed | prbs | extracted sampler |
-| Loop lock time, from rst and after a 100 ns clock gap | 150 ns | 90.4 ns | slow | 40 % | dll | schematic |
-| Loop's settled phase error | +/-25 ps | +37.4 ps | slow | missed | dll | schematic |
-| Loop's overshoot past its settled phase | 20 ps | 3.3 ps | fast | 83 % | dll | schematic |
-| Model's clock-to-Q against the transistors, 15 points off the table's grid | 50 ps | 12.99 ps | tt | 74 % | model | model against extracted sampler |
+| Smallest delay step (monotonic) | at least 1 ps | 152.9 ps | slow | | delay | schematic |
+| Delay span | at least 1250 ps | 2428.3 ps | fast | 94 % | delay | schematic |
+| Largest delay step | 200 ps | 175.0 ps | slow | 12 % | delay | schematic |
+| Total power at 800 Mbit/s | 2 mW | 1.928 mW | tt | 3.6 % | prbs | extracted sampler |
+| Loop lock time, from rst and after a 100 ns clock gap | 150 ns | 115.3 ns | slow | 23 % | dll | schematic |
+| Loop's settled phase error | +/-25 ps | -12.2 ps | slow | 51 % | dll | schematic |
+| Loop's overshoot past its settled phase | 20 ps | 10.6 ps | fast | 47 % | dll | schematic |
+| Model's clock-to-Q against the transistors, 15 points off the table's grid | 50 ps | 13.08 ps | tt | 74 % | model | model against extracted sampler |
 | Failed checks of the logic bench, 7 cases | 0 | 0 | none (Icarus) | | logic | model |
 | Unknown outputs after reset | 0 | 0 | none (Icarus) | | logic | RTL |
 | Routing and antenna violations of the test logic | 0 | 0 | | | flow | routed layout |
@@ -50,27 +50,29 @@ Every figure below comes from the run `signoff run signoff/ulurx.toml` that `.ci
 | Scanned passing window at 800 Mbit/s, noiseless model (stretch) | at least 850 ps | 1219.5 ps, resolution 10.2 ps | tt | | model | model |
 | Bit errors with the clock 585 ps ahead, code 2, every corner | 0 | 0 | all four | | prbs | extracted sampler |
 | Bits checked with the clock 585 ps ahead | at least 128 | 132 | all four | 3.1 % | prbs | extracted sampler |
-| Sampling margin, clock 585 ps ahead, code 2 | at least 200 ps | 228.0 ps | cold | 14 % | prbs | extracted sampler |
-| Sampling margin, edge-aligned, code 6 | at least 200 ps | 216.6 ps | cold | 8.3 % | prbs | extracted sampler |
-| Sampling instant against supply at code 6, tt | 1.0 ps/mV | 1.118 ps/mV | tt | missed | drift | schematic |
-| Mean step at 1.08 V against 1.32 V, tt | 3 % | 1.885 % | tt | 37 % | drift | schematic |
-| Shortest ck_dl pulse while the code steps | at least 1000 ps | 1053.2 ps | fast | 5.3 % | dstep | schematic |
-| dcode setup against the 1.2 ns contract | at least 300 ps | 535.1 ps at fast (slow and cold misread, see below) | fast | 78 % | dstep | schematic |
-| ck_dl duty-cycle error | 50 ps | 36.2 ps | fast | 28 % | delay | schematic |
-| ck_rx duty-cycle error | 2 % | 1.09 % | slow | 45 % | clkrx | schematic |
+| Sampling margin, clock 585 ps ahead, code 2 | at least 200 ps | 236.8 ps | cold | 18 % | prbs | extracted sampler |
+| Sampling margin, edge-aligned, code 6 | at least 200 ps | 233.1 ps | cold | 17 % | prbs | extracted sampler |
+| Sampling instant against supply at code 6, tt | 1.0 ps/mV | 1.032 ps/mV | tt | missed | drift | schematic |
+| Mean step at 1.08 V against 1.32 V, tt | 3 % | 0.272 % | tt | 91 % | drift | schematic |
+| Shortest ck_dl pulse while the code steps | at least 1000 ps | 1050.3 ps | fast | 5.0 % | dstep | schematic |
+| dcode setup against the 1.2 ns contract | at least 300 ps | 537.8 ps | fast | 79 % | dstep | schematic |
+| ck_dl duty-cycle error | 50 ps | 37.6 ps | fast | 25 % | delay | schematic |
+| ck_rx duty-cycle error | 2 % | 1.12 % | slow | 44 % | clkrx | schematic |
 | Vref settling, code 0 to 31, seven time constants | 250 ns | 182.8 ns | cold | 27 % | vref | schematic |
 | Vref error at codes 16 and 4 with the sampler clocking on toggling data | 5 mV | 3.35 mV | fast | 33 % | vref | extracted sampler |
 | Largest departure of a Vref tap from k x vdd/96, 32 codes | 5 mV | 0.046 mV | fast | 99 % | vref_table | schematic |
 
-The rows down to the scanned window are the specification's, the others are the project's own, taken from the budgets and the design reviews. The drawn sampler passes its own configuration, `signoff/sampler.toml`, with SIGNOFF PASS in the same run: DRC, LVS, and clock-to-Q of 415 ps at tt, 648 ps at slow, 273 ps at fast and 689 ps at cold.
+The rows down to the scanned window are the specification's, the others are the project's own, taken from the budgets and the design reviews. The drawn sampler passes its own configuration, `signoff/sampler.toml`, with SIGNOFF PASS in the same run: DRC, LVS, and clock-to-Q of 689 ps at cold.
 
-With the loop the receiver meets both sampling-margin rows at every corner. At code 6 the instant of the q1 flip-flop lies 1640 ps after the clock crossing at fast and 2251 ps at cold, 611 ps apart where the open-loop line moved by about 1500 ps, because every code step is held at a fifteenth of the period and only the fixed part of the path (about 730 ps at typical) still moves. The least margin is 217 ps at cold edge-aligned and 228 ps at cold with the clock 585 ps ahead. The loop locks within 90.4 ns (slow) and locks again after a 100 ns clock gap, with at most 3.3 ps of overshoot.
+The loop now settles within 12.2 ps of a period at every corner (+1.3 ps at tt, +8.9 ps at fast, -12.2 ps at slow, -9.9 ps at cold), where it settled 37 ps late at slow and cold before, because the pump's down side now mirrors a copy of its up side and the two currents agree within 2 % (design notes, Pump current mismatch). It locks within 115.3 ns (slow) and locks again after a 100 ns clock gap, with at most 10.6 ps of overshoot (fast). The plot below (`make plots`, from the same run) shows the first lock at each corner.
 
-Three rows are missed and stand in `signoff/pending` with their figures: the loop settles 37 ps late at the slow and cold corners against 25 ps, the macro draws 2.03 mW at typical against 2 mW, and the instant at code 6 moves by 1.12 ps/mV with the supply against the project's 1.0 ps/mV. The design notes (Delay-locked loop) record the attempts on the phase error and the power, and the cause of the drift. With these rows open the sign-off ends SIGNOFF OPEN at best. The clean-clone run itself was ended in its fault stage, before it printed a verdict (see below).
+![Loop lock from rst at the four corners](doc/dll_lock.png)
 
-The planted faults of the vrefgen tree (vref_table reads 11.3 to 13.8 mV at the four corners) and of the controller (the logic bench reports 5 failures) failed their rows in that run, and the sampler's layout fault failed LVS in `signoff/sampler.toml`. The delay-line fault (two select bits swapped) failed `delay_step` with 835 ps at slow and 833 ps at cold. The pump-swap fault of the loop had not stopped early after about 10 CPU minutes a run, so the run was ended there, before its verdict, and that fault is now out of the configuration and stands in `signoff/pending`. Every bench of the run had ended by then, and the figures above are read from its run folders.
+At code 6 the instant of the q1 flip-flop lies 1648 ps after the clock crossing at fast and 2228 ps at cold (``delay`` bench), and the receiver keeps at least 233 ps edge-aligned and 237 ps with the clock 585 ps ahead. The macro draws 1.93 mW at typical, 3.6 % under the row. That margin is thin for a schematic figure, because the wiring of the blocks still to be drawn adds to the switching current.
 
-In that run the `dstep` bench read `dcode_setup` as about 21 ns at slow and cold, which is no setup figure: the deck kept only the first 32 ckout edges of a run, and the 100 ns lock wait at 1.08 V fills them, so it paired captures with edges long before its window. The deck now keeps the edges from two cycles before the window on, and a `dstep` run at cold with it reads 771 ps (`signoff sim`, commit f3b451a, schematic). The row's figures at slow and cold of the clean-clone run are not valid, and slow was not run again.
+One row is missed and stands in `signoff/pending` with its figure: the instant at code 6 moves by 1.03 ps/mV with the supply against the project's 1.0 ps/mV (1.12 ps/mV before the pump's sides were matched). The fixed part of the clock path moves with the supply, and the design notes (Supply drift of the fixed part) give the analysis. With it open the sign-off ends SIGNOFF OPEN, 32 of 33 rows met.
+
+The four planted faults failed their rows in that run (825 s on the sign-off's fault stage). The delay-line fault (two select bits swapped) failed `delay_step` at slow and cold, the vrefgen tree fault failed `vref_table`, the controller fault failed `logic_bench`, and the pump-swap fault failed `dll_startup` at every corner, each patched run stopping at 30.05 ns with vbn_dl between 0.72 and 1.21 V. The sampler's layout fault failed LVS in `signoff/sampler.toml`.
 
 The plot below was made by `make plots` (`ulurx/plots.py`) from the same run, with the delay from ckp to ck_dl at every code and corner (schematic clock path, extracted sampler).
 
@@ -78,13 +80,13 @@ The plot below was made by `make plots` (`ulurx/plots.py`) from the same run, wi
 
 ## Production test mode
 
-The real-number model (`model/ulurx_model.sv`) runs in Icarus and takes every parameter from tables that the `model` bench builds at its corner from the transistors: Vref per code from 32 operating points of vrefgen, the delay per code from ckp to each flip-flop's tail turn-on through bias, clkrx, the loop and dline after the loop has locked, and the extracted sampler's clock-to-Q against overdrive and against the skew of a full-swing din edge. Each flip-flop decides once its aperture has passed, from the signed skew to the nearest crossing of vref by din, so a crossing near the instant gives a late output or the old bit as the transistors do. The bench then drives the model and the transistors with the same din at 15 skews off the table's grid, on both sides of the decision, 6 of them 80 ps or more above the optimum. The worst difference is 12.99 ps at typical (q1, falling din 55 ps after the tail turn-on, clean-clone run of 8ff9326). The bench measured an offset of +3.19 mV on both extracted flip-flops, which the model carries. The plots below come from the model bench of the same run, with the model as lines and the transistors as points.
+The real-number model (`model/ulurx_model.sv`) runs in Icarus and takes every parameter from tables that the `model` bench builds at its corner from the transistors: Vref per code from 32 operating points of vrefgen, the delay per code from ckp to each flip-flop's tail turn-on through bias, clkrx, the loop and dline after the loop has locked, and the extracted sampler's clock-to-Q against overdrive and against the skew of a full-swing din edge. Each flip-flop decides once its aperture has passed, from the signed skew to the nearest crossing of vref by din, so a crossing near the instant gives a late output or the old bit as the transistors do. The bench then drives the model and the transistors with the same din at 15 skews off the table's grid, on both sides of the decision, 6 of them 80 ps or more above the optimum. The worst difference is 13.08 ps at typical (q1, falling din 55 ps after the tail turn-on, clean-clone run of 24f0092). The bench measured an offset of +3.19 mV on both extracted flip-flops, which the model carries. The plots below come from the model bench of the same run, with the model as lines and the transistors as points.
 
 ![Clock-to-Q against skew, model and transistors](doc/c2q_skew.png)
 
 The test logic (`rtl/`, top `ulurx_test`) holds a PRBS7 checker that locks only on a non-zero seed and a mask-scan controller on ckout. The controller steps dcode by one code at most every second cycle, waits 16 cycles after a delay step and 256 after a Vref step, checks 256 bits a code and shifts out the edges of the passing window. Its pins and serial frame are in the datasheet. The `logic` bench runs it in Icarus around the model on the tables in `tests/cases/model_tt` (written from a typical run of the model bench) and checks seven cases against answers computed from those tables: a full scan, a closed region narrower than one step, closed regions at both ends of the code range and across it, +8 mV on q1 with -8 mV on q2 (Vref codes 6 to 22 together, 4 to 22 and 6 to 24 alone), an all-zero stream, a stuck receiver, and a walk of dcode checked at every ckout edge. All seven pass, and the reset test finds no unknown output. The `flow` bench takes the logic through the kit's stock OpenROAD flow (2.25 ns with a 950 ps low phase, dcode and vcode settled 1.2 ns after ckout rises, slow and fast corners, 5 % derate): 0 violations, setup slack +0.086 ns at slow and +0.165 ns at fast, hold slack +0.225 ns at slow and +0.070 ns at fast, in 473 s of wall time. The flow extracts its parasitics once and times both corners with them; its GDS is not checked by the kit's DRC or LVS.
 
-The mask scan of the `model` bench steps the data phase in fractions of a delay step and scans every delay code at each phase, then scans the Vref codes with a 56.25 to 293.75 mV pattern at the code farthest from the closed region. On the model at typical the passing window is 1219.5 ps at a resolution of 10.2 ps, and codes 5 to 23 pass, as many as the pattern allows (clean-clone run of 8ff9326). These figures are the resolution of a noiseless model with the nominal offset, a closed region below 10.2 ps and a height below one 12.5 mV code, and not a mask. The model carries no noise, jitter or offset spread yet, and the `.noise` estimates in the datasheet (1.2 mV and 1.2 ps rms at typical, first clock path) give the order by which a part's mask is larger. The shmoo below shows the scan.
+The mask scan of the `model` bench steps the data phase in fractions of a delay step and scans every delay code at each phase, then scans the Vref codes with a 56.25 to 293.75 mV pattern at the code farthest from the closed region. On the model at typical the passing window is 1219.5 ps at a resolution of 10.2 ps, and codes 5 to 23 pass, as many as the pattern allows (clean-clone run of 24f0092). These figures are the resolution of a noiseless model with the nominal offset, a closed region below 10.2 ps and a height below one 12.5 mV code, and not a mask. The model carries no noise, jitter or offset spread yet, and the `.noise` estimates in the datasheet (1.2 mV and 1.2 ps rms at typical, first clock path) give the order by which a part's mask is larger. The shmoo below shows the scan.
 
 ![Mask scan on the model](doc/shmoo.png)
 
@@ -122,7 +124,7 @@ Each of these make targets runs outside CI and writes under `build/`. Their resu
 | `make noise` | `.noise` estimates of the sampler's input noise and the clock path's jitter at the four corners | input noise 1.0 to 1.6 mV rms, clock jitter at code 7 1.0 to 1.6 ps rms, worst at slow, commit bf5f1ed, schematic |
 | `make area` | the drawn sampler's bounding box and estimates of the other blocks from their schematics | 1125 um2 drawn, about 13100 um2 in all, without the loop, whose leaf the estimate does not know yet |
 | `make cell-sweep` | one delay cell against its starving gate voltage at tt, fast and cold | 167 ps a cell at 35 uA (tt), about 30 uA (fast) and 64 uA (cold, 37 mV of saturation margin), 0.5 um PMOS sources, schematic; the table is in the design notes |
-| `make pump-balance` | the loop's detector and pump with the replica dropped and the loop node held at its lock level, both inputs through a starved cell, at the four corners | balanced at +0.7 ps (tt), -7.2 ps (slow), +15.3 ps (fast) and -10.3 ps (cold), the error at which the pump's charge per cycle crosses zero, schematic, the loop whose down side copies its up side |
+| `make pump-balance` | the loop's detector and pump with the replica dropped and the loop node held at its lock level, both inputs through a starved cell, at the four corners | balanced at +0.7 ps (tt), -7.2 ps (slow), +15.3 ps (fast) and -10.3 ps (cold), the error at which the pump's charge per cycle crosses zero, schematic, commit 24f0092 |
 
 ## Getting started
 
@@ -164,27 +166,27 @@ Each bench is a plain ngspice deck in `benches/`, named in `signoff/ulurx.toml`,
 
 | Bench | What it runs | Runs | CPU minutes | Longest run | Budget |
 |---|---|---|---|---|---|
-| prbs | whole macro with the loop, 800 Mbit/s PRBS7, lock wait and 168 ns, edge-aligned at code 6 and with the clock 585 ps ahead at code 2 | 8 | 147.7 | 21.4 (fast) | 69, and about 40 more for the loop |
-| prbs_fast | whole macro at 1.2 Gbit/s, lock wait and 112 ns | tt | 19.3 | 19.3 | 6 |
-| c2q | extracted sampler and vrefgen, 20 mV overdrive from the run's own vref | 4 corners | 3.1 | 0.9 | 38 for c2q, aperture and offset |
-| aperture | extracted sampler, one-bit pulse against a complementary background | 4 corners | 16.2 | 4.4 | |
-| offset | extracted sampler and vrefgen, bisection of each threshold in five steps | 30 samples | 22.0 | 0.9 | |
-| delay | bias, clkrx, the loop and dline into the sampler, codes stepped after the lock wait | 4 corners | 39.5 | 11.1 (cold) | 40 for delay, dstep, clkrx and vref |
-| dstep | the same, with dcode stepped from ckout by standard cells, three runs a corner | 4 corners | 111.0 | 33.0 (cold) | |
-| clkrx | bias and clkrx into two first cells | 4 corners | 3.0 | 1.0 | |
-| vref | vrefgen with the sampler clocking at codes 16 and 4, settling from code 0 to 31 | 4 corners | 10.4 | 2.9 | |
-| dll | clkrx, the loop and dline, lock from rst, 100 ns clock gap and lock again, 420 ns | 4 corners | 95.8 | 25.3 (fast) | 15 with its fault |
-| drift | two delay runs at tt, 1.08 and 1.32 V | 1 | 19.9 | 19.9 | 6 |
-| model | tables from the extracted sampler and the clock path, comparison at 15 skews, mask scan on the model | tt | 14.4 | 14.4 | 6 |
-| vref_table | 32 operating points of vrefgen | 4 corners | 0.4 | 0.1 | 2 |
-| logic | logic bench (7 cases) and reset test in Icarus | 1 | 2.4 | 2.4 | 2 |
-| flow | stock OpenROAD flow on the test logic, two threads | 1 | about 17 (8.9 wall) | 8.9 | 10 |
-| planted faults | delay_step at slow and cold, vref_table at four corners, logic_bench, each on 2 cores | 7 | not measured (see below) | | 8 |
+| prbs | whole macro with the loop, 800 Mbit/s PRBS7, lock wait and 168 ns, edge-aligned at code 6 and with the clock 585 ps ahead at code 2 | 8 | 163.4 | 25.3 (fast) | 69, and about 40 more for the loop |
+| prbs_fast | whole macro at 1.2 Gbit/s, lock wait and 112 ns | tt | 18.9 | 18.9 | 6 |
+| c2q | extracted sampler and vrefgen, 20 mV overdrive from the run's own vref | 4 corners | 3.3 | 0.9 | 38 for c2q, aperture and offset |
+| aperture | extracted sampler, one-bit pulse against a complementary background | 4 corners | 17.4 | 4.8 | |
+| offset | extracted sampler and vrefgen, bisection of each threshold in five steps | 30 samples | 26.5 | 1.0 | |
+| delay | bias, clkrx, the loop and dline into the sampler, codes stepped after the lock wait | 4 corners | 46.7 | 13.5 (cold) | 40 for delay, dstep, clkrx and vref |
+| dstep | the same, with dcode stepped from ckout by standard cells, three runs a corner | 4 corners | 129.0 | 39.3 (cold) | |
+| clkrx | bias and clkrx into two first cells | 4 corners | 4.6 | 1.2 | |
+| vref | vrefgen with the sampler clocking at codes 16 and 4, settling from code 0 to 31 | 4 corners | 10.5 | 3.0 | |
+| dll | clkrx, the loop and dline, lock from rst, 100 ns clock gap and lock again, 420 ns | 4 corners | 94.8 | 25.2 (fast) | 15 with its fault |
+| drift | two delay runs at tt, 1.08 and 1.32 V, side by side | 2 | about 27 (13.5 wall) | 13.5 | 6 |
+| model | tables from the extracted sampler and the clock path, comparison at 15 skews, mask scan on the model | tt | 14.5 | 14.5 | 6 |
+| vref_table | 32 operating points of vrefgen | 4 corners | 0.5 | 0.2 | 2 |
+| logic | logic bench (7 cases) and reset test in Icarus | 1 | 2.7 | 2.7 | 2 |
+| flow | stock OpenROAD flow on the test logic, two threads | 1 | about 17 (8.7 wall) | 8.7 | 10 |
+| planted faults | delay_step at slow and cold, vref_table at four corners, logic_bench, dll_startup at four corners | 11 | 13.8 wall for the fault stage | | 8 |
 | sampler configuration | DRC, LVS, extraction and c2q on the drawn sampler, and its planted fault | 1 | under 2 | | 2 |
 
-The figures are the wall times of the one-thread runs of the clean-clone run of commit 8ff9326, in which eight or more runs shared eight cores, taken as the time between a run's command file and the last write in its folder, since the sign-off writes no run time. The runs came to about 520 CPU minutes before the faults, more than twice the 240 that eight cores give in 30 minutes, and the last run other than the faults ended 72 minutes after `.ci/run` started. That run also held the pump-swap fault, whose reruns did not stop early; it is now out of the configuration, and the faults left take about 15 more minutes on two cores each, so `.ci/run` is expected near 90 minutes on eight cores, within CI's 120 but three times its 30-minute aim. The longest single runs (dstep at cold 33 minutes, dll at fast 25, prbs at fast 21) are over the 15 minutes that a run should keep, so the long benches carry `minutes = 60`. The levers left are a `dstep` that locks once for its three code pairs (design notes, Simulation cost of the lock wait), a shorter lock at 1.08 V, where the wait is 100 ns, and a `dll` bench whose two settled stretches are shorter than the 16 cycles after lock that it now waits at the slowest corner.
+The figures are the wall times of the one-thread runs of the clean-clone run of commit 24f0092, in which eight or more runs shared eight cores, taken as the time between a run's command file and the last write in its folder, since the sign-off writes no run time. The runs came to about 580 CPU minutes before the faults, more than twice the 240 that eight cores give in 30 minutes. The last run other than the faults (dstep at cold) ended 86 minutes after `.ci/run` started, the fault stage took 14 minutes more, and `.ci/run` exited after 100 minutes, within CI's 120 but more than three times its 30-minute aim. The pump-swap fault's four runs stop at 30 ns and take about two minutes each. The longest single runs (dstep at cold 39 minutes, prbs at fast 25, dll at fast 25) are over the 15 minutes that a run should keep, so the long benches carry `minutes = 60`. The levers left are a `dstep` that locks once for its three code pairs (design notes, Simulation cost of the lock wait), a shorter lock at 1.08 V, where the wait is 100 ns, and a `dll` bench whose two settled stretches are shorter than the 16 cycles after lock that it now waits at the slowest corner.
 
-The tests (`make test`, 381 tests) check every measure that a deck or a script writes. `tests/deckrun.py` runs a deck's control block on a synthetic circuit from `tests/cases/` whose answer is known (ideal edges, or a stand-in flip-flop built from XSPICE code models), and the post scripts are tested on synthetic waveforms. The model is tested on small hand-written tables (`tests/cases/model_small`), the checker on known PRBS7 streams with flipped bits, the scan scripts on tables typed from the typical figures (`tests/cases/logic_typed`), and the flow's report reading on short report files. A missing edge, a run cut short, a garbled waveform, table or report must each make the bench fail.
+The tests (`make test`, 386 tests) check every measure that a deck or a script writes. `tests/deckrun.py` runs a deck's control block on a synthetic circuit from `tests/cases/` whose answer is known (ideal edges, or a stand-in flip-flop built from XSPICE code models), and the post scripts are tested on synthetic waveforms. The model is tested on small hand-written tables (`tests/cases/model_small`), the checker on known PRBS7 streams with flipped bits, the scan scripts on tables typed from the typical figures (`tests/cases/logic_typed`), and the flow's report reading on short report files. A missing edge, a run cut short, a garbled waveform, table or report must each make the bench fail.
 
 ## Documents
 
