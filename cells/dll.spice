@@ -134,7 +134,7 @@ XMPdump copy up_d pump_p vdd sg13_lv_pmos w=6u l=0.13u ; as XMPsw
 * time times the difference. A down side on vbn_dl differed from the up side by -11 % to
 * +31 % over the loop node's range, because the leg balances the cells' sources at other
 * drain voltages than the pump's. The down side now copies one finger of the up side through
-* half-width switches that are always on, and the two agree within 2 % at tt, slow and cold.
+* half-width switches that are always on, and the two agree within 2 % near the lock points.
 XMRp rp vbp_dl vdd vdd sg13_lv_pmos w=7.5u l=0.25u ; one finger of XMPmirror, the same finger width
 XMRpsw ndn vss rp vdd sg13_lv_pmos w=3u l=0.13u ; half of XMPsw, always on
 XMRnsw ndn vdd rn vss sg13_lv_nmos w=1.5u l=0.13u ; half of XMNsw, always on

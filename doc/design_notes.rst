@@ -307,7 +307,7 @@ Static phase error
    With the pump switched at its sources, the down side's current followed the drop across its switch, and the settled phase error moved with the corner from +37 ps (fast) to +94 ps (cold) at equal pump mirrors, and from -55 to -15 ps with the up side 1.4 times stronger (``dll`` runs of 90 ns, schematic). A pump switched at the sources on both sides moved from -8 ps at tt to +160 ps at cold. With both sides at rail-sourced mirrors and steered into the copy of the loop node, the error no longer follows the switch drop, and the detector's reference load accounted for most of what was left (see Detector reference). Larger switches (6 um up, 3 um down) with the short clear of one AOI gate left a positive error that grows at the slow corners, +20 ps at tt and +106 ps at cold. Stronger gate drive on the switches made it larger (+75 ps at tt, +171 ps at cold), and a delay gate in the clear path with small switches made it smaller at cold (+47 ps) but slowed the lock at the slow corner to over 100 ns. Steering the up side through an NMOS switch made it worse (+345 ps at slow), since the loop node at 0.3 to 0.5 V leaves an NMOS switch little more overdrive than a PMOS one. That pump (1.25 cell currents, 6 um up and 3 um down switches, the down mirror on vbn_dl) settled at +1 ps at tt, -14 ps at fast and +37 ps at slow and cold in the clean-clone run of commit 8ff9326.
 
 Pump current mismatch
-   Both detector outputs are high together for the detector's reset time, the clock-to-Q of the later flip-flop, the clear gate and the reset-to-Q of both. ``make pump-balance`` (``ulurx/pump_balance.py``) runs the detector and pump of ``cells/dll.spice`` with the replica dropped, the loop node held at its lock level by a source, and both inputs driven through a starved cell each, and reads the charge that the source absorbs per cycle. Both outputs stay high for 375 ps at tt and 596 ps at slow, so a pump whose sides differ by 10 % settles about 40 to 60 ps off. A DC sweep of the old pump with both switches on showed the cause: the up side mirrors vbp_dl and the down side mirrored vbn_dl, and the leg balances the cells' PMOS and NMOS sources at other drain voltages than the pump's, so the down current ran from 0.89 (0.3 V) to 1.31 (0.55 V) times the up current at tt, 1.17 at the slow corner's lock level and 1.14 at the cold corner's. The down side now mirrors a copy of one finger of the up side (a PMOS finger on vbp_dl and half-width switches that are always on, into an NMOS diode whose drain sits behind its switch as the pump's does). The two sides then agree within 2 % from 0.25 to 0.55 V at tt, slow and cold. A quarter-size copy (3.75 um fingers against the pump's 7.5 um) read 16 to 30 % high, so the copy takes one whole finger. With the loop node held at 0.5 V at tt the pump balanced at +20 ps before and at -6 ps after the change. In full ``dll`` runs the settled error is now within about 12 ps at every corner (see the README for the run).
+   Both detector outputs are high together for the detector's reset time, the clock-to-Q of the later flip-flop, the clear gate and the reset-to-Q of both. ``make pump-balance`` (``ulurx/pump_balance.py``) runs the detector and pump of ``cells/dll.spice`` with the replica dropped, the loop node held at its lock level by a source, and both inputs driven through a starved cell each, and reads the charge that the source absorbs per cycle. Both outputs stay high for 375 ps at tt and 596 ps at slow, so a pump whose sides differ by 10 % settles about 40 to 60 ps off. A DC sweep of the old pump with both switches on showed the cause: the up side mirrors vbp_dl and the down side mirrored vbn_dl, and the leg balances the cells' PMOS and NMOS sources at other drain voltages than the pump's, so the down current ran from 0.89 (0.3 V) to 1.31 (0.55 V) times the up current at tt, 1.17 at the slow corner's lock level and 1.14 at the cold corner's. The down side now mirrors a copy of one finger of the up side (a PMOS finger on vbp_dl and half-width switches that are always on, into an NMOS diode whose drain sits behind its switch as the pump's does). The two sides then agree within 2 % from 0.25 to 0.5 V at tt, slow and cold (within 3.2 % up to 0.55 V), which takes in the lock levels of every corner (0.34 to 0.50 V). A quarter-size copy (3.75 um fingers against the pump's 7.5 um) read 16 to 30 % high, so the copy takes one whole finger. With the loop node held at 0.5 V at tt the pump balanced at +20 ps before and at -6 ps after the change. In full ``dll`` runs the settled error is now within about 12 ps at every corner (see the README for the run).
 
 Copy node and leg after the current fix
    The copy of the loop node carried two cell currents. While both pump sides are off, or both on, the up side's current into the copy matches the down side's out of it, so the copy needs only a small current of its own, and it now carries half a cell current with a 20 um2 gate to hold it through the one-sided part of a pulse. This saved 0.10 mA at tt (0.68 to 0.58 mA for the loop in a 100 ns ``dll`` run). A leg of three stages rather than four would have saved another cell current, but it put the vbp_dl pole at 77 MHz at fast (2.1 ns, small-signal, loop node held), and the replica then overshot its settled delay by 32.5 ps at fast against 20 ps. vbp_dl was still rising 5 ns after vbn_dl had settled (``dll`` runs at each corner, schematic), so the leg keeps four stages. With the down side a copy of the up side, the loop no longer pulls the loop node down from its start level with the stronger current that the old down mirror gave above the lock point, and the slow corner locks in about 115 ns rather than 90 ns.

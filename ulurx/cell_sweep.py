@@ -7,11 +7,10 @@ from pathlib import Path
 import re
 import sys
 
-from ulurx.corners import by_name, pdk_root
+from ulurx.corners import PASSIVES, by_name, pdk_root
 from ulurx.tables import run_ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
-PASSIVES = {"tt": "typ", "slow": "wcs", "fast": "bcs", "cold": "wcs"}
 GATE_START_V = 0.20
 GATE_STEP_V = 0.025
 PERIOD_NS = 8.0

@@ -23,6 +23,10 @@ CORNERS = (
 )
 
 
+# Resistor and capacitor corner that goes with each
+PASSIVES = {"tt": "typ", "slow": "wcs", "fast": "bcs", "cold": "wcs"}
+
+
 def by_name(name):
     for corner in CORNERS:
         if corner.name == name:

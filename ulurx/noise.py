@@ -7,11 +7,10 @@ from pathlib import Path
 import re
 import sys
 
-from ulurx.corners import CORNERS, pdk_root
+from ulurx.corners import CORNERS, PASSIVES, pdk_root
 from ulurx.tables import run_ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
-PASSIVES = {"tt": "typ", "slow": "wcs", "fast": "bcs", "cold": "wcs"}
 BOLTZMANN = 1.380649e-23
 
 # Stages between ckp and the q1 tail at code 7

@@ -6,11 +6,10 @@ from pathlib import Path
 import re
 import sys
 
-from ulurx.corners import by_name, pdk_root
+from ulurx.corners import PASSIVES, by_name, pdk_root
 from ulurx.tables import run_ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
-PASSIVES = {"tt": "typ", "slow": "wcs", "fast": "bcs", "cold": "wcs"}
 PERIOD_NS = 2.5
 SETTLE_NS = 20.0
 CYCLES = 8
