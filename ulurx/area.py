@@ -8,7 +8,7 @@ import sys
 from ulurx.corners import pdk_root
 
 ROOT = Path(__file__).resolve().parent.parent
-BLOCKS = ("bias", "clkrx", "dline", "vrefgen", "sampler")
+BLOCKS = ("bias", "clkrx", "dline", "dll", "vrefgen", "sampler")
 DRAWN = "sampler"
 
 # Drawn outlines around the device bodies

@@ -115,14 +115,14 @@ Every block row holds at every crossing. The delay at code 7 lies furthest from 
 
 ## Sweeps outside CI
 
-Each of these make targets runs outside CI and writes under `build/`. Their results are in the datasheet. `make cell-sweep` was last run on the cell with 0.5 um PMOS sources, before they were shortened to 0.25 um, and the others on the open-loop line and the first clock path. Their figures stand for those designs and were not made again.
+Each of these make targets runs outside CI and writes under `build/`. Their results are in the datasheet. `make pump-balance` and `make area` were run on the current loop. `make cell-sweep` was last run on the cell with 0.5 um PMOS sources, before they were shortened to 0.25 um, and `make crossed`, `make drift` and `make noise` on the open-loop line and the first clock path. Their figures stand for those designs and were not made again.
 
 | Target | What it runs | Last result |
 |---|---|---|
 | `make crossed` | the shortest bench of each block at six crossed corners, and one receive run | every block row holds, margin rows fail at ss_bcs (see above) |
 | `make drift` | the delay bench at typical process at five supplies and four temperatures | at code 7 the delay falls by 2.4 ps/mV (3.3 ps/mV between 1.08 and 1.14 V) and moves 46 ps over -40 to 125 C, commit 7b6bcfe, schematic |
 | `make noise` | `.noise` estimates of the sampler's input noise and the clock path's jitter at the four corners | input noise 1.0 to 1.6 mV rms, clock jitter at code 7 1.0 to 1.6 ps rms, worst at slow, commit bf5f1ed, schematic |
-| `make area` | the drawn sampler's bounding box and estimates of the other blocks from their schematics | 1125 um2 drawn, about 13100 um2 in all, without the loop, whose leaf the estimate does not know yet |
+| `make area` | the drawn sampler's bounding box and estimates of the other blocks from their schematics | 1125 um2 drawn, about 17300 um2 in all, of which the loop takes 5540 um2 and the line 3170 um2, schematics of commit 5a01dbc |
 | `make cell-sweep` | one delay cell against its starving gate voltage at tt, fast and cold | 167 ps a cell at 35 uA (tt), about 30 uA (fast) and 64 uA (cold, 37 mV of saturation margin), 0.5 um PMOS sources, schematic; the table is in the design notes |
 | `make pump-balance` | the loop's detector and pump with the replica dropped and the loop node held at its lock level, both inputs through a starved cell, at the four corners | balanced at +0.7 ps (tt), -7.2 ps (slow), +15.3 ps (fast) and -10.3 ps (cold), the error at which the pump's charge per cycle crosses zero, schematic, commit 24f0092 |
 
