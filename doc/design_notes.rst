@@ -310,7 +310,7 @@ Pump current mismatch
    Both detector outputs are high together for the detector's reset time, the clock-to-Q of the later flip-flop, the clear gate and the reset-to-Q of both. ``make pump-balance`` (``ulurx/pump_balance.py``) runs the detector and pump of ``cells/dll.spice`` with the replica dropped, the loop node held at its lock level by a source, and both inputs driven through a starved cell each, and reads the charge that the source absorbs per cycle. Both outputs stay high for 375 ps at tt and 596 ps at slow, so a pump whose sides differ by 10 % settles about 40 to 60 ps off. A DC sweep of the old pump with both switches on showed the cause: the up side mirrors vbp_dl and the down side mirrored vbn_dl, and the leg balances the cells' PMOS and NMOS sources at other drain voltages than the pump's, so the down current ran from 0.89 (0.3 V) to 1.31 (0.55 V) times the up current at tt, 1.17 at the slow corner's lock level and 1.14 at the cold corner's. The down side now mirrors a copy of one finger of the up side (a PMOS finger on vbp_dl and half-width switches that are always on, into an NMOS diode whose drain sits behind its switch as the pump's does). The two sides then agree within 2 % from 0.25 to 0.5 V at tt, slow and cold (within 3.2 % up to 0.55 V), which takes in the lock levels of every corner (0.34 to 0.50 V). A quarter-size copy (3.75 um fingers against the pump's 7.5 um) read 16 to 30 % high, so the copy takes one whole finger. With the loop node held at 0.5 V at tt the pump balanced at +20 ps before and at -6 ps after the change. In full ``dll`` runs the settled error is now within about 12 ps at every corner (see the README for the run).
 
 Copy node and leg after the current fix
-   The copy of the loop node carried two cell currents. While both pump sides are off, or both on, the up side's current into the copy matches the down side's out of it, so the copy needs only a small current of its own, and it now carries half a cell current with a 20 um2 gate to hold it through the one-sided part of a pulse. This saved 0.10 mA at tt (0.68 to 0.58 mA for the loop in a 100 ns ``dll`` run). A leg of three stages rather than four would have saved another cell current, but it put the vbp_dl pole at 77 MHz at fast (2.1 ns, small-signal, loop node held), and the replica then overshot its settled delay by 32.5 ps at fast against 20 ps. vbp_dl was still rising 5 ns after vbn_dl had settled (``dll`` runs at each corner, schematic), so the leg keeps four stages. With the down side a copy of the up side, the loop no longer pulls the loop node down from its start level with the stronger current that the old down mirror gave above the lock point, and the slow corner locks in about 115 ns rather than 90 ns.
+   The copy of the loop node carried two cell currents. While both pump sides are off, or both on, the up side's current into the copy matches the down side's out of it, so the copy needs only a small current of its own, and it now carries half a cell current with a 20 um2 gate to hold it through the one-sided part of a pulse. This saved 0.10 mA at tt (0.68 to 0.58 mA for the loop in a 100 ns ``dll`` run). A leg of three stages rather than four would have saved another cell current, but it put the vbp_dl pole at 77 MHz at fast (2.1 ns, small-signal, loop node held), and the replica then overshot its settled delay by 32.5 ps at fast against 20 ps. vbp_dl was still rising 5 ns after vbn_dl had settled (``dll`` runs at each corner, schematic), so the leg keeps four stages. A pump of 1.0 cell currents with the three-stage leg, meant to lower the overshoot with the loop gain, never locked within its band at the slow corner (``lock_ns`` read the 420.9 ns run length, settled error -19.2 ps, ``signoff sim`` on a copy), so it was not kept either. With the down side a copy of the up side, the loop no longer pulls the loop node down from its start level with the stronger current that the old down mirror gave above the lock point, and the slow corner locks in about 115 ns rather than 90 ns.
 
 Benches with the delay-locked loop
 ----------------------------------
@@ -331,7 +331,7 @@ Receive codes
    ``python3 -m ulurx.receive --choose build/signoff/ulurx.sim.delay/spec/delay/tt/post.log --lead-ps 585`` (with ``--rate 1200`` for ``prbs_fast``) does this and prints ``dcode``, ``interval`` and ``centring_error_ps``. The q2 flip-flop turns its tail on half a period later within 20 ps, so one code centres both. The include holds the codes chosen this way from a ``delay`` run at tt with the loop and the faster clock path (schematic clock path, extracted sampler): 6 in interval 1 edge-aligned (0.5 ps early), 2 in interval 0 with the clock 585 ps ahead (7 ps late), and 4 in interval 1 at 1.2 Gbit/s (22 ps late). With a constant step a high code no longer stands for a large drift, so the run with the clock ahead takes the code that centres it rather than one of 12 or more.
 
 Drift bench
-   The ``drift`` command bench runs ``benches/delay.sp`` on the sign-off's header and netlist at typical process and temperature, once at 1.08 V and once at 1.32 V, and reads each run with ``ulurx/delay.py``. ``instant_ps_per_mv`` is the change of the q1 tail turn-on after ckp at the edge-aligned receive code (``aligned_code`` of ``benches/receive_codes.inc``) over the 240 mV, and ``step_change_pct`` is the mean step at 1.08 V against the one at 1.32 V. Both are magnitudes. Rows of the project's own hold them to 1.0 ps/mV and 3 % at tt only, because the locked corners pair their own supplies with process and temperature.
+   The ``drift`` command bench runs ``benches/delay.sp`` on the sign-off's header and netlist at typical process and temperature, once at 1.08 V and once at 1.32 V, and reads each run with ``ulurx/delay.py``. ``instant_ps_per_mv`` is the change of the q1 tail turn-on after ckp at the edge-aligned receive code (``aligned_code`` of ``benches/receive_codes.inc``) over the 240 mV, and ``step_change_pct`` is the mean step at 1.08 V against the one at 1.32 V. Both are magnitudes. Rows of the project's own hold them to 1.0 ps/mV and 3 % at tt only, because the locked corners pair their own supplies with process and temperature. Both supplies first ran one after the other. On eight cores shared with the four corners of ``dll`` and three receive runs, the two runs took more than the sign-off's default 30 minutes, and the bench timed out during the 1.32 V run. The two runs now go side by side, one ngspice thread each, and the bench has 60 minutes like the other long ones (13.5 minutes in the clean-clone run of commit 24f0092).
 
 Supply drift of the fixed part
    In the clean-clone run of commit 8ff9326 the mean step changed by 1.9 % between 1.08 and 1.32 V, but the instant at code 6 moved by 1.12 ps/mV against the 1.0 ps/mV row. The loop holds the seven cells before tap 6, and what moves is the fixed part of the path, about 740 ps of gates from ckp to the tail turn-on at typical (the clock receiver, one cell's tap buffer, the tap selection and the sampler's clock chain), whose delay changes by about 0.15 % a mV. With the pump's sides matched (see Pump current mismatch) the loop's static error no longer follows the supply, the mean step changes by 0.27 %, and the instant moves by 1.03 ps/mV (``drift`` bench, schematic, clean-clone run of commit 24f0092). That is the first attempt on this row. Meeting it needs the fixed part below about 720 ps at typical or a part of it whose delay does not follow the supply, and the clock receiver (251 ps with the top cell's 16 fF on ck_rx, against its 150 ps budget) has most to give. The row stays in ``signoff/pending``.
