@@ -19,9 +19,15 @@ XMB1N b1 ck_dl vss vss sg13_lv_nmos w=0.5u l=0.13u ; half the PMOS
 XMB2P clk2 b1 vdd vdd sg13_lv_pmos w=4u l=0.13u ; as XMA3P
 XMB2N clk2 b1 vss vss sg13_lv_nmos w=4u l=0.13u ; as XMA3N
 
+* reference input
+* The tail turn-on kicks both input gates alike. din is restored through its 50 ohm
+* source, so the same resistance in the vref path gives both gates the same kick,
+* where the 6 pF behind vref alone held it and left 14 mV of offset at the fast corner.
+XRV vref vref_l vss rppd w=6u l=0.9u ; 50 ohm at typical, as the data source
+
 * flip-flops
-XF1 din vref clk1 q1 q1b vdd vss saff
-XF2 din vref clk2 q2 q2b vdd vss saff
+XF1 din vref_l clk1 q1 q1b vdd vss saff
+XF2 din vref_l clk2 q2 q2b vdd vss saff
 
 * clock out, with a matching dummy on clk2
 XMOP ckout clk1 vdd vdd sg13_lv_pmos w=2u l=0.13u ; 350 uA into a dfrbp clock pin and wire

@@ -338,3 +338,19 @@ Supply drift of the fixed part
 
 Simulation cost of the lock wait
    The lock wait lengthens every run that contains dline, and the loop's replica adds about a fifth to the devices that toggle. Each bench was first run at tt with the loop standing in as two resistors from the bias cell's gates, which put the ``dstep`` bench at 12 CPU minutes against 4.2 before the loop, because each of its three code pairs is a run of its own and locks again. Run in one transient, with the code pairs in turn after one lock (run held low while the base moves, each pair judged in its own window), it would save two lock waits a corner. Its synthetic cases would then need three windows each, and that is not done yet. The times of the clean-clone run with the loop are in the README's CPU table.
+Sampler offset on the schematic mismatch run
+--------------------------------------------
+
+The figures of this section are from ``signoff sim signoff/offset.toml offset`` (schematic sampler and vrefgen, 30 samples where a spread is given), and from copies of its deck with seven bisection steps for the single-device shifts.
+
+Kick through unequal source impedances
+   The offset rows were first judged at typical on the extracted sampler. On the schematic mismatch run at the fast corner, q1 read -41.8 to +8.7 mV and q2 -31.8 to +18.3 mV at three sigma about their means of -16.6 and -6.8 mV. As the tail turns on, it pulls about 20 fC into both input gates within some 30 ps. din gave that charge back through its 50 ohm source and rose by 30 mV during the integration, while the 6 pF on vref held its share to 3 mV. The difference reached the decision as offset (-14.3 mV for q1 at fast without mismatch) and as 2.7 mV of hysteresis, and the fast corner, with the sharpest tail edge, had the most. The sampler now has 50 ohm of rppd between vref and both flip-flops, the data source's resistance, so the two gates take the same kick. Without mismatch the offset is 0.7 to 0.9 mV and the hysteresis 0.1 to 0.3 mV at every corner, and clock-to-Q at cold is 688 ps extracted, as before. A data source of 35 or 65 ohm moves the offset by up to 5 mV at fast (q1) and 2.5 mV at typical.
+
+Tail drain to vss
+   A first attempt gave each tail an NMOS to vss on the local clock, so that the resetting flip-flop's tail would fall while the sampling one's rose and their charges would cancel on the shared din and vref. Without mismatch it moved the offsets at fast to -2.9 mV (q1) and +8.4 mV (q2), because the cancellation depends on how the two local clock chains line up. It was not kept.
+
+Spread at the fast corner
+   With the kick balanced, the spread at fast is 7.4 mV (q1) against 5.7 mV at typical. A shift of one device at a time showed that a 2 nm longer cross-coupled PMOS (one sigma of the kit's length mismatch on 0.13 um) moves the offset by 4.4 mV at fast and by almost nothing at cold, ahead of the input pair's length (2.5 mV) and the thresholds of the cross-coupled PMOS (2.0 mV), the cross-coupled NMOS (1.5 mV) and the input pair (1.0 mV). Cross-coupled PMOS of 11 x 0.18 um took the spread at fast only to 6.9 mV and cost 77 ps of clock-to-Q at cold on the schematic, so they stay at 8 x 0.13 um. The rows hold with 15 % (q1) and 17 % (q2) at fast.
+
+Model bench reference
+   The model bench drove vref from a source through 50 ohm. Once the sampler carried its own 50 ohm, the reference side saw twice the data side's resistance, and the bench found q1's threshold above the +9 mV of its coarse levels at typical and stopped. With vrefgen at code 16 in its sampler runs, the offsets read +4.69 and +3.56 mV, but one comparison point 0.5 ps past q2's flip gave an edge in the transistors and none in the model, and ``c2q_error_ps`` read 1250 ps. There vref drifts with the data history of each run, which the model does not carry. The sampler runs now drive vref straight from a source at the tap voltage, which stands for the 6 pF that hold it through a decision.

@@ -205,6 +205,11 @@ A second reader, given the netlists, benches and sign-off files of the first rec
      - minor
      - A bits row for the skewed run.
      - Row ``receive_skewed_bits``.
+   * - B6
+     - Offset was judged at tt, extracted. On the schematic at fast q1 read -41.8 to +8.7 mV, as din's 50 ohm and vref's 6 pF took the tail's kick differently.
+     - serious
+     - 50 ohm in the sampler's vref path.
+     - ``signoff/offset.toml``, every corner.
 
 Review of the test mode plan
 ----------------------------

@@ -45,6 +45,7 @@ SIZES = {
     "MBN1": ("nmos", 1.5, 0.13, 1),
     "MBN2": ("nmos", 1.5, 0.13, 1),
 }
+RV = {"w": 6.0, "l": 0.9}
 
 OUT = os.environ.get("SAMPLER_GDS", "build/gds/sampler.gds")
 
@@ -239,7 +240,10 @@ y["c3"] = [y["g7"] + 0.40 + TRACK * k for k in range(3)]
 y["g8"] = y["c3"][2] + TRACK + 0.40
 y["vdd1"] = y["g8"] + SIZES["MT"][1] / SIZES["MT"][3] + RAIL_GAP
 y["top"] = [y["vdd1"] + TAP + 0.35 + TRACK * k for k in range(3)]
-y["edge"] = y["top"][2] + 0.6
+RV_HEAD = 0.28      # kit rppd: head centre below the body, and above it beyond l
+y["rv"] = y["top"][2] + RV_HEAD
+y["rv_pin"] = y["rv"] + RV["l"] + RV_HEAD
+y["edge"] = y["rv"] + RV["l"] + 0.61 + 0.3
 y["bottom"] = -0.6
 
 
@@ -666,10 +670,21 @@ for x in (0.45, total - 0.45):
     via(top, x, y["top"][1], 2, 3)
     wire(top, "m3", x, y_vdd0, x, y["top"][1])
 
-# Run din and vref across the top, with a vdd track between them
+# Run din and vref_l across the top, with a vdd track between them
 wire(top, "m2", f1(x_inp), y["top"][0], f2(x_inp), y["top"][0])
 wire(top, "m2", 0.45, y["top"][1], total - 0.45, y["top"][1])
 wire(top, "m2", f1(x_inn), y["top"][2], f2(x_inn), y["top"][2])
+
+# Place the vref resistor over the F1 half, clear of the ck_dl riser, its lower head on vref_l
+rv = layout.create_cell("rppd", "SG13_dev", {"w": "%gu" % RV["w"], "l": "%gu" % RV["l"]})
+x_rv = xs - 1.5 - RV["w"]
+top.insert(pya.CellInstArray(rv.cell_index(), pya.Trans(pya.Point(dbu(x_rv), dbu(y["rv"])))))
+for k in range(5):
+    x_via = x_rv + 0.6 + k * 1.2
+    square(top, "via1", x_via, y["top"][2], VIA)
+    square(top, "via1", x_via, y["rv_pin"], VIA)
+wire(top, "m2", x_rv + 0.6, y["top"][2], x_rv + RV["w"] - 0.6, y["top"][2])
+wire(top, "m2", x_rv + 0.6, y["rv_pin"], x_rv + RV["w"] - 0.6, y["rv_pin"])
 
 # Draw the wells and the p+ implant
 NW = 0.31
@@ -684,7 +699,7 @@ for x0, x1 in ((f1(xl - 0.3), f1(xr_edge + 0.3)), (f2(xr_edge + 0.3), f2(xl - 0.
 label(top, "m1", "vdd", 1.0, y_vdd1)
 label(top, "m1", "vss", 1.0, y_vss)
 label(top, "m2", "din", f1(x_inp) + 0.5, y["top"][0])
-label(top, "m2", "vref", f1(x_inn) + 0.5, y["top"][2])
+label(top, "m2", "vref", x_rv + 0.6, y["rv_pin"])
 label(top, "m3", "q1", f1(x_q), y["bottom"] + PAD / 2)
 label(top, "m3", "q2", f2(x_q), y["bottom"] + PAD / 2)
 label(top, "m3", "ckout", x_ckout, y["bottom"] + PAD / 2)

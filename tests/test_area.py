@@ -45,3 +45,30 @@ def test_no_subcircuit_fails(tmp_path):
     netlist.write_text("* nothing\n")
     with pytest.raises(ValueError):
         area.read_subcircuits([netlist])
+
+
+def test_drawn_passives_keep_their_outline(tmp_path, monkeypatch):
+    cells = tmp_path / "cells"
+    cells.mkdir()
+    (cells / "blocks.spice").write_text(
+        "* test blocks\n"
+        ".subckt drawn a b\n"
+        "XM1 a b 0 0 sg13_lv_nmos w=0.4u l=0.4u\n"
+        "XR1 a b 0 rppd w=3u l=1.2u\n"
+        ".ends drawn\n"
+        ".subckt other a b\n"
+        "XM1 a b 0 0 sg13_lv_nmos w=0.4u l=0.4u\n"
+        "XM2 a b 0 0 sg13_lv_nmos w=0.4u l=0.4u\n"
+        ".ends other\n")
+    monkeypatch.setattr(area, "ROOT", tmp_path)
+    monkeypatch.setattr(area, "BLOCKS", ("drawn", "other"))
+    monkeypatch.setattr(area, "DRAWN", "drawn")
+    monkeypatch.setattr(area, "standard_cell_areas", lambda: {})
+
+    # 3.8 x 2.8 um of resistor outline, the rest scales the 1 um2 transistor
+    factor, _, areas = area.estimate(3.8 * 2.8 + 4.0)
+    print(f"area: factor {factor:.2f}, other {areas['other']:.2f} um2")
+    assert factor == pytest.approx(4.0)
+    assert areas["other"] == pytest.approx(8.0)
+    with pytest.raises(ValueError):
+        area.estimate(3.8 * 2.8)

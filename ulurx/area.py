@@ -101,11 +101,13 @@ def estimate(drawn_um2):
     cells = standard_cell_areas()
     devices = {name: block_area(name, subcircuits, cells) for name in BLOCKS}
 
-    # scale transistor outlines to drawn area as the sampler's layout does
+    # scale transistor outlines to drawn area as the sampler's layout does, its passives as outlined
     mos, passive, standard = devices[DRAWN]
-    if passive or standard:
-        raise ValueError("the drawn sampler was expected to hold transistors only")
-    factor = drawn_um2 / mos
+    if standard:
+        raise ValueError("the drawn sampler was expected to hold no standard cells")
+    if drawn_um2 <= passive:
+        raise ValueError("the drawn sampler is smaller than its passives")
+    factor = (drawn_um2 - passive) / mos
     areas = {name: (drawn_um2 if name == DRAWN else mos * factor + passive + standard)
              for name, (mos, passive, standard) in devices.items()}
     return factor, devices, areas

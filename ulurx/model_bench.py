@@ -86,8 +86,9 @@ def sampler_deck(name, header, netlist, plan, thresholds, vref):
         "Vddl vddl 0 {vdd}",
         "",
         "* reference at the code-16 tap of the run's vref table",
-        f"Vvref vref_src 0 {vref:.6f}",
-        "Rvref vref_src vref 50",
+        "* The source stands for vrefgen's 6 pF, which hold vref through a decision, without the",
+        "* slow drift of vref with the data history, which the model does not carry.",
+        f"Vvref vref 0 {vref:.6f}",
         "",
         "* clock the sampler directly, low at the start",
         f"Vck cksrc 0 pulse(0 {{vdd}} {CLOCK_DELAY * 1e9:.3f}n {CLOCK_RAMP * 1e12:.0f}p "
