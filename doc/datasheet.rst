@@ -177,7 +177,7 @@ Every figure of the table meets its limit. The power leaves 3.6 % at typical, wh
 Area
 ----
 
-The sampler is drawn and takes 1125 um2 (33.3 by 33.8 um, bounding box of ``build/gds/sampler.gds``). The other blocks are not drawn, so their areas are estimates from their schematics by ``make area`` (``ulurx/area.py``, commit 5a01dbc with the loop added to its blocks): each transistor's outline (width plus 0.6 um a finger, by length plus 0.6 um) is scaled by the ratio of the drawn sampler to its own outlines (1.29), the rppd units and cap_cmim plates are counted with their heads and edges, and standard cells at their LEF size.
+The sampler is drawn and takes 1174.5 um2 (33.3 by 35.0 um, bounding box of ``build/gds/sampler.gds``). The other blocks are not drawn, so their areas are estimates from their schematics by ``make area`` (``ulurx/area.py``, commit 3a97176): each transistor's outline (width plus 0.6 um a finger, by length plus 0.6 um) is scaled by the ratio of the drawn sampler, less its resistor's outline, to its transistor outlines (1.34), the rppd units and cap_cmim plates are counted with their heads and edges, and standard cells at their LEF size.
 
 .. list-table::
    :header-rows: 1
@@ -186,25 +186,25 @@ The sampler is drawn and takes 1125 um2 (33.3 by 33.8 um, bounding box of ``buil
      - Area
      - Source
    * - sampler
-     - 1125 um2
+     - 1174.5 um2
      - drawn
    * - vrefgen
-     - 7010 um2, of which 4440 um2 is the 6 pF of cap_cmim
+     - 7055 um2, of which 4440 um2 is the 6 pF of cap_cmim
      - estimate
    * - dline
-     - 3170 um2, of which 630 um2 is standard cells
+     - 3240 um2, of which 630 um2 is standard cells
      - estimate
    * - clkrx
-     - 420 um2
+     - 435 um2
      - estimate
    * - bias
      - 30 um2
      - estimate
    * - dll
-     - 5540 um2, of which 470 um2 is standard cells
+     - 5685 um2, of which 470 um2 is standard cells
      - estimate
    * - total
-     - about 17300 um2, before the blocks are placed and wired together
+     - about 17600 um2, before the blocks are placed and wired together
      - estimate
 
 Capturing q1 and q2

@@ -92,7 +92,7 @@ The mask scan of the `model` bench steps the data phase in fractions of a delay 
 
 ## Sampler layout
 
-The sampler is drawn by `layout/sampler.py`, a KLayout script that places the kit's PCells one at a time and wires them (`make layout` writes `build/gds/sampler.gds`). Each input pair is a common-centroid quad with dummies, the cross-coupled pairs sit side by side with symmetric wiring, the two flip-flops mirror each other about the clock buffers, and the clock reaches both on wires of equal length. `signoff run signoff/sampler.toml` passes DRC and LVS (60 devices, 8 ports) and clock_to_q on the extracted sampler at all four corners. The sampler takes 1125 um2 (`sampler.area_um2`, 33.3 by 33.8 um) and carries 132 fF of extracted wiring. In `signoff/ulurx.toml` the sampler has its layout key, so every bench that contains it simulates the extracted netlist. The picture below was made by `make layout-png` (`layout/render.py`).
+The sampler is drawn by `layout/sampler.py`, a KLayout script that places the kit's PCells one at a time and wires them (`make layout` writes `build/gds/sampler.gds`). Each input pair is a common-centroid quad with dummies, the cross-coupled pairs sit side by side with symmetric wiring, the two flip-flops mirror each other about the clock buffers, and the clock reaches both on wires of equal length. The 50 ohm rppd of the reference input sits above the top tracks, with its lower head on the track that feeds both flip-flops. `signoff run signoff/sampler.toml` passes DRC and LVS (61 devices, 8 ports) and clock_to_q on the extracted sampler at all four corners. The sampler takes 1174.5 um2 (`sampler.area_um2`, 33.3 by 35.0 um) and carries 135 fF of extracted wiring. In `signoff/ulurx.toml` the sampler has its layout key, so every bench that contains it simulates the extracted netlist. The picture below was made by `make layout-png` (`layout/render.py`).
 
 ![Sampler layout](doc/sampler_layout.png)
 
@@ -122,7 +122,7 @@ Each of these make targets runs outside CI and writes under `build/`. Their resu
 | `make crossed` | the shortest bench of each block at six crossed corners, and one receive run | every block row holds, margin rows fail at ss_bcs (see above) |
 | `make drift` | the delay bench at typical process at five supplies and four temperatures | at code 7 the delay falls by 2.4 ps/mV (3.3 ps/mV between 1.08 and 1.14 V) and moves 46 ps over -40 to 125 C, commit 7b6bcfe, schematic |
 | `make noise` | `.noise` estimates of the sampler's input noise and the clock path's jitter at the four corners | input noise 1.0 to 1.6 mV rms, clock jitter at code 7 1.0 to 1.6 ps rms, worst at slow, commit bf5f1ed, schematic |
-| `make area` | the drawn sampler's bounding box and estimates of the other blocks from their schematics | 1125 um2 drawn, about 17300 um2 in all, of which the loop takes 5540 um2 and the line 3170 um2, schematics of commit 5a01dbc |
+| `make area` | the drawn sampler's bounding box and estimates of the other blocks from their schematics | 1174.5 um2 drawn, about 17600 um2 in all, of which the loop takes 5685 um2 and the line 3240 um2, schematics of commit 3a97176 |
 | `make cell-sweep` | one delay cell against its starving gate voltage at tt, fast and cold | 167 ps a cell at 35 uA (tt), about 30 uA (fast) and 64 uA (cold, 37 mV of saturation margin), 0.5 um PMOS sources, schematic; the table is in the design notes |
 | `make pump-balance` | the loop's detector and pump with the replica dropped and the loop node held at its lock level, both inputs through a starved cell, at the four corners | balanced at +0.7 ps (tt), -7.2 ps (slow), +15.3 ps (fast) and -10.3 ps (cold), the error at which the pump's charge per cycle crosses zero, schematic, commit 24f0092 |
 
@@ -142,7 +142,7 @@ Run the tests:
 make test
 ```
 
-`.ci/run` installs what the project needs, checks that the tools which no package provides are there (ngspice, signoff, Icarus, Yosys, OpenROAD, KLayout and the flow's platform), builds the sizing tables, prints `signoff/pending`, draws the sampler (`make layout`, which needs KLayout and the PDK's KLayout set-up) and then runs `make test` and `signoff run` on every configuration in `signoff/` side by side, each to a log under `build/ci/` that it prints when all have ended; any of them failing fails CI. `make crossed` runs the crossed corners, which CI leaves out.
+`.ci/run` installs what the project needs, checks that the tools which no package provides are there (ngspice, signoff, Icarus, Yosys, OpenROAD, KLayout and the flow's platform), builds the sizing tables, prints `signoff/pending`, draws the sampler (`make layout`, which needs KLayout and the PDK's KLayout set-up) and then runs `make test` and `signoff run` on every configuration in `signoff/` side by side, each to a log under `build/ci/` that it prints when all have ended. The offset configuration gets three cores, so that its short runs fill the gaps beside the long receive runs. Any of them failing fails CI. `make crossed` runs the crossed corners, which CI leaves out.
 
 ## Blocks
 
@@ -153,7 +153,7 @@ make test
 | `dline` | 16 cells of two current-starved inverters, a buffer on every tap, a 16:1 tap selection in Gray order (tristate inverters onto four group wires, then a NAND-NAND gate), capture and select registers | T/15 step (167 ps at 800 Mbit/s), 0.3 mW |
 | `dll` | replica of 15 cells of dline behind two input cells, a phase-frequency detector of kit flip-flops, a charge pump of 1.25 cell currents steered into a copy of the loop node (its down side mirrors a copy of its up side), a leg of four starved stages that gives vbp_dl, a start level and a restart on a lost edge | locks within 150 ns, 0.4 mW |
 | `vrefgen` | 96 equal rppd units (3 by 1.2 um) from vss to vdd, taps at k x vdd/96 for k = 0 to 31, a 5-level transmission-gate tree, 6 pF of cap_cmim | 25 uA |
-| `sampler` | odd and even local clock chains and two StrongARM flip-flops (`saff`), each closed by a NAND latch, drawn in `layout/sampler.py` | 300 ps clock-to-Q, 0.15 mW |
+| `sampler` | odd and even local clock chains, two StrongARM flip-flops (`saff`), each closed by a NAND latch, and 50 ohm of rppd in the vref path, drawn in `layout/sampler.py` | 300 ps clock-to-Q, 0.15 mW |
 | `ulurx` | top cell, connects the blocks with estimated wire loads | 2 mW in all |
 | `ulurx_test` | PRBS7 checker and mask-scan controller on ckout, in `rtl/` | 1644 cells (261 flip-flops), 28000 um2 of cells on a 253 by 253 um die in the flow |
 | `ulurx_model` | real-number model of the macro, in `model/` | tables from the `model` bench |
