@@ -16,7 +16,7 @@ Ports
      - Description
    * - din
      - input
-     - Data, 0 to 400 mV
+     - Data, 0 to 400 mV, from a 50 ohm source
    * - ckp, ckn
      - input
      - Forwarded clock, 0 to 400 mV each, complementary, 400 MHz at 800 Mbit/s
@@ -84,14 +84,14 @@ Start-up
 
 Hold rst high while the supply comes up and for as long as the forwarded clock is absent. While rst is high the loop holds the delay line at its shortest delay. Release rst once the clock runs. The loop locks within the time given under Performance, and q1, q2 and ckout are not valid while rst is high and until then. Do not raise rst while the clock runs, because the loop then jumps to its shortest delay within a cycle and ck_dl carries a pulse far shorter than half a period. If the clock stops and comes back with rst low, the loop restarts by itself once it has seen two clock edges with no edge from its replica between them, and locks again within the same time.
 
-The loop's first lock from rst at each corner is plotted below, as the replica's delay less one period for each clock edge (``make plots``, clean-clone run of commit 24f0092, schematic). The slow corner locks last, in 115 ns.
+The loop's first lock from rst at each corner is plotted below, as the replica's delay less one period for each clock edge (``make plots``, clean-clone run of commit cffff0a, schematic). The slow corner locks last, in 115 ns.
 
 .. image:: dll_lock.png
 
 Performance
 -----------
 
-The figures below come from ``signoff run signoff/ulurx.toml`` in the clean-clone CI run of commit 24f0092, worst over the four corners unless a corner is named. The sampler figures (clock-to-Q, aperture, offset) did not change with the loop, because their benches contain neither the clock path nor the loop. Clock-to-Q, aperture and offset are from the extracted sampler, and every run that contains the sampler simulates it extracted.
+The figures below come from ``signoff run signoff/ulurx.toml`` in the clean-clone CI run of commit cffff0a, worst over the four corners unless a corner is named, and the offset from ``signoff run signoff/offset.toml`` in the same run. Clock-to-Q and aperture are from the extracted sampler, and every run that contains the sampler simulates it extracted. Their benches contain neither the clock path nor the loop. The offset is from the schematic mismatch run, with the sampler and vrefgen as schematics, 30 samples at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -113,7 +113,7 @@ The figures below come from ``signoff run signoff/ulurx.toml`` in the clean-clon
      - transistors, extracted sampler
    * - Least distance of a sampling instant to the data edges, code 6, edge-aligned
      - at least 200 ps
-     - 233 ps
+     - 232 ps
      - cold
      - transistors, extracted sampler
    * - Loop lock time from rst falling, and after a 100 ns clock gap
@@ -138,14 +138,19 @@ The figures below come from ``signoff run signoff/ulurx.toml`` in the clean-clon
      - extracted
    * - Setup-plus-hold aperture
      - 300 ps
-     - 23.7 ps
+     - 19.8 ps
      - cold
      - extracted
-   * - Input-referred offset, 3 sigma of 30 samples, q1 and q2
+   * - Input-referred offset of q1, 3 sigma about the mean of 30 samples
      - +/-30 mV
-     - -14.7 to +14.8 mV, -11.4 to +13.3 mV
-     - tt
-     - extracted
+     - -18.8 to +25.6 mV (tt -14.0 to +20.2, slow -12.9 to +16.7, cold -12.4 to +14.3)
+     - fast
+     - schematic
+   * - Input-referred offset of q2, 3 sigma about the mean of 30 samples
+     - +/-30 mV
+     - -20.9 to +24.9 mV (tt -14.2 to +17.9, slow -11.2 to +13.8, cold -7.5 to +9.3)
+     - fast
+     - schematic
    * - Delay span over 16 codes
      - at least 1250 ps
      - 2428 ps
@@ -163,7 +168,7 @@ The figures below come from ``signoff run signoff/ulurx.toml`` in the clean-clon
      - transistors, extracted sampler
    * - Model's clock-to-Q against the transistors
      - 50 ps
-     - 13.08 ps
+     - 28.75 ps
      - tt
      - model against extracted sampler
    * - Scanned passing window (stretch), noiseless model
@@ -172,7 +177,7 @@ The figures below come from ``signoff run signoff/ulurx.toml`` in the clean-clon
      - tt
      - model
 
-Every figure of the table meets its limit. The power leaves 3.6 % at typical, which the wiring of the blocks not yet drawn can take up.
+Every figure of the table meets its limit. The power leaves 3.6 % at typical, which the wiring of the blocks not yet drawn can take up, and the offset of q1 leaves 15 % at the fast corner.
 
 Area
 ----
@@ -224,18 +229,20 @@ Vref
 
 vref comes from a ladder of 96 rppd units between vss and vdd, so it follows vdd (180 mV at 1.08 V and 220 mV at 1.32 V for code 16). The ladder draws about 98 uA at typical, and 6 pF of cap_cmim hold the sampler's kick within a few mV on toggling data. After a code change, wait at least 250 ns before you rely on vref.
 
-The taps lie within 0.05 mV of k x vdd/96 at every code and corner (``vref_table`` bench, 32 operating points, schematic). With the sampler clocking on toggling data, vref stays within 3.35 mV of its tap at codes 16 and 4 (fast corner), and seven time constants of the step from code 0 to code 31 take at most 183 ns (cold corner), both from the ``vref`` bench with the extracted sampler.
+The taps lie within 0.05 mV of k x vdd/96 at every code and corner (``vref_table`` bench, 32 operating points, schematic). With the sampler clocking on toggling data, vref stays within 3.21 mV of its tap at codes 16 and 4 (fast corner), and seven time constants of the step from code 0 to code 31 take at most 183 ns (cold corner), both from the ``vref`` bench with the extracted sampler.
+
+The sampler's reference input carries 50 ohm of rppd, the data source's resistance, so the kick of each tail turn-on reaches both inputs of a flip-flop alike. The offset figures hold for a data source of 50 ohm. A source of 35 or 65 ohm moves the offset by up to 5 mV at the fast corner and 2.5 mV at typical (``offset`` deck without mismatch, schematic), which the Vref code takes out.
 
 Choosing the delay code
 -----------------------
 
-The delay-locked loop holds each code step at a fifteenth of the clock period, 167 ps at 800 Mbit/s and 111 ps at 1.2 Gbit/s, so the 16 codes cover one period and every phase of the bit can be reached in equal steps. The mean step is 161.9 to 163.4 ps over the four corners, the smallest 152.9 ps and the largest 175.0 ps (both at slow), and the span from code 0 to code 15 is 2428 to 2451 ps (``delay`` bench of the clean-clone run of commit 24f0092, schematic clock path and loop, extracted sampler). The steps at the boundaries between the four groups of the tap selection lie furthest from the mean, 154.6 ps from code 7 to 8 and 169.2 ps from code 11 to 12 at typical. The delay from the clock pins to ck_dl at code 0 is 774 ps at typical (612 ps at fast, 1048 ps at cold), of which about 250 ps is the clock receiver. Codes and delays of the four corners are plotted below (``make plots``, from the same run).
+The delay-locked loop holds each code step at a fifteenth of the clock period, 167 ps at 800 Mbit/s and 111 ps at 1.2 Gbit/s, so the 16 codes cover one period and every phase of the bit can be reached in equal steps. The mean step is 161.9 to 163.4 ps over the four corners, the smallest 152.9 ps and the largest 175.0 ps (both at slow), and the span from code 0 to code 15 is 2428 to 2451 ps (``delay`` bench of the clean-clone run of commit cffff0a, schematic clock path and loop, extracted sampler). The steps at the boundaries between the four groups of the tap selection lie furthest from the mean, 154.6 ps from code 7 to 8 and 169.2 ps from code 11 to 12 at typical. The delay from the clock pins to ck_dl at code 0 is 774 ps at typical (612 ps at fast, 1048 ps at cold), of which about 250 ps is the clock receiver. Codes and delays of the four corners are plotted below (``make plots``, from the same run).
 
 .. image:: delay_per_code.png
 
-The loop does not hold the fixed part of the clock path, which is the clock receiver, the first cell's tap buffer, the tap selection and the sampler's clock chain, about 740 ps from ckp to the q1 flip-flop's tail turn-on at typical. At code 6 that instant lies 1648 ps after the clock crossing at fast, 1870 ps at typical, 2203 ps at slow and 2228 ps at cold (``delay`` bench). At typical process it moves by 1.03 ps/mV of supply (``drift`` bench, 1.08 and 1.32 V), while the mean step changes by 0.27 % over the same range. At the ss corner and 1.08 V it moves by 26 ps between -40 and 125 C (``delay`` bench at cold and at slow).
+The loop does not hold the fixed part of the clock path, which is the clock receiver, the first cell's tap buffer, the tap selection and the sampler's clock chain, about 740 ps from ckp to the q1 flip-flop's tail turn-on at typical. At code 6 that instant lies 1648 ps after the clock crossing at fast, 1870 ps at typical, 2203 ps at slow and 2229 ps at cold (``delay`` bench). At typical process it moves by 1.03 ps/mV of supply (``drift`` bench, 1.08 and 1.32 V), while the mean step changes by 0.27 % over the same range. At the ss corner and 1.08 V it moves by 26 ps between -40 and 125 C (``delay`` bench at cold and at slow).
 
-A link that is trained at its own supply places the instant within half a step of the middle of its bit. It keeps 200 ps to both data edges as long as the instant moves by less than half a bit less 200 ps less half a step, about 340 ps. Train the link again whenever its supply has moved by more than 165 mV from the supply at which it was trained (half of 340 ps at 1.03 ps/mV), or after a change of process corner. The other half covers temperature (26 ps over the full range) and the loop's static error at code 6 (at most 6 ps, seven steps of a replica that settles within 12.2 ps of a period). A code chosen at typical for an edge-aligned clock (code 6) keeps at least 233 ps to both data edges at all four corners without training (``prbs`` bench, cold corner).
+A link that is trained at its own supply places the instant within half a step of the middle of its bit. It keeps 200 ps to both data edges as long as the instant moves by less than half a bit less 200 ps less half a step, about 340 ps. Train the link again whenever its supply has moved by more than 165 mV from the supply at which it was trained (half of 340 ps at 1.03 ps/mV), or after a change of process corner. The other half covers temperature (26 ps over the full range) and the loop's static error at code 6 (at most 6 ps, seven steps of a replica that settles within 12.2 ps of a period). A code chosen at typical for an edge-aligned clock (code 6) keeps at least 232 ps to both data edges at all four corners without training (``prbs`` bench, cold corner).
 
 Noise and jitter
 ----------------
@@ -378,7 +385,7 @@ A width scan is run at each data phase that the tester sets. A failing run bound
 Mask
 ----
 
-The mask scan runs on the model in the ``model`` bench at typical, on tables built in that run from the extracted sampler and the clock path (clean-clone run of commit 24f0092). The model carries the +3.19 mV offset that the bench measured on both flip-flops, and no noise or jitter. The tester steps the data phase by an eighth of a step and then by a 32nd when no code fails.
+The mask scan runs on the model in the ``model`` bench at typical, on tables built in that run from the extracted sampler and the clock path (clean-clone run of commit cffff0a). The model carries the +3.19 mV offset that the bench measured on both flip-flops, and no noise or jitter. The tester steps the data phase by an eighth of a step and then by a 32nd when no code fails.
 
 .. list-table::
    :header-rows: 1

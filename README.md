@@ -22,17 +22,17 @@ ULURX is a one-lane, source-synchronous, double-data-rate receiver macro for IHP
 
 ## Results
 
-Every figure below comes from the run `signoff run signoff/ulurx.toml` that `.ci/run` made on a clean clone of commit 24f0092, which exited 0 after 100 minutes. The sampler is drawn, so every bench that contains it simulates its extracted netlist. The other blocks, the loop among them, are schematics with estimated wire loads, and the model's figures come from the real-number model on tables that its bench builds from those transistors at the same corner. The margin is the distance to the limit at the worst corner, as a share of the limit.
+Every figure below comes from the run `signoff run signoff/ulurx.toml` that `.ci/run` made on a clean clone of commit cffff0a, which exited 0 after 99 minutes, except the offset rows, which come from `signoff run signoff/offset.toml` in the same CI run. The sampler is drawn, so every bench that contains it simulates its extracted netlist. The other blocks, the loop among them, are schematics with estimated wire loads, and the model's figures come from the real-number model on tables that its bench builds from those transistors at the same corner. The margin is the distance to the limit at the worst corner, as a share of the limit.
 
 | Row | Limit | Figure | Worst corner | Margin | Bench | Source |
 |---|---|---|---|---|---|---|
 | Bit errors, PRBS7 at 800 Mbit/s, edge-aligned, code 6, typical | 0 | 0 of 130 bits | tt | | prbs | extracted sampler |
 | Bit errors, PRBS7 at 800 Mbit/s, code 6, every corner | 0 | 0 | all four | | prbs | extracted sampler |
 | PRBS7 bits checked after the lock wait | at least 128 | 130 | all four | 1.6 % | prbs | extracted sampler |
-| Clock-to-Q at 20 mV overdrive | 900 ps | 688.3 ps | cold | 24 % | c2q | extracted |
-| Setup-plus-hold aperture | 300 ps | 23.7 ps | cold | 92 % | aperture | extracted |
-| Offset of the rising-edge flip-flop, 3 sigma of 30 samples | +/-30 mV | -14.7 to +14.8 mV | tt | 51 % | offset | extracted |
-| Offset of the falling-edge flip-flop, 3 sigma of 30 samples | +/-30 mV | -11.4 to +13.3 mV | tt | 56 % | offset | extracted |
+| Clock-to-Q at 20 mV overdrive | 900 ps | 687.7 ps | cold | 24 % | c2q | extracted |
+| Setup-plus-hold aperture | 300 ps | 19.8 ps | cold | 93 % | aperture | extracted |
+| Offset of the rising-edge flip-flop (q1), 3 sigma about the mean of 30 samples | +/-30 mV | -18.8 to +25.6 mV at fast, -14.0 to +20.2 mV at tt, -12.9 to +16.7 mV at slow, -12.4 to +14.3 mV at cold | fast | 15 % | offset | schematic |
+| Offset of the falling-edge flip-flop (q2), 3 sigma about the mean of 30 samples | +/-30 mV | -20.9 to +24.9 mV at fast, -14.2 to +17.9 mV at tt, -11.2 to +13.8 mV at slow, -7.5 to +9.3 mV at cold | fast | 17 % | offset | schematic |
 | Smallest delay step (monotonic) | at least 1 ps | 152.9 ps | slow | | delay | schematic |
 | Delay span | at least 1250 ps | 2428.3 ps | fast | 94 % | delay | schematic |
 | Largest delay step | 200 ps | 175.0 ps | slow | 12 % | delay | schematic |
@@ -40,7 +40,7 @@ Every figure below comes from the run `signoff run signoff/ulurx.toml` that `.ci
 | Loop lock time, from rst and after a 100 ns clock gap | 150 ns | 115.3 ns | slow | 23 % | dll | schematic |
 | Loop's settled phase error | +/-25 ps | -12.2 ps | slow | 51 % | dll | schematic |
 | Loop's overshoot past its settled phase | 20 ps | 10.6 ps | fast | 47 % | dll | schematic |
-| Model's clock-to-Q against the transistors, 15 points off the table's grid | 50 ps | 13.08 ps | tt | 74 % | model | model against extracted sampler |
+| Model's clock-to-Q against the transistors, 15 points off the table's grid | 50 ps | 28.75 ps | tt | 42 % | model | model against extracted sampler |
 | Failed checks of the logic bench, 7 cases | 0 | 0 | none (Icarus) | | logic | model |
 | Unknown outputs after reset | 0 | 0 | none (Icarus) | | logic | RTL |
 | Routing and antenna violations of the test logic | 0 | 0 | | | flow | routed layout |
@@ -50,29 +50,31 @@ Every figure below comes from the run `signoff run signoff/ulurx.toml` that `.ci
 | Scanned passing window at 800 Mbit/s, noiseless model (stretch) | at least 850 ps | 1219.5 ps, resolution 10.2 ps | tt | | model | model |
 | Bit errors with the clock 585 ps ahead, code 2, every corner | 0 | 0 | all four | | prbs | extracted sampler |
 | Bits checked with the clock 585 ps ahead | at least 128 | 132 | all four | 3.1 % | prbs | extracted sampler |
-| Sampling margin, clock 585 ps ahead, code 2 | at least 200 ps | 236.8 ps | cold | 18 % | prbs | extracted sampler |
-| Sampling margin, edge-aligned, code 6 | at least 200 ps | 233.1 ps | cold | 17 % | prbs | extracted sampler |
+| Sampling margin, clock 585 ps ahead, code 2 | at least 200 ps | 234.7 ps | cold | 17 % | prbs | extracted sampler |
+| Sampling margin, edge-aligned, code 6 | at least 200 ps | 232.0 ps | cold | 16 % | prbs | extracted sampler |
 | Sampling instant against supply at code 6, tt | 1.0 ps/mV | 1.032 ps/mV | tt | missed | drift | schematic |
 | Mean step at 1.08 V against 1.32 V, tt | 3 % | 0.272 % | tt | 91 % | drift | schematic |
-| Shortest ck_dl pulse while the code steps | at least 1000 ps | 1050.3 ps | fast | 5.0 % | dstep | schematic |
-| dcode setup against the 1.2 ns contract | at least 300 ps | 537.8 ps | fast | 79 % | dstep | schematic |
+| Shortest ck_dl pulse while the code steps | at least 1000 ps | 1050.2 ps | fast | 5.0 % | dstep | schematic |
+| dcode setup against the 1.2 ns contract | at least 300 ps | 537.7 ps | fast | 79 % | dstep | schematic |
 | ck_dl duty-cycle error | 50 ps | 37.6 ps | fast | 25 % | delay | schematic |
 | ck_rx duty-cycle error | 2 % | 1.12 % | slow | 44 % | clkrx | schematic |
-| Vref settling, code 0 to 31, seven time constants | 250 ns | 182.8 ns | cold | 27 % | vref | schematic |
-| Vref error at codes 16 and 4 with the sampler clocking on toggling data | 5 mV | 3.35 mV | fast | 33 % | vref | extracted sampler |
+| Vref settling, code 0 to 31, seven time constants | 250 ns | 182.9 ns | cold | 27 % | vref | schematic |
+| Vref error at codes 16 and 4 with the sampler clocking on toggling data | 5 mV | 3.21 mV | fast | 36 % | vref | extracted sampler |
 | Largest departure of a Vref tap from k x vdd/96, 32 codes | 5 mV | 0.046 mV | fast | 99 % | vref_table | schematic |
 
-The rows down to the scanned window are the specification's, the others are the project's own, taken from the budgets and the design reviews. The drawn sampler passes its own configuration, `signoff/sampler.toml`, with SIGNOFF PASS in the same run: DRC, LVS, and clock-to-Q of 689 ps at cold.
+The rows down to the scanned window are the specification's, the others are the project's own, taken from the budgets and the design reviews. The drawn sampler passes its own configuration, `signoff/sampler.toml`, with SIGNOFF PASS in the same run: DRC, LVS, and clock-to-Q of 688 ps at cold.
+
+The offset rows come from `signoff run signoff/offset.toml` in the same run, which simulates the sampler and vrefgen as schematics with 30 mismatch samples at each corner and ends SIGNOFF PASS. The sign-off runs the locked rows' samples at tt alone, so rows of the project's own hold the same limits at slow, fast and cold, and `signoff/pending` says so (offset_lock_corners). The sampler's reference input carries 50 ohm of rppd, the data source's resistance, so that the tail's kick reaches both input gates alike. Without it q1 read -41.8 to +8.7 mV at fast (design notes, Kick through unequal source impedances). The widest figure is now at fast, 15 % inside the row, where the length mismatch of the cross-coupled PMOS sets most of the spread.
 
 The loop now settles within 12.2 ps of a period at every corner (+1.3 ps at tt, +8.9 ps at fast, -12.2 ps at slow, -9.9 ps at cold), where it settled 37 ps late at slow and cold before, because the pump's down side now mirrors a copy of its up side and the two currents agree within 2 % (design notes, Pump current mismatch). It locks within 115.3 ns (slow) and locks again after a 100 ns clock gap, with at most 10.6 ps of overshoot (fast). The plot below (`make plots`, from the same run) shows the first lock at each corner.
 
 ![Loop lock from rst at the four corners](doc/dll_lock.png)
 
-At code 6 the instant of the q1 flip-flop lies 1648 ps after the clock crossing at fast and 2228 ps at cold (``delay`` bench), and the receiver keeps at least 233 ps edge-aligned and 237 ps with the clock 585 ps ahead. The macro draws 1.93 mW at typical, 3.6 % under the row. That margin is thin for a schematic figure, because the wiring of the blocks still to be drawn adds to the switching current.
+At code 6 the instant of the q1 flip-flop lies 1648 ps after the clock crossing at fast and 2229 ps at cold (``delay`` bench), and the receiver keeps at least 232 ps edge-aligned and 235 ps with the clock 585 ps ahead. The macro draws 1.93 mW at typical, 3.6 % under the row. That margin is thin for a schematic figure, because the wiring of the blocks still to be drawn adds to the switching current.
 
-One row is missed and stands in `signoff/pending` with its figure: the instant at code 6 moves by 1.03 ps/mV with the supply against the project's 1.0 ps/mV (1.12 ps/mV before the pump's sides were matched). The fixed part of the clock path moves with the supply, and the design notes (Supply drift of the fixed part) give the analysis. With it open the sign-off ends SIGNOFF OPEN, 32 of 33 rows met.
+One row is missed and stands in `signoff/pending` with its figure: the instant at code 6 moves by 1.03 ps/mV with the supply against the project's 1.0 ps/mV (1.12 ps/mV before the pump's sides were matched). The fixed part of the clock path moves with the supply, and the design notes (Supply drift of the fixed part) give the analysis. With it open the sign-off of `signoff/ulurx.toml` ends SIGNOFF OPEN, 30 of 31 rows met.
 
-The four planted faults failed their rows in that run (825 s on the sign-off's fault stage). The delay-line fault (two select bits swapped) failed `delay_step` at slow and cold, the vrefgen tree fault failed `vref_table`, the controller fault failed `logic_bench`, and the pump-swap fault failed `dll_startup` at every corner, each patched run stopping at 30.05 ns with vbn_dl between 0.72 and 1.21 V. The sampler's layout fault failed LVS in `signoff/sampler.toml`.
+The four planted faults failed their rows in that run (693 s on the sign-off's fault stage). The delay-line fault (two select bits swapped) failed `delay_step` at slow and cold, the vrefgen tree fault failed `vref_table`, the controller fault failed `logic_bench`, and the pump-swap fault failed `dll_startup` at every corner, each patched run stopping at 30.05 ns with vbn_dl between 0.72 and 1.21 V. The sampler's layout fault failed LVS in `signoff/sampler.toml`.
 
 The plot below was made by `make plots` (`ulurx/plots.py`) from the same run, with the delay from ckp to ck_dl at every code and corner (schematic clock path, extracted sampler).
 
@@ -80,13 +82,13 @@ The plot below was made by `make plots` (`ulurx/plots.py`) from the same run, wi
 
 ## Production test mode
 
-The real-number model (`model/ulurx_model.sv`) runs in Icarus and takes every parameter from tables that the `model` bench builds at its corner from the transistors: Vref per code from 32 operating points of vrefgen, the delay per code from ckp to each flip-flop's tail turn-on through bias, clkrx, the loop and dline after the loop has locked, and the extracted sampler's clock-to-Q against overdrive and against the skew of a full-swing din edge. Each flip-flop decides once its aperture has passed, from the signed skew to the nearest crossing of vref by din, so a crossing near the instant gives a late output or the old bit as the transistors do. The bench then drives the model and the transistors with the same din at 15 skews off the table's grid, on both sides of the decision, 6 of them 80 ps or more above the optimum. The worst difference is 13.08 ps at typical (q1, falling din 55 ps after the tail turn-on, clean-clone run of 24f0092). The bench measured an offset of +3.19 mV on both extracted flip-flops, which the model carries. The plots below come from the model bench of the same run, with the model as lines and the transistors as points.
+The real-number model (`model/ulurx_model.sv`) runs in Icarus and takes every parameter from tables that the `model` bench builds at its corner from the transistors: Vref per code from 32 operating points of vrefgen, the delay per code from ckp to each flip-flop's tail turn-on through bias, clkrx, the loop and dline after the loop has locked, and the extracted sampler's clock-to-Q against overdrive and against the skew of a full-swing din edge. Each flip-flop decides once its aperture has passed, from the signed skew to the nearest crossing of vref by din, so a crossing near the instant gives a late output or the old bit as the transistors do. The bench then drives the model and the transistors with the same din at 15 skews off the table's grid, on both sides of the decision, 7 of them 80 ps or more above the optimum. The worst difference is 28.75 ps at typical (q1, rising din 51.7 ps after the tail turn-on, next to its flip, where clock-to-Q climbs steeply, clean-clone run of cffff0a). The bench measured an offset of +3.19 mV on both extracted flip-flops, which the model carries. Its sampler runs drive vref from a source at the tap voltage, which stands for the 6 pF that hold vref through a decision. The plots below come from the model bench of the same run, with the model as lines and the transistors as points.
 
 ![Clock-to-Q against skew, model and transistors](doc/c2q_skew.png)
 
 The test logic (`rtl/`, top `ulurx_test`) holds a PRBS7 checker that locks only on a non-zero seed and a mask-scan controller on ckout. The controller steps dcode by one code at most every second cycle, waits 16 cycles after a delay step and 256 after a Vref step, checks 256 bits a code and shifts out the edges of the passing window. Its pins and serial frame are in the datasheet. The `logic` bench runs it in Icarus around the model on the tables in `tests/cases/model_tt` (written from a typical run of the model bench) and checks seven cases against answers computed from those tables: a full scan, a closed region narrower than one step, closed regions at both ends of the code range and across it, +8 mV on q1 with -8 mV on q2 (Vref codes 6 to 22 together, 4 to 22 and 6 to 24 alone), an all-zero stream, a stuck receiver, and a walk of dcode checked at every ckout edge. All seven pass, and the reset test finds no unknown output. The `flow` bench takes the logic through the kit's stock OpenROAD flow (2.25 ns with a 950 ps low phase, dcode and vcode settled 1.2 ns after ckout rises, slow and fast corners, 5 % derate): 0 violations, setup slack +0.086 ns at slow and +0.165 ns at fast, hold slack +0.225 ns at slow and +0.070 ns at fast, in 473 s of wall time. The flow extracts its parasitics once and times both corners with them; its GDS is not checked by the kit's DRC or LVS.
 
-The mask scan of the `model` bench steps the data phase in fractions of a delay step and scans every delay code at each phase, then scans the Vref codes with a 56.25 to 293.75 mV pattern at the code farthest from the closed region. On the model at typical the passing window is 1219.5 ps at a resolution of 10.2 ps, and codes 5 to 23 pass, as many as the pattern allows (clean-clone run of 24f0092). These figures are the resolution of a noiseless model with the nominal offset, a closed region below 10.2 ps and a height below one 12.5 mV code, and not a mask. The model carries no noise, jitter or offset spread yet, and the `.noise` estimates in the datasheet (1.2 mV and 1.2 ps rms at typical, first clock path) give the order by which a part's mask is larger. The shmoo below shows the scan.
+The mask scan of the `model` bench steps the data phase in fractions of a delay step and scans every delay code at each phase, then scans the Vref codes with a 56.25 to 293.75 mV pattern at the code farthest from the closed region. On the model at typical the passing window is 1219.5 ps at a resolution of 10.2 ps, and codes 5 to 23 pass, as many as the pattern allows (clean-clone run of cffff0a). These figures are the resolution of a noiseless model with the nominal offset, a closed region below 10.2 ps and a height below one 12.5 mV code, and not a mask. The model carries no noise, jitter or offset spread yet, and the `.noise` estimates in the datasheet (1.2 mV and 1.2 ps rms at typical, first clock path) give the order by which a part's mask is larger. The shmoo below shows the scan.
 
 ![Mask scan on the model](doc/shmoo.png)
 
@@ -162,31 +164,31 @@ Each block is one subcircuit in `cells/`, sized from the gm/ID and delay tables 
 
 ## Benches
 
-Each bench is a plain ngspice deck in `benches/`, named in `signoff/ulurx.toml`, except five command benches in Python (`model`, `vref_table`, `logic`, `drift`) and shell (`flow`). Where a reduction is long, a Python post script reads the waveforms that the deck writes (`ulurx/receive.py` for prbs, `ulurx/delay.py` for delay, `ulurx/dll.py` for dll). Every deck that contains dline releases rst at time zero and judges nothing before the lock wait of `benches/lock_wait.inc` (55 ns at 1.2 and 1.32 V, 100 ns at 1.08 V). The budget is the one of the plan.
+Each bench is a plain ngspice deck in `benches/`, named in `signoff/ulurx.toml` (the offset deck in `signoff/offset.toml`), except five command benches in Python (`model`, `vref_table`, `logic`, `drift`) and shell (`flow`). Where a reduction is long, a Python post script reads the waveforms that the deck writes (`ulurx/receive.py` for prbs, `ulurx/delay.py` for delay, `ulurx/dll.py` for dll). Every deck that contains dline releases rst at time zero and judges nothing before the lock wait of `benches/lock_wait.inc` (55 ns at 1.2 and 1.32 V, 100 ns at 1.08 V). The budget is the one of the plan.
 
 | Bench | What it runs | Runs | CPU minutes | Longest run | Budget |
 |---|---|---|---|---|---|
-| prbs | whole macro with the loop, 800 Mbit/s PRBS7, lock wait and 168 ns, edge-aligned at code 6 and with the clock 585 ps ahead at code 2 | 8 | 163.4 | 25.3 (fast) | 69, and about 40 more for the loop |
-| prbs_fast | whole macro at 1.2 Gbit/s, lock wait and 112 ns | tt | 18.9 | 18.9 | 6 |
-| c2q | extracted sampler and vrefgen, 20 mV overdrive from the run's own vref | 4 corners | 3.3 | 0.9 | 38 for c2q, aperture and offset |
-| aperture | extracted sampler, one-bit pulse against a complementary background | 4 corners | 17.4 | 4.8 | |
-| offset | extracted sampler and vrefgen, bisection of each threshold in five steps | 30 samples | 26.5 | 1.0 | |
-| delay | bias, clkrx, the loop and dline into the sampler, codes stepped after the lock wait | 4 corners | 46.7 | 13.5 (cold) | 40 for delay, dstep, clkrx and vref |
-| dstep | the same, with dcode stepped from ckout by standard cells, three runs a corner | 4 corners | 129.0 | 39.3 (cold) | |
-| clkrx | bias and clkrx into two first cells | 4 corners | 4.6 | 1.2 | |
-| vref | vrefgen with the sampler clocking at codes 16 and 4, settling from code 0 to 31 | 4 corners | 10.5 | 3.0 | |
-| dll | clkrx, the loop and dline, lock from rst, 100 ns clock gap and lock again, 420 ns | 4 corners | 94.8 | 25.2 (fast) | 15 with its fault |
-| drift | two delay runs at tt, 1.08 and 1.32 V, side by side | 2 | about 27 (13.5 wall) | 13.5 | 6 |
-| model | tables from the extracted sampler and the clock path, comparison at 15 skews, mask scan on the model | tt | 14.5 | 14.5 | 6 |
-| vref_table | 32 operating points of vrefgen | 4 corners | 0.5 | 0.2 | 2 |
-| logic | logic bench (7 cases) and reset test in Icarus | 1 | 2.7 | 2.7 | 2 |
-| flow | stock OpenROAD flow on the test logic, two threads | 1 | about 17 (8.7 wall) | 8.7 | 10 |
-| planted faults | delay_step at slow and cold, vref_table at four corners, logic_bench, dll_startup at four corners | 11 | 13.8 wall for the fault stage | | 8 |
+| prbs | whole macro with the loop, 800 Mbit/s PRBS7, lock wait and 168 ns, edge-aligned at code 6 and with the clock 585 ps ahead at code 2 | 8 | 187.3 | 32.8 (fast) | 69, and about 40 more for the loop |
+| prbs_fast | whole macro at 1.2 Gbit/s, lock wait and 112 ns | tt | 22.0 | 22.0 | 6 |
+| c2q | extracted sampler and vrefgen, 20 mV overdrive from the run's own vref | 4 corners | 3.1 | 0.8 | 38 for c2q, aperture and offset |
+| aperture | extracted sampler, one-bit pulse against a complementary background | 4 corners | 18.2 | 5.1 | |
+| offset | schematic sampler and vrefgen, bisection of each threshold in five steps, `signoff/offset.toml` on three cores | 30 samples at 4 corners | 118.3 | 1.3 | |
+| delay | bias, clkrx, the loop and dline into the sampler, codes stepped after the lock wait | 4 corners | 65.5 | 18.1 (cold) | 40 for delay, dstep, clkrx and vref |
+| dstep | the same, with dcode stepped from ckout by standard cells, three runs a corner | 4 corners | 111.9 | 33.5 (cold) | |
+| clkrx | bias and clkrx into two first cells | 4 corners | 3.6 | 1.1 | |
+| vref | vrefgen with the sampler clocking at codes 16 and 4, settling from code 0 to 31 | 4 corners | 10.8 | 2.9 | |
+| dll | clkrx, the loop and dline, lock from rst, 100 ns clock gap and lock again, 420 ns | 4 corners | 114.3 | 31.2 (fast) | 15 with its fault |
+| drift | two delay runs at tt, 1.08 and 1.32 V, side by side | 2 | about 25 (12.6 wall) | 12.6 | 6 |
+| model | tables from the extracted sampler and the clock path, comparison at 15 skews, mask scan on the model | tt | 17.4 | 17.4 | 6 |
+| vref_table | 32 operating points of vrefgen | 4 corners | 0.4 | 0.1 | 2 |
+| logic | logic bench (7 cases) and reset test in Icarus | 1 | 3.1 | 3.1 | 2 |
+| flow | stock OpenROAD flow on the test logic, two threads | 1 | about 24 (12.1 wall) | 12.1 | 10 |
+| planted faults | delay_step at slow and cold, vref_table at four corners, logic_bench, dll_startup at four corners | 11 | 11.6 wall for the fault stage | | 8 |
 | sampler configuration | DRC, LVS, extraction and c2q on the drawn sampler, and its planted fault | 1 | under 2 | | 2 |
 
-The figures are the wall times of the one-thread runs of the clean-clone run of commit 24f0092, in which eight or more runs shared eight cores, taken as the time between a run's command file and the last write in its folder, since the sign-off writes no run time. The runs came to about 580 CPU minutes before the faults, more than twice the 240 that eight cores give in 30 minutes. The last run other than the faults (dstep at cold) ended 86 minutes after `.ci/run` started, the fault stage took 14 minutes more, and `.ci/run` exited after 100 minutes, within CI's 120 but more than three times its 30-minute aim. The pump-swap fault's four runs stop at 30 ns and take about two minutes each. The longest single runs (dstep at cold 39 minutes, prbs at fast 25, dll at fast 25) are over the 15 minutes that a run should keep, so the long benches carry `minutes = 60`. The levers left are a `dstep` that locks once for its three code pairs (design notes, Simulation cost of the lock wait), a shorter lock at 1.08 V, where the wait is 100 ns, and a `dll` bench whose two settled stretches are shorter than the 16 cycles after lock that it now waits at the slowest corner.
+The figures are the wall times of the one-thread runs of the clean-clone run of commit cffff0a, in which eight or more runs shared eight cores, taken as the time between the first and the last write in a run's folder, since the sign-off writes no run time. The runs came to about 700 CPU minutes before the faults (582 in `signoff/ulurx.toml` and 118 in `signoff/offset.toml`), nearly three times the 240 that eight cores give in 30 minutes. The offset configuration ended 40 minutes after `.ci/run` started. The last run other than the faults (dstep at cold) ended after 88 minutes, the fault stage took 12 minutes more, and `.ci/run` exited after 99 minutes, within CI's 120 but more than three times its 30-minute aim. The pump-swap fault's four runs stop at 30 ns and take about two minutes each. The longest single runs (dstep at cold 34 minutes, prbs at fast 33, dll at fast 31) are over the 15 minutes that a run should keep, so the long benches carry `minutes = 60`. The levers left are a `dstep` that locks once for its three code pairs (design notes, Simulation cost of the lock wait), a shorter lock at 1.08 V, where the wait is 100 ns, and a `dll` bench whose two settled stretches are shorter than the 16 cycles after lock that it now waits at the slowest corner.
 
-The tests (`make test`, 386 tests) check every measure that a deck or a script writes. `tests/deckrun.py` runs a deck's control block on a synthetic circuit from `tests/cases/` whose answer is known (ideal edges, or a stand-in flip-flop built from XSPICE code models), and the post scripts are tested on synthetic waveforms. The model is tested on small hand-written tables (`tests/cases/model_small`), the checker on known PRBS7 streams with flipped bits, the scan scripts on tables typed from the typical figures (`tests/cases/logic_typed`), and the flow's report reading on short report files. A missing edge, a run cut short, a garbled waveform, table or report must each make the bench fail.
+The tests (`make test`, 387 tests) check every measure that a deck or a script writes. `tests/deckrun.py` runs a deck's control block on a synthetic circuit from `tests/cases/` whose answer is known (ideal edges, or a stand-in flip-flop built from XSPICE code models), and the post scripts are tested on synthetic waveforms. The model is tested on small hand-written tables (`tests/cases/model_small`), the checker on known PRBS7 streams with flipped bits, the scan scripts on tables typed from the typical figures (`tests/cases/logic_typed`), and the flow's report reading on short report files. A missing edge, a run cut short, a garbled waveform, table or report must each make the bench fail.
 
 ## Documents
 
