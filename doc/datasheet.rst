@@ -91,7 +91,7 @@ The loop's first lock from rst at each corner is plotted below, as the replica's
 Performance
 -----------
 
-The figures below come from ``signoff run signoff/ulurx.toml`` in the clean-clone CI run of commit cffff0a, worst over the four corners unless a corner is named, and the offset from ``signoff run signoff/offset.toml`` in the same run. Clock-to-Q and aperture are from the extracted sampler, and every run that contains the sampler simulates it extracted. Their benches contain neither the clock path nor the loop. The offset is from the schematic mismatch run, with the sampler and vrefgen as schematics, 30 samples at each corner.
+The figures below come from ``signoff run signoff/ulurx.toml`` in the clean-clone CI run of commit cffff0a, worst over the four corners unless a corner is named, and the offset from ``signoff run signoff/offset.toml`` in the same run. Clock-to-Q and aperture are from the extracted sampler, and every run that contains the sampler simulates it extracted. Their benches contain neither the clock path nor the loop, and drive ck_dl from a source through 50 ohm with 100 ps edges. In the macro ck_dl comes from the delay line's root gate with a slower edge, so the aperture there is wider than the bench's figure. The offset is from the schematic mismatch run, with the sampler and vrefgen as schematics, 30 samples at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -140,7 +140,7 @@ The figures below come from ``signoff run signoff/ulurx.toml`` in the clean-clon
      - 300 ps
      - 19.8 ps
      - cold
-     - extracted
+     - extracted, ck_dl through 50 ohm with 100 ps edges
    * - Input-referred offset of q1, 3 sigma about the mean of 30 samples
      - +/-30 mV
      - -18.8 to +25.6 mV (tt -14.0 to +20.2, slow -12.9 to +16.7, cold -12.4 to +14.3)

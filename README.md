@@ -30,7 +30,7 @@ Every figure below comes from the run `signoff run signoff/ulurx.toml` that `.ci
 | Bit errors, PRBS7 at 800 Mbit/s, code 6, every corner | 0 | 0 | all four | | prbs | extracted sampler |
 | PRBS7 bits checked after the lock wait | at least 128 | 130 | all four | 1.6 % | prbs | extracted sampler |
 | Clock-to-Q at 20 mV overdrive | 900 ps | 687.7 ps | cold | 24 % | c2q | extracted |
-| Setup-plus-hold aperture | 300 ps | 19.8 ps | cold | 93 % | aperture | extracted |
+| Setup-plus-hold aperture | 300 ps | 19.8 ps | cold | 93 % | aperture | extracted, ck_dl through 50 ohm with 100 ps edges |
 | Offset of the rising-edge flip-flop (q1), 3 sigma about the mean of 30 samples | +/-30 mV | -18.8 to +25.6 mV at fast, -14.0 to +20.2 mV at tt, -12.9 to +16.7 mV at slow, -12.4 to +14.3 mV at cold | fast | 15 % | offset | schematic |
 | Offset of the falling-edge flip-flop (q2), 3 sigma about the mean of 30 samples | +/-30 mV | -20.9 to +24.9 mV at fast, -14.2 to +17.9 mV at tt, -11.2 to +13.8 mV at slow, -7.5 to +9.3 mV at cold | fast | 17 % | offset | schematic |
 | Smallest delay step (monotonic) | at least 1 ps | 152.9 ps | slow | | delay | schematic |
