@@ -344,7 +344,7 @@ Sampler offset on the schematic mismatch run
 The figures of this section are from ``signoff sim signoff/offset.toml offset`` (schematic sampler and vrefgen, 30 samples where a spread is given), and from copies of its deck with seven bisection steps for the single-device shifts.
 
 Kick through unequal source impedances
-   The offset rows were first judged at typical on the extracted sampler. On the schematic mismatch run at the fast corner, q1 read -41.8 to +8.7 mV and q2 -31.8 to +18.3 mV at three sigma about their means of -16.6 and -6.8 mV. As the tail turns on, it pulls about 20 fC into both input gates within some 30 ps. din gave that charge back through its 50 ohm source and rose by 30 mV during the integration, while the 6 pF on vref held its share to 3 mV. The difference reached the decision as offset (-14.3 mV for q1 at fast without mismatch) and as 2.7 mV of hysteresis, and the fast corner, with the sharpest tail edge, had the most. The sampler now has 50 ohm of rppd between vref and both flip-flops, the data source's resistance, so the two gates take the same kick. Without mismatch the offset is 0.7 to 0.9 mV and the hysteresis 0.1 to 0.3 mV at every corner, and clock-to-Q at cold is 688 ps extracted, as before. A data source of 35 or 65 ohm moves the offset by up to 5 mV at fast (q1) and 2.5 mV at typical.
+   The offset rows were first judged at typical on the extracted sampler. On the schematic mismatch run at the fast corner, the sampler of commit c8f2fe8 read -41.8 to +8.7 mV (q1) and -31.8 to +18.2 mV (q2) at three sigma about their means of -16.6 and -6.8 mV. As the tail turns on, it pulls about 20 fC into both input gates within some 30 ps. din gave that charge back through its 50 ohm source and rose by 30 mV during the integration, while the 6 pF on vref held its share to 3 mV. The difference reached the decision as offset (-14.3 mV for q1 at fast without mismatch) and as 2.7 mV of hysteresis, and the fast corner, with the sharpest tail edge, had the most. The sampler now has 50 ohm of rppd between vref and both flip-flops, the data source's resistance, so the two gates take the same kick. Without mismatch the offset is 0.7 to 0.9 mV and the hysteresis 0.1 to 0.3 mV at every corner, and clock-to-Q at cold is 688 ps extracted, as before. A data source of 35 or 65 ohm moves the offset by up to 5 mV at fast (q1) and 2.5 mV at typical.
 
 Tail drain to vss
    A first attempt gave each tail an NMOS to vss on the local clock, so that the resetting flip-flop's tail would fall while the sampling one's rose and their charges would cancel on the shared din and vref. Without mismatch it moved the offsets at fast to -2.9 mV (q1) and +8.4 mV (q2), because the cancellation depends on how the two local clock chains line up. It was not kept.
