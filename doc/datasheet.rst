@@ -231,7 +231,7 @@ vref comes from a ladder of 96 rppd units between vss and vdd, so it follows vdd
 
 The taps lie within 0.05 mV of k x vdd/96 at every code and corner (``vref_table`` bench, 32 operating points, schematic). With the sampler clocking on toggling data, vref stays within 3.21 mV of its tap at codes 16 and 4 (fast corner), and seven time constants of the step from code 0 to code 31 take at most 183 ns (cold corner), both from the ``vref`` bench with the extracted sampler.
 
-The sampler's reference input carries 50 ohm of rppd, the data source's resistance, so the kick of each tail turn-on reaches both inputs of a flip-flop alike. The offset figures hold for a data source of 50 ohm. A source of 35 or 65 ohm moves the offset by up to 5 mV at the fast corner and 2.5 mV at typical (``offset`` deck without mismatch, schematic), which the Vref code takes out.
+The sampler's reference input carries 50 ohm of rppd, the data source's resistance, so the kick of each tail turn-on reaches both inputs of a flip-flop alike. The offset figures hold for a data source of 50 ohm. A source of 35 or 65 ohm moves the offset by up to 5 mV at the fast corner and 2.5 mV at typical (``offset`` deck without mismatch, schematic). Vref trim takes such a shift out to within half a code (6.25 mV).
 
 Choosing the delay code
 -----------------------

@@ -353,4 +353,4 @@ Spread at the fast corner
    With the kick balanced, the spread at fast is 7.4 mV (q1) against 5.7 mV at typical. A shift of one device at a time showed that a 2 nm longer cross-coupled PMOS (one sigma of the kit's length mismatch on 0.13 um) moves the offset by 4.4 mV at fast and by almost nothing at cold, ahead of the input pair's length (2.5 mV) and the thresholds of the cross-coupled PMOS (2.0 mV), the cross-coupled NMOS (1.5 mV) and the input pair (1.0 mV). Cross-coupled PMOS of 11 x 0.18 um took the spread at fast only to 6.9 mV and cost 77 ps of clock-to-Q at cold on the schematic, so they stay at 8 x 0.13 um. The rows hold with 15 % (q1) and 17 % (q2) at fast.
 
 Model bench reference
-   The model bench drove vref from a source through 50 ohm. Once the sampler carried its own 50 ohm, the reference side saw twice the data side's resistance, and the bench found q1's threshold above the +9 mV of its coarse levels at typical and stopped. With vrefgen at code 16 in its sampler runs, the offsets read +4.69 and +3.56 mV, but one comparison point 0.5 ps past q2's flip gave an edge in the transistors and none in the model, and ``c2q_error_ps`` read 1250 ps. There vref drifts with the data history of each run, which the model does not carry. The sampler runs now drive vref straight from a source at the tap voltage, which stands for the 6 pF that hold it through a decision.
+   The model bench (``signoff sim signoff/ulurx.toml model --corner tt``, extracted sampler) drove vref from a source through 50 ohm. Once the sampler carried its own 50 ohm, the reference side saw twice the data side's resistance, and the bench found q1's threshold above the +9 mV of its coarse levels at typical and stopped. With vrefgen at code 16 in its sampler runs, the offsets read +4.69 and +3.56 mV, but one comparison point 0.5 ps past q2's flip gave an edge in the transistors and none in the model, and ``c2q_error_ps`` read 1250 ps. There vref drifts with the data history of each run, which the model does not carry. The sampler runs now drive vref straight from a source at the tap voltage, which stands for the 6 pF that hold it through a decision.
