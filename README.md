@@ -64,7 +64,7 @@ Every figure below comes from the run `signoff run signoff/ulurx.toml` that `.ci
 
 The rows down to the scanned window are the specification's, the others are the project's own, taken from the budgets and the design reviews. The drawn sampler passes its own configuration, `signoff/sampler.toml`, with SIGNOFF PASS in the same run: DRC, LVS, and clock-to-Q of 688 ps at cold.
 
-The offset rows come from `signoff run signoff/offset.toml` in the same run, which simulates the sampler and vrefgen as schematics with 30 mismatch samples at each corner and ends SIGNOFF PASS. The configuration runs the locked rows' 30 samples at each of the four corners. The sampler's reference input carries 50 ohm of rppd, the data source's resistance, so that the tail's kick reaches both input gates alike. Without it q1 read -41.8 to +8.7 mV at fast (commit c8f2fe8, design notes, Kick through unequal source impedances). The widest figure is now at fast, 15 % inside the row, where the length mismatch of the cross-coupled PMOS sets most of the spread.
+The offset rows come from `signoff run signoff/offset.toml` in the same run, which simulates the sampler and vrefgen as schematics, runs the locked rows' 30 mismatch samples at each of the four corners and ends SIGNOFF PASS. The sampler's reference input carries 50 ohm of rppd, the data source's resistance, so that the tail's kick reaches both input gates alike. Without it q1 read -41.8 to +8.7 mV at fast (commit c8f2fe8, design notes, Kick through unequal source impedances). The widest figure is now at fast, 15 % inside the row, where the length mismatch of the cross-coupled PMOS sets most of the spread.
 
 The loop now settles within 12.2 ps of a period at every corner (+1.3 ps at tt, +8.9 ps at fast, -12.2 ps at slow, -9.9 ps at cold), where it settled 37 ps late at slow and cold before, because the pump's down side now mirrors a copy of its up side and the two currents agree within 2 % (design notes, Pump current mismatch). It locks within 115.3 ns (slow) and locks again after a 100 ns clock gap, with at most 10.6 ps of overshoot (fast). The plot below (`make plots`, from the same run) shows the first lock at each corner.
 
